@@ -1,2 +1,90 @@
 .subckt auccfd_postamp dp dn zp zn vcm vdd vss nb_amp
+
+* FIRST STAGE
+* 15 uA a side at 1.9 uA/um, gm near 0.3 mS. Short and narrow to keep the gate leakage
+* into dp and dn low.
+xin1p casc_n dp tail1 vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xin1n casc_p dn tail1 vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The cascode hides the output conductance of the input and trim pairs, which is near
+* 1/(1 V) per amp here, and keeps the Miller capacitance off dp and dn.
+xcas1p mid_n cbias casc_n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xcas1n mid_p cbias casc_p vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* 23.5k drops 0.38 V and leaves the second tail its room at ss_cold
+xload1p vdd mid_p vss rppd w=0.5u l=45.6u b=0
+xload1n vdd mid_n vss rppd w=0.5u l=45.6u b=0
+* 3x the reference diode, 30 uA
+xtail1 tail1 nb_amp vss vss sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+
+* SECOND STAGE
+* 28 uA a side at 2.8 uA/um, kept small for the first-stage pole
+xin2p zn mid_p tail2 vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xin2n zp mid_n tail2 vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 14.3k puts the outputs at vdd - 0.4 V for the discriminator
+xload2p vdd zn vss rppd w=0.5u l=27.7u b=0
+xload2n vdd zp vss rppd w=0.5u l=27.7u b=0
+* 5.6x the reference diode, 56 uA
+xtail2 tail2 nb_amp vss vss sg13_lv_nmos w=44.8u l=1u ng=24 as=9.072p ad=8.512p ps=58.25u pd=53.92u
+* 7.5 fF cross caps cancel the gate-drain overlap of the second pair
+xneutp mid_p zp cap_cmim w=2.2u l=2.2u
+xneutn mid_n zn cap_cmim w=2.2u l=2.2u
+
+* OFFSET LOOP FILTER
+* A 100 um PMOS per side in moderate inversion, gate on the replica tail node, 18 to 75 Mohm
+* over the corners. Subthreshold pseudo-resistors carry less than the trim pair's gate leakage
+* at ss_cold. Segments shorten towards the outputs, so the quasi-static model does not lump
+* the channel capacitance of a long segment onto zp and zn.
+xfiltp1 zp rep_src filt_p1 filt_p sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp2 filt_p1 rep_src filt_p2 filt_p sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp3 filt_p2 rep_src filt_p3 filt_p sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp4 filt_p3 rep_src filt_p4 filt_p sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp5 filt_p4 rep_src filt_p5 filt_p sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp6 filt_p5 rep_src filt_p6 filt_p sg13_lv_pmos w=0.15u l=32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltp7 filt_p6 rep_src filt_p filt_p sg13_lv_pmos w=0.15u l=37u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn1 zn rep_src filt_n1 filt_n sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn2 filt_n1 rep_src filt_n2 filt_n sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn3 filt_n2 rep_src filt_n3 filt_n sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn4 filt_n3 rep_src filt_n4 filt_n sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn5 filt_n4 rep_src filt_n5 filt_n sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn6 filt_n5 rep_src filt_n6 filt_n sg13_lv_pmos w=0.15u l=32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfiltn7 filt_n6 rep_src filt_n filt_n sg13_lv_pmos w=0.15u l=37u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* 1.6 pF across, so the loop crosses below 100 kHz with the lowest filter resistance (ff_hot)
+xcfilt filt_p filt_n cap_cmim w=32.6u l=32.6u
+
+* OFFSET CORRECTION PAIR
+* An NMOS pair at the cascode sources. A PMOS pair into the loads would need its gates
+* some 0.3 V below the output common mode, which leaves no room at 1.08 V.
+* 12 uA a side at 1 uA/um for a loop gain above 20
+xtrimp casc_p filt_p tail_trim vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xtrimn casc_n filt_n tail_trim vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* 2.4x the reference diode, 24 uA
+xtailtrim tail_trim nb_amp vss vss sg13_lv_nmos w=19.2u l=1u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u
+* Matched sources return 10.8 of the 12 uA a side at the cascode sources, off the
+* high-impedance loads. The missing 1.2 uA keeps the cascode sources from floating up to vdd
+* when the input pair is off, where the input gates would leak 0.5 pA into dp and dn.
+xretp casc_p pbias vdd vdd sg13_lv_pmos w=8.64u l=2u ng=2 as=2.9376p ad=1.6416p ps=18.64u pd=9.4u
+xretn casc_n pbias vdd vdd sg13_lv_pmos w=8.64u l=2u ng=2 as=2.9376p ad=1.6416p ps=18.64u pd=9.4u
+
+* PMOS BIAS
+* quarter of the reference diode, 2.5 uA
+xpsink pbias nb_amp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* l=2u for the mirror accuracy at low Vds
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CASCODE BIAS
+* The cascode gate follows vdd, as the trim pair's sources do. Quarter of the reference diode.
+xcsink cbias nb_amp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 40k, 0.1 to 0.14 V at 2.5 uA
+xcres vdd cbias vss rppd w=0.5u l=77.7u b=0
+
+* COMMON-MODE REPLICA
+* 2x the PMOS diode, 5 uA
+xrepsrc vcm pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* first-stage device at its own density, 1.9 uA/um
+xrep vcm vcm rep_src vss sg13_lv_nmos w=2.7u l=0.2u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+* 45k, so the first tail keeps about 0.22 V
+xreph rep_src vss vss rppd w=0.5u l=87.4u b=0
+* 100 fF keeps vcm quiet for the filter's input bias
+xcvcm vcm vss cap_cmim w=8u l=8u
+
 .ends auccfd_postamp

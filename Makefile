@@ -1,0 +1,45 @@
+PYTHON ?= python3
+BENCH ?= walk
+CORNER ?= tt
+VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
+
+TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
+TRIM_LIBRARY := build/trim/auccfd_trim.so
+
+.PHONY: all rtl lint test signoff function sim clean
+
+all: rtl
+
+# TRIM LOGIC FOR D_COSIM
+# vlnggen names its library after the first .v file; with .sv sources it writes ".so"
+$(TRIM_LIBRARY): $(TRIM_SOURCES)
+	rm -rf build/trim && mkdir -p build/trim
+	cd build/trim && ngspice -b $(VLNGGEN) -- --top-module auccfd_trim_cosim \
+		$(addprefix $(CURDIR)/,$(TRIM_SOURCES)) > vlnggen.log 2>&1
+	test -f build/trim/.so || (tail -20 build/trim/vlnggen.log; exit 1)
+	mv build/trim/.so $@
+
+rtl: $(TRIM_LIBRARY)
+
+lint:
+	verilator --lint-only -Wall --top-module auccfd_trim_cosim $(TRIM_SOURCES)
+
+# TESTS AND SIGN-OFF
+test: rtl lint
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+signoff: rtl
+	signoff run signoff/auccfd.toml
+
+function: rtl
+	signoff sim signoff/auccfd.toml function --corner tt
+
+sim: rtl
+	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,238 @@
+"""Figures of the pixel benches from the data files that each deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures
+from .wave import MeasureError, column, count_edges, crossings, first_crossing, read_wrdata, slope_at, window
+
+WALK_CHARGES = (2, 3, 5, 10, 20)
+
+
+def read_meta(path):
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    meta = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{number}: expected a name and a number")
+        try:
+            meta[parts[0]] = float(parts[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    return meta
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from error
+
+
+# HIT TIMING
+
+def hit_timing(table, start, vdd):
+    """Hit time, zero crossing, underdrive and arming lead of one charge, times from start."""
+    t = column(table, "time")
+    hit = column(table, "hit")
+    arm = column(table, "arm")
+    filtered = column(table, "xpix.dp") - column(table, "xpix.dn")
+    amplified = column(table, "xpix.zp") - column(table, "xpix.zn")
+
+    hit_time = first_crossing(t, hit, vdd / 2, "rise", after=start)
+    arm_time = first_crossing(t, arm, vdd / 2, "rise", after=start)
+
+    # zero crossing: the first negative-going one after the underdrive's peak
+    _, baseline = window(t, amplified, start - 2e-9, start)
+    _, filtered_base = window(t, filtered, start - 2e-9, start)
+    tw, vw = window(t, amplified, start, start + 15e-9)
+    peak_time = tw[int(np.argmax(vw))]
+    crossing = first_crossing(t, amplified, float(np.mean(baseline)), "fall", after=peak_time)
+    _, fw = window(t, filtered, start, crossing)
+    return {
+        "hit": hit_time - start,
+        "crossing": crossing - start,
+        "underdrive": float(np.max(fw) - np.mean(filtered_base)),
+        "lead": crossing - arm_time,
+        "slope_filter": slope_at(t, filtered, crossing, 50e-12),
+        "slope": slope_at(t, amplified, crossing, 50e-12),
+    }
+
+
+def walk(folder):
+    vdd = supply()
+    start = read_meta(folder / "walk_meta.txt")["tq"]
+    results = {q: hit_timing(read_wrdata(folder / f"walk_q{q}.txt"), start, vdd) for q in WALK_CHARGES}
+    hit_times = [results[q]["hit"] for q in WALK_CHARGES]
+    out = {"walk_ps": figures.spread(hit_times) * 1e12}
+    for q in WALK_CHARGES:
+        out[f"hit_{q}fc_ns"] = results[q]["hit"] * 1e9
+    out["crossing_2fc_ns"] = results[2]["crossing"] * 1e9
+    out["crossing_20fc_ns"] = results[20]["crossing"] * 1e9
+    out["underdrive_2fc_mv"] = results[2]["underdrive"] * 1e3
+    out["arm_lead_2fc_ns"] = results[2]["lead"] * 1e9
+    return out
+
+
+# FUNCTION
+
+FUNCTION_STROBES = 7                  # five trim decisions, then two checks
+TRIM_DECISIONS = 5
+QUIET = (3.9e-6, 4.5e-6)
+CHARGES = ((2.4e-15, 4.5e-6, 5.5e-6), (20e-15, 5.5e-6, 7.5e-6))
+LINEARITY = 0.03
+
+
+def pulse_gain(t, pa, charge, start, vdd):
+    _, base = window(t, pa, start - 100e-9, start)
+    _, pulse = window(t, pa, start, start + 20e-9)
+    return (float(np.mean(base)) - float(np.min(pulse))) / charge, float(np.min(pulse))
+
+
+def function(folder):
+    vdd = supply()
+    table = read_wrdata(folder / "function.txt")
+    t = column(table, "time")
+    hit, arm, done = column(table, "hit"), column(table, "arm"), column(table, "done")
+    strobe, pa = column(table, "strobe"), column(table, "xpix.pa")
+    half = vdd / 2
+
+    rises = crossings_or_fail(t, strobe, half, "rise", FUNCTION_STROBES)
+    falls = crossings_or_fail(t, strobe, half, "fall", FUNCTION_STROBES)
+
+    # trim: done rises after the fifth decision and before the next strobe
+    done_rise = first_crossing(t, done, half, "rise")
+    done_in_time = falls[TRIM_DECISIONS - 1] <= done_rise <= rises[TRIM_DECISIONS]
+    held = window(t, done, done_rise + 5e-9, t[-1])[1]
+    done_held = bool(np.min(held) > half)
+    code_time = rises[TRIM_DECISIONS] - 10e-9
+    code = 0
+    for bit in (4, 3, 2, 1, 0):
+        level = float(np.interp(code_time, t, column(table, f"thr{bit}")))
+        code = 2 * code + int(level > half)
+    fires_above = window(t, arm, rises[5], rises[6])[1].max() > half
+    quiet_below = window(t, arm, rises[6], falls[6] + 100e-9)[1].max() < half
+    trim_ok = done_in_time and done_held and fires_above and quiet_below
+
+    # quiet window: leakage alone
+    quiet_hit = window(t, hit, *QUIET)[1].max() < half
+    quiet_arm = window(t, arm, *QUIET)[1].max() < half
+
+    # one edge for each charge, the wider for the larger one
+    widths, gains, edges = [], [], []
+    lowest = None
+    for charge, start, stop in CHARGES:
+        edges.append(count_edges(t, hit, half, "rise", start, stop))
+        rise = first_crossing(t, hit, half, "rise", after=start, before=stop)
+        fall = first_crossing(t, hit, half, "fall", after=rise, before=stop)
+        widths.append(fall - rise)
+        gain, lowest = pulse_gain(t, pa, charge, start, vdd)
+        gains.append(gain)
+    one_edge = all(count == 1 for count in edges)
+    wider = widths[1] > widths[0]
+    linearity = abs(gains[1] / gains[0] - 1)
+
+    ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY
+    hit_times = [first_crossing(t, hit, half, "rise", after=start) - start for _, start, _ in CHARGES]
+    return {
+        "ok": int(ok),
+        "trim_ok": int(trim_ok),
+        "trim_code": code,
+        "hit_2p4fc_ns": hit_times[0] * 1e9,
+        "hit_20fc_ns": hit_times[1] * 1e9,
+        "width_2p4fc_ns": widths[0] * 1e9,
+        "width_20fc_ns": widths[1] * 1e9,
+        "gain_2p4fc_mv_per_fc": gains[0] * 1e-12,
+        "gain_20fc_mv_per_fc": gains[1] * 1e-12,
+        "gain_change_pct": linearity * 100,
+        "pa_min_mv": lowest * 1e3,
+    }
+
+
+def crossings_or_fail(t, v, level, edge, expected):
+    times = crossings(t, v, level, edge)
+    if times.size != expected:
+        raise MeasureError(f"{times.size} {edge} edges of the strobe, expected {expected}")
+    return times
+
+
+# NOISE FIGURES
+
+def noise_rms(path):
+    table = read_wrdata(path)
+    return figures.rms_from_density(column(table, "frequency"), column(table, "onoise_spectrum"))
+
+
+def jitter(folder):
+    vdd = supply()
+    start = read_meta(folder / "jitter_meta.txt")["tq"]
+    timing = hit_timing(read_wrdata(folder / "jitter_tran.txt"), start, vdd)
+    noise = noise_rms(folder / "jitter_noise.txt")
+    return {
+        "jitter_ps": figures.jitter(noise, timing["slope"]) * 1e12,
+        "noise_zcd_mv": noise * 1e3,
+        "slope_zcd_mv_per_ns": abs(timing["slope"]) * 1e-6,
+        "slope_filter_mv_per_ns": abs(timing["slope_filter"]) * 1e-6,
+        "crossing_ns": timing["crossing"] * 1e9,
+    }
+
+
+def enc(folder):
+    meta = read_meta(folder / "enc_meta.txt")
+    table = read_wrdata(folder / "enc_tran.txt")
+    t, pa = column(table, "time"), column(table, "xpix.pa")
+    _, base = window(t, pa, meta["tq"] - 5e-9, meta["tq"])
+    _, pulse = window(t, pa, meta["tq"], t[-1])
+    peak = float(np.mean(base) - np.min(pulse))
+    noise = noise_rms(folder / "enc_noise.txt")
+    return {
+        "enc_e": figures.enc(noise, peak, meta["charge"]),
+        "noise_pa_mv": noise * 1e3,
+        "gain_mv_per_fc": peak / meta["charge"] * 1e-12,
+    }
+
+
+def leakwalk(folder):
+    vdd = supply()
+    start = read_meta(folder / "leakwalk_meta.txt")["tq"]
+    times = {leak: hit_timing(read_wrdata(folder / f"leakwalk_{leak}na.txt"), start, vdd)["hit"]
+             for leak in (0, 700)}
+    return {
+        "leak_walk_ps": abs(times[700] - times[0]) * 1e12,
+        "hit_0na_ns": times[0] * 1e9,
+        "hit_700na_ns": times[700] * 1e9,
+    }
+
+
+# MAIN
+
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m auccfd_measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* BENCH BIAS CURRENTS
+ipa vdd ib_pa 10u
+rpa vdd ib_pa 10meg
+iamp vdd ib_amp 10u
+ramp vdd ib_amp 10meg
+idisc vdd ib_disc 10u
+rdisc vdd ib_disc 10meg
+ifb vdd ib_fb 0.1u
+rfb vdd ib_fb 10meg
+idac vdd ib_dac 0.1u
+rdac vdd ib_dac 10meg
+
+* SENSOR
+* 300 um pixel on 200 um silicon with its bump; holes flow into the input
+csensor in 0 200f
+ileak 0 in dc {ileak}
+isignal 0 in pwl(0 0 {tq} 0 {tq + 10p} {2 * charge / 3n} {tq + 3n} 0)
+
+* PIXEL
+xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
++ ib_pa ib_amp ib_disc ib_fb ib_dac vdd 0 auccfd_pixel
+
+* OUTPUT LOADS
+chit hit 0 20f
+xhitload hit_b hit vdd 0 sg13g2_inv_1
+carm arm 0 20f
+xarmload arm_b arm vdd 0 sg13g2_inv_1

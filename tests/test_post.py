@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from auccfd_measure import post
+from auccfd_measure.wave import MeasureError
+
+VDD = 1.2
+START = 10e-9
+
+
+def edge(t, when, vdd=VDD, rise=100e-12):
+    return vdd * np.clip((t - when) / rise + 0.5, 0, 1)
+
+
+def pixel_record(path, hit_at, cross_at, arm_at, underdrive):
+    """A charge's waveforms: hit and arm edges, and a bipolar CFD signal crossing at cross_at."""
+    t = np.arange(0, 30e-9, 5e-12)
+    # filter output: a positive lobe up to the crossing, then a negative one held at its peak
+    lobe = cross_at - START
+    shape = np.where(t > START, np.sin(np.pi * (t - START) / lobe), 0.0)
+    shape = np.where(t > cross_at + lobe / 2, -1.0, shape)
+    filtered = underdrive * shape
+    amplified = 30 * filtered
+    columns = {
+        "time": t,
+        "v(hit)": edge(t, hit_at),
+        "v(arm)": edge(t, arm_at),
+        "v(xpix.zp)": 0.85 + amplified / 2,
+        "v(xpix.zn)": 0.85 - amplified / 2,
+        "v(xpix.dp)": 0.65 + filtered / 2,
+        "v(xpix.dn)": 0.65 - filtered / 2,
+    }
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (tmp_path / "walk_meta.txt").write_text(f"tq {START}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [(4.1, 3.7, 3.9, 3.8, 3.75), (3.7, 4.1, 3.75, 3.9, 3.8)])
+def test_walk_is_the_spread_of_hit_times(folder, order):
+    for charge, hit in zip(post.WALK_CHARGES, order):
+        pixel_record(folder / f"walk_q{charge}.txt", START + hit * 1e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3 * charge / 2)
+    values = post.walk(folder)
+    assert values["walk_ps"] == pytest.approx(400, abs=1)
+    assert values["hit_2fc_ns"] == pytest.approx(order[0], abs=1e-3)
+
+
+def test_walk_reports_crossing_underdrive_and_lead(folder):
+    for charge in post.WALK_CHARGES:
+        pixel_record(folder / f"walk_q{charge}.txt", START + 3.8e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3 * charge / 2)
+    values = post.walk(folder)
+    assert values["crossing_2fc_ns"] == pytest.approx(3.5, abs=0.01)
+    assert values["underdrive_2fc_mv"] == pytest.approx(4.0, abs=0.05)
+    assert values["arm_lead_2fc_ns"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_walk_with_a_charge_missing_fails(folder):
+    for charge in post.WALK_CHARGES[:-1]:
+        pixel_record(folder / f"walk_q{charge}.txt", START + 3.8e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3)
+    with pytest.raises(MeasureError):
+        post.walk(folder)
+
+
+def test_walk_without_a_hit_fails(folder):
+    for charge in post.WALK_CHARGES:
+        pixel_record(folder / f"walk_q{charge}.txt", 100e-9, START + 3.5e-9, START + 2.0e-9, 4e-3)
+    with pytest.raises(MeasureError):
+        post.walk(folder)
+
+
+@pytest.mark.parametrize("times", [(3.8, 3.95), (3.95, 3.8)])
+def test_leakage_walk_in_both_orders(folder, times):
+    (folder / "leakwalk_meta.txt").write_text(f"tq {START}\n")
+    for leak, hit in zip((0, 700), times):
+        pixel_record(folder / f"leakwalk_{leak}na.txt", START + hit * 1e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3)
+    assert post.leakwalk(folder)["leak_walk_ps"] == pytest.approx(150, abs=1)
+
+
+def test_garbled_meta_fails(folder):
+    (folder / "walk_meta.txt").write_text("tq ten\n")
+    with pytest.raises(MeasureError):
+        post.walk(folder)
+
+
+def test_main_fails_without_supply(folder, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["walk"]) == 1
+    assert capsys.readouterr().out == ""
