@@ -213,9 +213,42 @@ def leakwalk(folder):
     }
 
 
+# LOOP GAINS
+
+def loop_gain(path):
+    table = read_wrdata(path)
+    return column(table, "frequency"), column(table, "loop_re") + 1j * column(table, "loop_im")
+
+
+def pm(folder):
+    margin, crossing = figures.phase_margin(*loop_gain(folder / "pm_loop.txt"))
+    return {"pm_deg": margin, "pm_crossing_mhz": crossing * 1e-6}
+
+
+SERVO_LEAKAGES = (0, 7, 70, 300, 700)
+
+
+def loops(folder):
+    offset_margin, offset_crossing = figures.phase_margin(*loop_gain(folder / "loops_offset.txt"))
+    out = {"offset_pm_deg": offset_margin, "offset_crossing_khz": offset_crossing * 1e-3}
+    margins = {}
+    for leak in SERVO_LEAKAGES:
+        freq, loop = loop_gain(folder / f"loops_servo_{leak}na.txt")
+        peak = float(np.max(np.abs(loop)))
+        if peak <= 1 and leak != SERVO_LEAKAGES[-1]:
+            # below unity everywhere: no crossing, nothing to lose margin on
+            out[f"servo_peak_gain_{leak}na"] = peak
+            continue
+        margins[leak], crossing = figures.phase_margin(freq, loop)
+        out[f"servo_pm_{leak}na_deg"] = margins[leak]
+        out[f"servo_crossing_{leak}na_khz"] = crossing * 1e-3
+    out["servo_pm_deg"] = min(margins.values())
+    return out
+
+
 # MAIN
 
-BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk}
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops}
 
 
 def main(argv=None):

@@ -34,8 +34,9 @@ set num_threads=1
 save vdd vdd#branch
 tran 1n 2u 1u
 
-* supply current includes the bench bias sources, which hang from vdd
-let total = -vdd#branch
+* BENCH CURRENTS COUNT AT VDD
+* three 10 uA and two 0.1 uA sources, whose value is their current
+let total = -vdd#branch + 30.2e-6
 meas tran supply_a avg total from=1.2u to=2u
 meas tran supply_v avg v(vdd) from=1.2u to=2u
 let power_uw = supply_a * supply_v * 1e6

@@ -1,2 +1,76 @@
 .subckt auccfd_zcd zp zn arm hit vdd vss nb_disc
+
+* THRESHOLD REFERENCE
+* The taps sit near the input common mode, so the threshold pair has the headroom of the signal pair.
+* The mux returns the threshold pair to a tap 8 mV below xref, not to xref itself. The comparator then
+* returns 8 mV before the zero crossing, which cancels most of its slope-dependent lag between 2 and 20 fC.
+xtref yref nb_disc vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3 uA through the divider
+xrtop vdd xref vdd rppd w=0.5u l=230u ; 120k drops 0.3 V to the input common mode
+xrret xref xret vdd rppd w=0.5u l=4.88u ; 2.6k, return tap
+xrthr xret yref vdd rppd w=0.5u l=19.52u ; 10.4k, with xrret sets the 40 mV threshold
+
+* THRESHOLD MUX
+* The gate is switched between taps rather than the resistor shorted, so no current flows in the on switch.
+xmuxy gb trig yref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle, threshold applied
+xmuxx gb trigb xret vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fired, return tap
+
+* INPUT PAIRS
+xsig1 on zp tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; weak inversion at 0.63 V common mode, ss_cold
+xsig2 op zn tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xsig1
+xthr1 on gb tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; copy of the signal pair, so the threshold is a plain voltage
+xthr2 op xref tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xthr1
+xtsig tsig nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail, 6 uA nominal plus the drain 0.2 V above the diode
+xtthr tthr nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
+xrlp vdd on vdd rppd w=0.5u l=48u ; 25k, 0.2 V drop keeps the next pair in saturation
+xrln vdd op vdd rppd w=0.5u l=48u ; matched to xrlp
+
+* SECOND GAIN STAGE
+xamp1 an op tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divides the converter offset by its gain
+xamp2 ap on tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xamp1
+xtamp tamp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
+xrap vdd ap vdd rppd w=0.5u l=48u ; 25k, same drop as the first stage
+xran vdd an vdd rppd w=0.5u l=48u ; matched to xrap
+
+* DIFFERENTIAL TO CMOS
+* At balance the gate of xcs sits at the diode voltage. With twice the diode width and the tail current in
+* its sink, xcs trips at zero input at every corner, and no inverter threshold enters the decision.
+* The return to rest at the zero crossing turns the mirror on, which is the fast direction.
+xcmp1 o1 ap tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, its offset is divided by the first two gains
+xcmp2 dd an tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xcmp1
+xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
+xld dd dd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode
+xlo o1 dd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror, equal to the diode
+xcs cmp o1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the diode for twice its current
+xsk cmp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA, flows only while fired
+
+* BUFFERS
+xbfn trigb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xbfp trigb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xtgn trig trigb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xtgp trig trigb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+
+* HIT LATCH
+* seen = arm and (trig or seen), hit = arm and ((trigb and seen) or hit)
+* hit sets on the return edge only after seen has caught the underdrive, and arm low clears both.
+xsn1 seenb arm sx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, doubled
+xsn2 sx trig vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, doubled
+xsn3 sx seen vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, doubled
+xsp1 seenb arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; single device to vdd
+xsp2 seenb trig sy vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, doubled
+xsp3 sy seen vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, doubled
+xsin seen seenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xsip seen seenb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xhn1 hitb arm hx vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
+xhn2 hx trigb hz vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
+xhn3 hz seen vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
+xhn4 hx hit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; hold path, two in series
+xhp1 hitb arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; single device to vdd
+xhp2 hitb hit hy vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series with the parallel pair
+xhp3 hy trigb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parallel pair
+xhp4 hy seen vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parallel pair
+
+* OUTPUT
+xhon hit hitb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives 20 fF and one inverter
+xhop hit hitb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
+
 .ends auccfd_zcd

@@ -1,0 +1,56 @@
+pm: preamplifier loop gain with the sensor and its real loads
+.param ileak=0 vac=0 iac=0
+.include cells/auccfd_csa.spice
+.include cells/auccfd_cfd.spice
+.include cells/auccfd_postamp.spice
+.include cells/auccfd_zcd.spice
+.include cells/auccfd_arm.spice
+.include cells/auccfd_inject.spice
+.include cells/auccfd_bias.spice
+
+* SUPPLY AND BENCH BIAS
+vdd vdd 0 {vdd}
+ipa 0 ib_pa 10u
+rpa ib_pa 0 10meg
+iamp 0 ib_amp 10u
+ramp ib_amp 0 10meg
+idisc 0 ib_disc 10u
+rdisc ib_disc 0 10meg
+ifb 0 ib_fb 0.1u
+rfb ib_fb 0 10meg
+idac 0 ib_dac 0.1u
+rdac ib_dac 0 10meg
+
+* SENSOR
+csensor in 0 200f
+ileak 0 in dc {ileak}
+
+* PREAMPLIFIER, LOOP BROKEN AT PA
+* Middlebrook's double injection between the output devices and the feedback network
+xcore in pa_amp pa vgf vdd 0 ib_pa ib_fb auccfd_csa_core
+vprobe pa_amp pa dc 0 ac {vac}
+iprobe 0 pa dc 0 ac {iac}
+xfeedback in pa vgf auccfd_csa_feedback
+.include benches/loads.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pa) v(pa_amp) vprobe#branch
+alterparam vac=1
+reset
+ac dec 40 1k 100g
+let tv = -v(pa_amp) / v(pa)
+set tvplot = $curplot
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 100g
+let ti = -i(vprobe) / (i(vprobe) + 1)
+let loop = ({$tvplot}.tv * ti - 1) / ({$tvplot}.tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata pm_loop.txt loop_re loop_im
+.endc
+.end
