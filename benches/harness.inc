@@ -17,7 +17,7 @@ rdac ib_dac 0 10meg
 * 300 um pixel on 200 um silicon with its bump; holes flow into the input
 csensor in 0 200f
 ileak 0 in dc {ileak}
-isignal 0 in pwl(0 0 {tq} 0 {tq + 10p} {2 * charge / 3n} {tq + 3n} 0)
+isignal 0 in dc 0 ac 1 pwl(0 0 {tq} 0 {tq + 10p} {2 * charge / 3n} {tq + 3n} 0)
 
 * PIXEL
 xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm

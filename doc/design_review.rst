@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added four cases, which we checked with the shortest simulation that could show each. Each row gives the failing case, its severity, what was done, and the test or run that covers it now. "Run" names a bench of ``signoff/auccfd.toml`` and the corner it ran at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 10 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The CFD ladder is not a delay line
+     - With an Elmore delay of 2.9 ns and f = 0.3, the 2 fC crossing fell at 2.1 to 2.8 ns, the underdrive was 1.6 to 2.0 mV and the slope 3.4 mV/ns, so no threshold fitted between noise and underdrive.
+     - Blocks walk
+     - f = 0.5 as a MIM ratio, Cf = 80 fF, targets of 3.0 to 4.5 ns crossing, 3.5 mV underdrive, 3.8 mV/ns slope and 0.4 mV filter noise.
+     - ``walk`` prints crossing time, 2 fC underdrive and arming lead; ``jitter`` row.
+   * - The reset transistor cannot carry 700 nA
+     - At ss_cold a PMOS reset has 0.05 to 0.15 V of overdrive; sized for 700 nA the 2.4 fC crossing moved 190 to 420 ps, sized for 300 kohm it saturated and ``pa`` ran to the rail.
+     - Blocks leak_walk and linearity
+     - A slow servo sinks the leakage at ``in``; the reset carries only the signal at about 1.2 Mohm.
+     - ``leak_walk`` row, ``servo_pm`` row, ``function`` at 700 nA with lowest ``pa`` and gain change printed.
+   * - Unshaped ENC exceeded 250 e-
+     - kT/Cf of 137 to 146 e- at 100 fF plus over 200 e- of series noise gave 253 to 270 e-.
+     - Blocks enc
+     - Cf = 80 fF, 180 uA input branch, slower rise; the definition and the 250 e- limit stay.
+     - ``enc`` row.
+   * - Arming could not lead the 2 fC crossing
+     - ``pa`` passes 1 fC at 1.2 to 1.4 ns and three slow stages needed 40 to 110 uA.
+     - Blocks walk
+     - Later crossing (finding 1), at least 35 uA for the comparator, 0.1 uA DAC unit into 10 kohm, lead of at least 0.5 ns.
+     - ``walk`` prints the arming lead at 2 fC; walk at 2 fC.
+   * - The offset loop injected into a node with no DC path
+     - ``dn`` returned to ``pa`` through about 1 Gohm: a pole near 1.6 kHz gave about 1 degree of margin and the pair's current settled the post-amplifier 0.3 V off.
+     - Blocks the operating point
+     - The loop's current goes into the first stage's rppd loads with matched sinks; the filter outputs are AC coupled at a fixed common mode.
+     - ``offset_loop_pm`` row.
+   * - A leakage step in the function bench fires a hit
+     - Switching 700 nA on slews ``pa`` like a 2 fC signal.
+     - False failures
+     - The function bench starts from an operating point that holds 700 nA and never switches leakage.
+     - Structure of ``benches/function.sp``.
+   * - A trim search on a crossing measure reads a silent trial as fired
+     - A failed ``meas ... when`` keeps its old value, so the search keeps every later bit and ends near code 31.
+     - Blocks walk
+     - Each trial decides on the largest ``v(arm)`` after a fresh start.
+     - ``tests/test_trim.py`` runs the benches' search on a stand-in whose switching code is known.
+   * - CI time was underestimated
+     - 3.9 ms a step for 150 PSP devices made a 1.8 us run at 10 ps steps cost about 700 s.
+     - Costs time
+     - Short transients from the operating point, growing steps, saved nodes only, 5 walk samples.
+     - CI time recorded in the README.
+   * - The 20 fC swing is 278 mV, not 220 mV
+     - At ss_cold with Cf at -10%, 20 fC pulls ``pa`` from 0.53 V to 0.252 V, where a sink needing 0.25 V compresses the pulse, and no row checked linearity.
+     - Blocks linearity at ss_cold
+     - The swing is budgeted at 278 mV and the sink is sized for 0.20 V; ``function.ok`` fails when the gain at 20 fC differs from that at 2.4 fC by more than 3%.
+     - ``function`` prints ``gain_change_pct`` and ``pa_min_mv``.
+   * - The strobe edge that samples the caught arm edge also clears it
+     - The search clock passes an inverter and a tree after the falling strobe while the clear acts at once, so a routed netlist can read 0 on every bit and end at code 0; RTL simulation can't show it.
+     - Blocks trim after the flow
+     - Two catch flip-flops take turns; the one sampled at a strobe edge is cleared only by the phase register that moves on that same edge, so the clear always follows the sample by a register delay.
+     - ``tests/test_trim.py`` in d_cosim; the flow's hold check on this path is not built yet and stands in the pending list.
+   * - Leakage noise breaks the zero-crossing threshold budget
+     - Shot noise of 700 nA through 1.2 Mohm and 80 fF adds about 0.47 mV at the filter output, so the 2 fC margin falls to about 2 sigma.
+     - Loses 2 fC hits at 700 nA
+     - The threshold is set low, since arming blocks idle firings.
+     - See the pending list for the noise-margin check.
+   * - The servo phase margin row states no leakage
+     - The sink's gm grows with leakage, so a bench without leakage reports nearly 90 degrees while the loop at 700 nA crosses near the reset pole.
+     - Blocks servo_pm within range
+     - A degenerated sink flattens the gm; the loops bench sweeps 0 to 700 nA and reports the lowest margin.
+     - ``servo_pm`` row.

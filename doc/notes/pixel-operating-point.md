@@ -1,0 +1,7 @@
+# Pixel operating point
+
+The first walk run of the whole pixel at tt lost most trim trials. The operating point failed for some threshold codes (2, 8, 12, 23 in a sweep of all 32), and for code 8 Newton settled in a false state with `dp` at 0.57 V, the post-amplifier saturated and `arm` high. The last iterate held NaN on every node. The pixel has several nodes held only by MOS pseudo-resistors of 100 Mohm to 1 Gohm (filter outputs, arming input, servo integrator), and gmin stepping from the default 1e-12 S lets them wander far enough for a model evaluation to return NaN.
+
+With `rshunt=1e12` and `gmin=1e-15` all 32 codes converged, but the function bench still failed. Its trim logic puts XSPICE bridges and d_cosim into the circuit, and with them present every stepping method of the transient operating point failed; the same netlist with plain sources on the threshold pins converged. With `rshunt=1e11` the function bench converges at tt, so every simulation in `signoff/auccfd.toml` now sets `rshunt=1e11 gmin=1e-15`.
+
+The shunt draws at most 13 pA from a node. That moves the filter outputs by about 2.4 mV in common mode (both sides alike), the arming input by about 0.7 mV, which the trim removes, and loads the servo integrator to a DC gain of about 15000. The smallest designed current is the 10 nA servo tail. The shunt's thermal noise current at the input is 300 times below that of the 1.2 Mohm reset.
