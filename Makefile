@@ -6,9 +6,17 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all rtl lint test signoff function sim clean
+.PHONY: all deps rtl lint test signoff function sim clean
 
 all: rtl
+
+# PYTHON PACKAGES
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # TRIM LOGIC FOR D_COSIM
 # vlnggen names its library after the first .v file; with .sv sources it writes ".so"
@@ -25,20 +33,20 @@ lint:
 	verilator --lint-only -Wall --top-module auccfd_trim_cosim $(TRIM_SOURCES)
 
 # TESTS AND SIGN-OFF
-test: rtl lint
+test: deps rtl lint
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
-signoff: rtl
+signoff: deps rtl
 	signoff run signoff/auccfd.toml
 
-function: rtl
+function: deps rtl
 	signoff sim signoff/auccfd.toml function --corner tt
 
-sim: rtl
+sim: deps rtl
 	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER)
 
 clean:

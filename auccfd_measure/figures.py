@@ -29,6 +29,13 @@ def rms_from_density(freq, density):
     return float(np.sqrt(trapezoid(density ** 2, freq)))
 
 
+def shot_density(current):
+    """Shot noise current density in A/sqrt(Hz) of a DC current."""
+    if current < 0:
+        raise MeasureError("a shot-noise current must not be negative")
+    return float(np.sqrt(2 * ELECTRON * current))
+
+
 def jitter(noise_rms, slope):
     """Timing jitter as the rms noise over the slope at the crossing."""
     if not np.isfinite(slope) or slope == 0:

@@ -40,16 +40,11 @@ def supply():
 
 # HIT TIMING
 
-def hit_timing(table, start, vdd):
-    """Hit time, zero crossing, underdrive and arming lead of one charge, times from start."""
+def crossing_timing(table, start):
+    """Zero crossing, underdrive and slopes of one charge, times from start."""
     t = column(table, "time")
-    hit = column(table, "hit")
-    arm = column(table, "arm")
     filtered = column(table, "xpix.dp") - column(table, "xpix.dn")
     amplified = column(table, "xpix.zp") - column(table, "xpix.zn")
-
-    hit_time = first_crossing(t, hit, vdd / 2, "rise", after=start)
-    arm_time = first_crossing(t, arm, vdd / 2, "rise", after=start)
 
     # zero crossing: the first negative-going one after the underdrive's peak
     _, baseline = window(t, amplified, start - 2e-9, start)
@@ -59,13 +54,21 @@ def hit_timing(table, start, vdd):
     crossing = first_crossing(t, amplified, float(np.mean(baseline)), "fall", after=peak_time)
     _, fw = window(t, filtered, start, crossing)
     return {
-        "hit": hit_time - start,
         "crossing": crossing - start,
         "underdrive": float(np.max(fw) - np.mean(filtered_base)),
-        "lead": crossing - arm_time,
         "slope_filter": slope_at(t, filtered, crossing, 50e-12),
         "slope": slope_at(t, amplified, crossing, 50e-12),
     }
+
+
+def hit_timing(table, start, vdd):
+    """Hit time and arming lead of one charge, with its crossing figures."""
+    t = column(table, "time")
+    out = crossing_timing(table, start)
+    out["hit"] = first_crossing(t, column(table, "hit"), vdd / 2, "rise", after=start) - start
+    arm_time = first_crossing(t, column(table, "arm"), vdd / 2, "rise", after=start) - start
+    out["lead"] = out["crossing"] - arm_time
+    return out
 
 
 def walk(folder):
@@ -173,9 +176,8 @@ def noise_rms(path):
 
 
 def jitter(folder):
-    vdd = supply()
     start = read_meta(folder / "jitter_meta.txt")["tq"]
-    timing = hit_timing(read_wrdata(folder / "jitter_tran.txt"), start, vdd)
+    timing = crossing_timing(read_wrdata(folder / "jitter_tran.txt"), start)
     noise = noise_rms(folder / "jitter_noise.txt")
     return {
         "jitter_ps": figures.jitter(noise, timing["slope"]) * 1e12,
@@ -246,9 +248,32 @@ def loops(folder):
     return out
 
 
+def margin(folder):
+    meta = read_meta(folder / "margin_meta.txt")
+    noise = read_wrdata(folder / "margin_noise.txt")
+    freq = column(noise, "frequency")
+    output = column(noise, "onoise_spectrum")
+    gain = output / column(noise, "inoise_spectrum")
+    shot = figures.rms_from_density(freq, gain * figures.shot_density(meta["leakage"]))
+    total = float(np.hypot(figures.rms_from_density(freq, output), shot))
+    table = read_wrdata(folder / "margin_tran.txt")
+    t = column(table, "time")
+    amplified = column(table, "xpix.zp") - column(table, "xpix.zn")
+    _, base = window(t, amplified, meta["tq"] - 2e-9, meta["tq"])
+    _, pulse = window(t, amplified, meta["tq"], meta["tq"] + 15e-9)
+    underdrive = float(np.max(pulse) - np.mean(base))
+    return {
+        "margin_sigma": (underdrive - meta["threshold"]) / total,
+        "threshold_mv": meta["threshold"] * 1e3,
+        "underdrive_2fc_mv": underdrive * 1e3,
+        "noise_700na_mv": total * 1e3,
+        "shot_noise_mv": shot * 1e3,
+    }
+
+
 # MAIN
 
-BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops}
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin}
 
 
 def main(argv=None):

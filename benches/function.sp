@@ -27,13 +27,13 @@ rdly0 dly0_src dly0 1k
 
 * TRIM LOGIC
 .model trim d_cosim simulation="$ROOT/build/trim/auccfd_trim.so"
-.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2} input_load=3f
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 ain [arm trim_start strobe] [arm_d start_d strobe_d] todigital
 atrim [arm_d start_d strobe_d] [~done_d ~thr4_d ~thr3_d ~thr2_d ~thr1_d ~thr0_d] trim
 aout [done_d thr4_d thr3_d thr2_d thr1_d thr0_d] [done_b thr4_b thr3_b thr2_b thr1_b thr0_b] toanalog
 
-* bridges drive kit inverters, which drive the pixel
+* bridges drive kit inverters, which drive the pixel; a bridge input weighs as much as a kit gate
 xdone done done_b vdd 0 sg13g2_inv_1
 xthr4 thr4 thr4_b vdd 0 sg13g2_inv_1
 xthr3 thr3 thr3_b vdd 0 sg13g2_inv_1

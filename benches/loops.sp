@@ -1,25 +1,8 @@
 loops: offset loop of the post-amplifier and leakage servo of the preamplifier
 .param ileak=0 vsac=0 isac=0 vdiff=0
-.include cells/auccfd_csa.spice
-.include cells/auccfd_cfd.spice
-.include cells/auccfd_postamp.spice
-.include cells/auccfd_zcd.spice
-.include cells/auccfd_arm.spice
-.include cells/auccfd_inject.spice
-.include cells/auccfd_bias.spice
+.include benches/cells.inc
 
-* SUPPLY AND BENCH BIAS
-vdd vdd 0 {vdd}
-ipa 0 ib_pa 10u
-rpa ib_pa 0 10meg
-iamp 0 ib_amp 10u
-ramp ib_amp 0 10meg
-idisc 0 ib_disc 10u
-rdisc ib_disc 0 10meg
-ifb 0 ib_fb 0.1u
-rfb ib_fb 0 10meg
-idac 0 ib_dac 0.1u
-rdac ib_dac 0 10meg
+.include benches/supply.inc
 
 * SENSOR
 csensor in 0 200f

@@ -108,3 +108,13 @@ def test_mean_power_of_a_square_current():
     t = np.linspace(0, 2e-6, 2001)
     current = np.where(t < 1e-6, 400e-6, 500e-6)
     assert figures.mean_power(t, current, 1.2, 1e-6, 2e-6) == pytest.approx(600e-6, rel=1e-3)
+
+
+def test_shot_noise_of_700_na():
+    # 2 q I = 2.24e-25 A^2/Hz
+    assert figures.shot_density(700e-9) ** 2 == pytest.approx(2 * 1.602176634e-19 * 700e-9)
+
+
+def test_negative_shot_current_fails():
+    with pytest.raises(MeasureError):
+        figures.shot_density(-1e-9)

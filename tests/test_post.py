@@ -99,3 +99,20 @@ def test_main_fails_without_supply(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert post.main(["walk"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_margin_adds_shot_noise_through_the_input_gain(folder):
+    freq = np.linspace(1e4, 1e10, 2001)
+    output = np.full(freq.size, 1e-7)             # 10 mV over the band
+    gain = 1e5                                    # V/A from the input current to zp - zn
+    with open(folder / "margin_noise.txt", "w") as handle:
+        handle.write("frequency onoise_spectrum inoise_spectrum\n")
+        np.savetxt(handle, np.column_stack([freq, output, output / gain]))
+    (folder / "margin_meta.txt").write_text(f"threshold 0.04\ntq {START}\nleakage 700e-9\n")
+    pixel_record(folder / "margin_tran.txt", START + 5e-9, START + 3.5e-9, START + 2e-9, 100e-3 / 30)
+    values = post.margin(folder)
+    shot = gain * np.sqrt(2 * 1.602176634e-19 * 700e-9) * np.sqrt(1e10 - 1e4)
+    total = np.hypot(1e-7 * np.sqrt(1e10 - 1e4), shot)
+    assert values["shot_noise_mv"] == pytest.approx(shot * 1e3, rel=1e-6)
+    assert values["underdrive_2fc_mv"] == pytest.approx(100, rel=1e-3)
+    assert values["margin_sigma"] == pytest.approx(0.06 / total, rel=1e-3)
