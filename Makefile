@@ -1,6 +1,7 @@
 PYTHON ?= python3
 BENCH ?= walk
 CORNER ?= tt
+SAMPLES ?=
 VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
@@ -35,6 +36,8 @@ lint:
 # TESTS AND SIGN-OFF
 test: deps rtl lint
 	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
@@ -47,7 +50,7 @@ function: deps rtl
 	signoff sim signoff/auccfd.toml function --corner tt
 
 sim: deps rtl
-	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 clean:
 	rm -rf build

@@ -55,8 +55,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - The 20 fC swing is 278 mV, not 220 mV
      - At ss_cold with Cf at -10%, 20 fC pulls ``pa`` from 0.53 V to 0.252 V, where a sink needing 0.25 V compresses the pulse, and no row checked linearity.
      - Blocks linearity at ss_cold
-     - The swing is budgeted at 278 mV and the sink is sized for 0.20 V; ``function.ok`` fails when the gain at 20 fC differs from that at 2.4 fC by more than 3%.
-     - ``function`` prints ``gain_change_pct`` and ``pa_min_mv``.
+     - The swing is budgeted at 278 mV and the load's cascode pair is sized to stay saturated down to about 0.20 V; ``function.ok`` fails when the gain at 20 fC differs from that at 2.4 fC by more than 3%.
+     - ``function`` at every corner: gain change 0.2 to 2.2%, lowest ``pa`` 266 mV at ss_cold.
    * - The strobe edge that samples the caught arm edge also clears it
      - The search clock passes an inverter and a tree after the falling strobe while the clear acts at once, so a routed netlist can read 0 on every bit and end at code 0; RTL simulation can't show it.
      - Blocks trim after the flow
@@ -65,10 +65,10 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - Leakage noise breaks the zero-crossing threshold budget
      - Shot noise of 700 nA through 1.2 Mohm and 80 fF adds about 0.47 mV at the filter output, so the 2 fC margin falls to about 2 sigma.
      - Loses 2 fC hits at 700 nA
-     - The threshold is set low, since arming blocks idle firings.
-     - See the pending list for the noise-margin check.
+     - Open. The threshold is already low (40 mV at the discriminator input, about 1.6 mV at the filter output), but the margin is 3.0 sigma at tt against the 4 sigma we require; the underdrive or the comparator's speed has to grow.
+     - Project row ``zcd_noise_margin`` from the ``margin`` bench: .noise at 700 nA with the servo sink in the circuit, plus the leakage's shot noise through the input's transfer; listed as pending.
    * - The servo phase margin row states no leakage
      - The sink's gm grows with leakage, so a bench without leakage reports nearly 90 degrees while the loop at 700 nA crosses near the reset pole.
      - Blocks servo_pm within range
-     - A degenerated sink flattens the gm; the loops bench sweeps 0 to 700 nA and reports the lowest margin.
-     - ``servo_pm`` row.
+     - A degenerated sink flattens the gm; the ``loops`` bench sweeps 0, 7, 70, 300 and 700 nA and reports the lowest margin.
+     - ``servo_pm`` row at every corner: lowest 83.9 degrees (ss_cold, 700 nA).

@@ -20,7 +20,24 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of commit 4f73fda on 2026-12-20 (`signoff run signoff/auccfd.toml`, from `.ci/run` on a clean clone), on schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk over five mismatch samples at each.
+
+| row | figure | worst | where | limit | status |
+|---|---|---|---|---|---|
+| function_tt, function | function.ok | 1 | every corner | at least 1 | met |
+| trim | function.trim_ok | 1 | every corner | at least 1 | met |
+| walk | walk.walk_ps | 1099 ps; 2 runs without a hit | ss_hot sample 3 | at most 800 ps | pending |
+| jitter | jitter.jitter_ps | 151.8 ps (119.7 at tt) | ss_hot | at most 150 ps | pending |
+| enc | enc.enc_e | 333 e- (296 at tt) | ff_hot | at most 250 e- | pending |
+| leak_walk | leakwalk.leak_walk_ps | 2.5 ps | ff_hot | at most 200 ps | met |
+| preamp_pm | pm.pm_deg | 96.2 deg | ss_hot | at least 55 deg | met |
+| offset_loop_pm | loops.offset_pm_deg | 84.2 deg | ss_cold | at least 60 deg | met |
+| servo_pm | loops.servo_pm_deg | 83.9 deg (0 to 700 nA) | ss_cold | at least 60 deg | met |
+| power | power.power_uw | 515 uW | tt | at most 650 uW | met |
+| zcd_noise_margin (our own row) | margin.margin_sigma | 2.70 sigma | ss_cold | at least 4 | pending |
+| arm_sigma, model_match, logic and flow rows | | not built | | | pending |
+
+Without mismatch the walk at tt is 33 ps, with the 2 fC zero crossing at 4.47 ns, 3.7 mV of underdrive at the filter output and arming 1.10 ns ahead of the crossing (`make sim BENCH=walk CORNER=tt SAMPLES=0`, run on the same sources as that CI run). At tt the function bench trims to code 11 at 700 nA, and its hit comes 5.75 ns after a 2.4 fC charge starts and 5.81 ns after a 20 fC one.
 
 The walk and jitter rows ask for the extracted core, which is not drawn yet, so they are judged on the schematic and that stands in `signoff/pending`. Every row that is not met, and every part not built yet, is listed there with its reason and best figure; `signoff run` prints that list.
 
@@ -33,11 +50,11 @@ make function     # the whole pixel with its trim logic at tt; prints trim_code,
 make test         # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=walk CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off of `signoff/auccfd.toml`. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
+`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where this first cut stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
 
-CI_TIME
+The whole CI (`.ci/run` on a clean clone, commit 4f73fda) took 15 minutes 14 seconds of wall time on 8 cores, 110 CPU minutes in all. On 2 cores it needs about an hour.
 
 ## Layout of the repository
 
