@@ -95,7 +95,8 @@ CHARGES = ((2.4e-15, 4.5e-6, 5.5e-6), (20e-15, 5.5e-6, 7.5e-6))
 LINEARITY = 0.03
 
 
-def pulse_gain(t, pa, charge, start, vdd):
+def pulse_gain(t, pa, charge, start):
+    """Drop of pa per charge from its baseline, and the lowest pa of the pulse."""
     _, base = window(t, pa, start - 100e-9, start)
     _, pulse = window(t, pa, start, start + 20e-9)
     return (float(np.mean(base)) - float(np.min(pulse))) / charge, float(np.min(pulse))
@@ -131,21 +132,21 @@ def function(folder):
     quiet_arm = window(t, arm, *QUIET)[1].max() < half
 
     # one edge for each charge, the wider for the larger one
-    widths, gains, edges = [], [], []
+    hit_times, widths, gains, edges = [], [], [], []
     lowest = None
     for charge, start, stop in CHARGES:
         edges.append(count_edges(t, hit, half, "rise", start, stop))
         rise = first_crossing(t, hit, half, "rise", after=start, before=stop)
         fall = first_crossing(t, hit, half, "fall", after=rise, before=stop)
+        hit_times.append(rise - start)
         widths.append(fall - rise)
-        gain, lowest = pulse_gain(t, pa, charge, start, vdd)
+        gain, lowest = pulse_gain(t, pa, charge, start)
         gains.append(gain)
     one_edge = all(count == 1 for count in edges)
     wider = widths[1] > widths[0]
     linearity = abs(gains[1] / gains[0] - 1)
 
     ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY
-    hit_times = [first_crossing(t, hit, half, "rise", after=start) - start for _, start, _ in CHARGES]
     return {
         "ok": int(ok),
         "trim_ok": int(trim_ok),
