@@ -8,8 +8,16 @@ set supply = "$&supply_now"
 setplot const
 let code = 0
 let weight = 16
-dowhile weight ge 1
-  let trial = code + weight
+let applied = 0
+dowhile applied eq 0
+
+  * a trial per bit, then one pass that applies the final code
+  if weight ge 1
+    let trial = code + weight
+  else
+    let trial = code
+    let applied = 1
+  end
   let bit4 = floor(trial / 16)
   let bit3 = floor(trial / 8) - 2 * floor(trial / 16)
   let bit2 = floor(trial / 4) - 2 * floor(trial / 8)
@@ -20,31 +28,22 @@ dowhile weight ge 1
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  alterparam strobe_on = 1
-  alterparam charge = 0
-  reset
-  tran 20p 60n
-  meas tran arm_peak max v(arm) from=10n to=60n
-  set arm_peak = "$&arm_peak"
-  setplot const
-  let arm_peak = $arm_peak
-  if arm_peak gt $supply / 2
-    let code = trial
-  end
-  destroy all
-  let weight = weight / 2
-end
 
-* FINAL CODE
-let bit4 = floor(code / 16)
-let bit3 = floor(code / 8) - 2 * floor(code / 16)
-let bit2 = floor(code / 4) - 2 * floor(code / 8)
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit0 = code - 2 * floor(code / 2)
-alterparam b4 = $&bit4
-alterparam b3 = $&bit3
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
+  if applied eq 0
+    alterparam strobe_on = 1
+    alterparam charge = 0
+    reset
+    tran 20p 60n
+    meas tran arm_peak max v(arm) from=10n to=60n
+    set arm_peak = "$&arm_peak"
+    setplot const
+    let arm_peak = $arm_peak
+    if arm_peak gt $supply / 2
+      let code = trial
+    end
+    destroy all
+    let weight = weight / 2
+  end
+end
 alterparam strobe_on = 0
 echo "trim_code = $&code"

@@ -67,25 +67,12 @@ def test_missing_file_fails(tmp_path):
         read_wrdata(tmp_path / "none.txt")
 
 
-def test_garbled_number_fails(tmp_path):
-    path = write(tmp_path / "a.txt", " time v(hit)\n 0 0\n 1e-9 1.2x\n")
+@pytest.mark.parametrize("text", [
+    " time v(hit)\n 0 0\n 1e-9 1.2x\n",           # garbled number
+    " time v(hit)\n 0 0\n 1e-9\n",                # short row
+    " time v(hit)\n",                              # header only
+    " time v(hit)\n 0 nan\n 1e-9 1.2\n",          # not a number
+])
+def test_malformed_file_fails(tmp_path, text):
     with pytest.raises(MeasureError):
-        read_wrdata(path)
-
-
-def test_short_row_fails(tmp_path):
-    path = write(tmp_path / "a.txt", " time v(hit)\n 0 0\n 1e-9\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path)
-
-
-def test_header_only_fails(tmp_path):
-    path = write(tmp_path / "a.txt", " time v(hit)\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path)
-
-
-def test_nan_fails(tmp_path):
-    path = write(tmp_path / "a.txt", " time v(hit)\n 0 nan\n 1e-9 1.2\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path)
+        read_wrdata(write(tmp_path / "a.txt", text))
