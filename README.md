@@ -20,7 +20,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-All figures below come from the CI run of commit 7a6b42c on 2026-12-20 (`signoff run signoff/auccfd.toml`, from `.ci/run` on a clean clone), on schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk over five mismatch samples at each.
+All figures below come from the CI run of commit fd184b8 on 2026-12-20 (`signoff run signoff/auccfd.toml`, from `.ci/run` on a clean clone), on schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk over five mismatch samples at each.
 
 | row | figure | worst | where | limit | status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ make test         # pytest, then signoff run on every configuration in signoff/
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where this first cut stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
 
-The whole CI (`.ci/run` on a clean clone, commit 7a6b42c) took 12 minutes 40 seconds of wall time on 8 cores, 90 CPU minutes in all. On 2 cores it needs about 50 minutes.
+The whole CI (`.ci/run` on a clean clone, commit fd184b8) took 11 minutes 7 seconds of wall time on 8 cores, 77 CPU minutes in all. On 2 cores it needs about 40 minutes.
 
 ## Layout of the repository
 
