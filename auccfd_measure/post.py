@@ -71,12 +71,57 @@ def hit_timing(table, start, vdd):
     return out
 
 
+# TRIM SEARCH RECORD
+
+TRIM_WEIGHTS = (16, 8, 4, 2, 1)
+TRIM_STOP = 60e-9
+
+
+def trim_code(path, vdd):
+    """Final code of a bench's trim search, after checking every trial and replaying the search."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0] != ["trial", "arm_peak", "arm_before", "t_end"]:
+        raise MeasureError(f"{path}: not a trim record")
+    rows, final = lines[1:-1], lines[-1] if len(lines) > 1 else []
+    if len(final) != 2 or final[0] != "code":
+        raise MeasureError(f"{path}: no final code")
+    if len(rows) != len(TRIM_WEIGHTS):
+        raise MeasureError(f"{path}: {len(rows)} trials, expected {len(TRIM_WEIGHTS)}")
+    code = 0
+    for number, (row, weight) in enumerate(zip(rows, TRIM_WEIGHTS), start=2):
+        try:
+            trial, peak, before, end = (float(value) for value in row)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if trial != code + weight:
+            raise MeasureError(f"{path}:{number}: trial {trial:g} where the search sets {code + weight}")
+        if peak < 0 or before < 0:
+            raise MeasureError(f"{path}:{number}: the trial's measure failed")
+        if end < TRIM_STOP * 0.999:
+            raise MeasureError(f"{path}:{number}: the trial's transient stopped at {end:.3g} s")
+        if before >= vdd / 2:
+            raise MeasureError(f"{path}:{number}: arm was high before the strobe")
+        if peak > vdd / 2:
+            code = int(trial)
+    try:
+        recorded = float(final[1])
+    except ValueError as error:
+        raise MeasureError(f"{path}: final code: {error}") from error
+    if recorded != code:
+        raise MeasureError(f"{path}: final code {recorded:g}, the trials give {code}")
+    return code
+
+
 def walk(folder):
     vdd = supply()
+    code = trim_code(folder / "walk_trim.txt", vdd)
     start = read_meta(folder / "walk_meta.txt")["tq"]
     results = {q: hit_timing(read_wrdata(folder / f"walk_q{q}.txt"), start, vdd) for q in WALK_CHARGES}
     hit_times = [results[q]["hit"] for q in WALK_CHARGES]
-    out = {"walk_ps": figures.spread(hit_times) * 1e12}
+    out = {"walk_ps": figures.spread(hit_times) * 1e12, "trim_code": code}
     for q in WALK_CHARGES:
         out[f"hit_{q}fc_ns"] = results[q]["hit"] * 1e9
     out["crossing_2fc_ns"] = results[2]["crossing"] * 1e9
@@ -206,6 +251,7 @@ def enc(folder):
 
 def leakwalk(folder):
     vdd = supply()
+    codes = {leak: trim_code(folder / f"leakwalk_trim_{leak}na.txt", vdd) for leak in (0, 700)}
     start = read_meta(folder / "leakwalk_meta.txt")["tq"]
     times = {leak: hit_timing(read_wrdata(folder / f"leakwalk_{leak}na.txt"), start, vdd)["hit"]
              for leak in (0, 700)}
@@ -213,6 +259,8 @@ def leakwalk(folder):
         "leak_walk_ps": abs(times[700] - times[0]) * 1e12,
         "hit_0na_ns": times[0] * 1e9,
         "hit_700na_ns": times[700] * 1e9,
+        "trim_code_0na": codes[0],
+        "trim_code_700na": codes[700],
     }
 
 

@@ -14,6 +14,7 @@ foreach leak 0 700
   let leak_amps = $leak * 1e-9
   alterparam ileak = $&leak_amps
   reset
+  set trim_record = leakwalk_trim_{$leak}na.txt
   .include benches/trim_search.inc
   alterparam charge = 2.4e-15
   reset

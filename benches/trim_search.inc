@@ -1,7 +1,12 @@
 * TRIM SEARCH
-* Binary search of the arming code on a 1 fC injection, one trial a bit. Each trial
-* starts afresh and decides on the largest v(arm), because a crossing measure that
-* fails keeps its old value and would read a silent trial as fired.
+* Binary search of the arming code on a 1 fC injection, one trial a bit, recorded in the
+* file named by $trim_record. Each trial starts afresh and decides on the largest v(arm),
+* because a crossing measure that fails keeps its old value and would read a silent trial
+* as fired.
+* A vector missing from the current plot is looked up in const, so every verdict is set to
+* an impossible -1 there before its transient. A trial whose run stopped early, whose
+* measure failed or whose arm was high before the strobe is recorded as invalid, and the
+* post fails on it.
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -9,6 +14,8 @@ setplot const
 let code = 0
 let weight = 16
 let applied = 0
+let valid = 0
+echo "trial arm_peak arm_before t_end" > $trim_record
 dowhile applied eq 0
 
   * a trial per bit, then one pass that applies the final code
@@ -32,18 +39,34 @@ dowhile applied eq 0
   if applied eq 0
     alterparam strobe_on = 1
     alterparam charge = 0
+    setplot const
+    let arm_peak = -1
+    let arm_before = -1
+    let t_end = -1
     reset
     tran 20p 60n
-    meas tran arm_peak max v(arm) from=10n to=60n
+    meas tran arm_peak max v(arm) from=21n to=60n
+    meas tran arm_before max v(arm) from=10n to=19.5n
+    let t_end = time[length(time) - 1]
     set arm_peak = "$&arm_peak"
+    set arm_before = "$&arm_before"
+    set t_end = "$&t_end"
     setplot const
     let arm_peak = $arm_peak
-    if arm_peak gt $supply / 2
-      let code = trial
+    let arm_before = $arm_before
+    let t_end = $t_end
+    echo "$&trial $&arm_peak $&arm_before $&t_end" >> $trim_record
+    if arm_peak ge 0 and arm_before ge 0 and arm_before lt $supply / 2 and t_end gt 59.9n
+      let valid = valid + 1
+      if arm_peak gt $supply / 2
+        let code = trial
+      end
     end
     destroy all
     let weight = weight / 2
   end
 end
 alterparam strobe_on = 0
+echo "code $&code" >> $trim_record
 echo "trim_code = $&code"
+echo "trim_valid_trials = $&valid"

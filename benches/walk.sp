@@ -9,6 +9,7 @@ walk: hit time from 2 to 20 fC after the pixel's own trim
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set trim_record = walk_trim.txt
 .include benches/trim_search.inc
 
 * CHARGES

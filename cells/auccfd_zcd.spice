@@ -21,8 +21,8 @@ xthr1 on gb tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.6
 xthr2 op xref tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xthr1
 xtsig tsig nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail, 6 uA nominal plus the drain 0.2 V above the diode
 xtthr tthr nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
-xrlp vdd on vdd rppd w=0.5u l=48u ; 25k, 0.2 V drop keeps the next pair in saturation
-xrln vdd op vdd rppd w=0.5u l=48u ; matched to xrlp
+xrlp vdd on vdd rppd w=0.5u l=72u ; 37.5k, 0.3 V drop for a gain of 4.5, which divides the later stages' offsets
+xrln vdd op vdd rppd w=0.5u l=72u ; matched to xrlp
 
 * SECOND GAIN STAGE
 xamp1 an op tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divides the converter offset by its gain

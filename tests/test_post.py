@@ -37,10 +37,29 @@ def pixel_record(path, hit_at, cross_at, arm_at, underdrive):
         np.savetxt(handle, data, fmt="%.9e")
 
 
+def trim_record(path, known=13, bad_row=None, bad_value=None):
+    """The record of a search whose code fires below known; one field of one row may be replaced."""
+    lines, code = ["trial arm_peak arm_before t_end"], 0
+    for row, weight in enumerate((16, 8, 4, 2, 1)):
+        trial = code + weight
+        fields = [trial, VDD if trial < known else 0.0, 0.0, 60e-9]
+        if row == bad_row:
+            fields[bad_value[0]] = bad_value[1]
+        if trial < known:
+            code = trial
+        lines.append(" ".join(f"{value:g}" for value in fields))
+    lines.append(f"code {code}")
+    path.write_text("\n".join(lines) + "\n")
+    return code
+
+
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     (tmp_path / "walk_meta.txt").write_text(f"tq {START}\n")
+    trim_record(tmp_path / "walk_trim.txt")
+    for leak in (0, 700):
+        trim_record(tmp_path / f"leakwalk_trim_{leak}na.txt")
     return tmp_path
 
 
@@ -116,3 +135,59 @@ def test_margin_adds_shot_noise_through_the_input_gain(folder):
     assert values["shot_noise_mv"] == pytest.approx(shot * 1e3, rel=1e-6)
     assert values["underdrive_2fc_mv"] == pytest.approx(100, rel=1e-3)
     assert values["margin_sigma"] == pytest.approx(0.06 / total, rel=1e-3)
+
+
+# TRIM SEARCH RECORD
+
+@pytest.mark.parametrize("known", [0, 1, 13, 17, 32])
+def test_trim_record_gives_the_highest_firing_code(known, tmp_path):
+    code = trim_record(tmp_path / "trim.txt", known)
+    assert post.trim_code(tmp_path / "trim.txt", VDD) == code == min(max(known - 1, 0), 31)
+
+
+def test_walk_prints_the_trim_code(folder):
+    for charge in post.WALK_CHARGES:
+        pixel_record(folder / f"walk_q{charge}.txt", START + 3.8e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3)
+    assert post.walk(folder)["trim_code"] == 12
+
+
+@pytest.mark.parametrize("row, value, message", [
+    (1, (1, -1), "measure failed"),            # verdict left at its impossible value
+    (2, (3, 25e-9), "stopped"),                # transient ended early
+    (3, (2, VDD), "high before the strobe"),   # arm already high
+    (0, (0, 8), "trial 8"),                    # trial out of the search's order
+])
+def test_trim_record_with_a_bad_trial_fails(row, value, message, tmp_path):
+    trim_record(tmp_path / "trim.txt", 13, row, value)
+    with pytest.raises(MeasureError, match=message):
+        post.trim_code(tmp_path / "trim.txt", VDD)
+
+
+@pytest.mark.parametrize("edit", ["drop_code", "drop_trial", "wrong_code", "garbled", "empty"])
+def test_trim_record_missing_or_garbled_fails(edit, tmp_path):
+    path = tmp_path / "trim.txt"
+    trim_record(path, 13)
+    lines = path.read_text().split("\n")
+    if edit == "drop_code":
+        text = "\n".join(lines[:-2])
+    elif edit == "drop_trial":
+        text = "\n".join(lines[:3] + lines[4:])
+    elif edit == "wrong_code":
+        text = "\n".join(lines[:-2] + ["code 14"])
+    elif edit == "garbled":
+        text = "\n".join(lines[:2] + ["8 1.2 zero 6e-08"] + lines[3:])
+    else:
+        text = ""
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.trim_code(path, VDD)
+
+
+def test_walk_without_a_trim_record_fails(folder):
+    for charge in post.WALK_CHARGES:
+        pixel_record(folder / f"walk_q{charge}.txt", START + 3.8e-9, START + 3.5e-9,
+                     START + 2.0e-9, 4e-3)
+    (folder / "walk_trim.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.walk(folder)

@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from auccfd_measure import post
+from auccfd_measure.wave import MeasureError
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIBRARY = ROOT / "build" / "trim" / "auccfd_trim.so"
@@ -28,6 +31,33 @@ def test_bench_search_finds_the_highest_firing_code(known, tmp_path):
     text = text.replace("../../benches/trim_search.inc", str(ROOT / "benches" / "trim_search.inc"))
     values = run_deck(text, tmp_path)
     assert values["trim_code"] == min(max(known - 1, 0), 31)
+
+
+def known_deck(**params):
+    text = (CASES / "trim_search_known.sp").read_text()
+    for name, value in params.items():
+        text = re.sub(rf"\b{name}=-?\d+", f"{name}={value}", text, count=1)
+    return text.replace("../../benches/trim_search.inc", str(ROOT / "benches" / "trim_search.inc"))
+
+
+@pytest.mark.parametrize("known", [0, 13, 32])
+def test_bench_search_records_five_valid_trials(known, tmp_path):
+    values = run_deck(known_deck(known=known), tmp_path)
+    assert values["trim_valid_trials"] == 5
+    assert post.trim_code(tmp_path / "trim.txt", 1.2) == values["trim_code"]
+
+
+# With known = 13 the trials are 16, 8, 12, 14 and 13; each case spoils one of them.
+@pytest.mark.parametrize("spoil, message", [
+    ({"abort": 8}, "stopped"),
+    ({"abort": 14}, "stopped"),
+    ({"early": 12}, "high before the strobe"),
+])
+def test_bench_search_with_a_spoilt_trial_fails(spoil, message, tmp_path):
+    values = run_deck(known_deck(known=13, **spoil), tmp_path)
+    assert values["trim_valid_trials"] == 4
+    with pytest.raises(MeasureError, match=message):
+        post.trim_code(tmp_path / "trim.txt", 1.2)
 
 
 # TRIM LOGIC IN D_COSIM
