@@ -136,8 +136,10 @@ def walk(folder):
 FUNCTION_STROBES = 7                  # five trim decisions, then two checks
 TRIM_DECISIONS = 5
 QUIET = (3.9e-6, 4.5e-6)
-CHARGES = ((2.4e-15, 4.5e-6, 5.5e-6), (20e-15, 5.5e-6, 7.5e-6))
+CHARGES = ((2.4e-15, 4.5e-6, 5.0e-6), (2e-15, 5.0e-6, 5.5e-6), (20e-15, 5.5e-6, 7.0e-6), (2e-15, 7.0e-6, 7.6e-6))
+SMALL, ALONE, LARGE, AFTER_LARGE = range(4)
 LINEARITY = 0.03
+RECOVERY = 800e-12                    # the walk limit
 
 
 def pulse_gain(t, pa, charge, start):
@@ -185,23 +187,35 @@ def function(folder):
         fall = first_crossing(t, hit, half, "fall", after=rise, before=stop)
         hit_times.append(rise - start)
         widths.append(fall - rise)
-        gain, lowest = pulse_gain(t, pa, charge, start)
+        gain, pulse_low = pulse_gain(t, pa, charge, start)
         gains.append(gain)
+        if charge == CHARGES[LARGE][0]:
+            lowest = pulse_low
     one_edge = all(count == 1 for count in edges)
-    wider = widths[1] > widths[0]
-    linearity = abs(gains[1] / gains[0] - 1)
+    wider = widths[LARGE] > widths[SMALL]
+    linearity = abs(gains[LARGE] / gains[SMALL] - 1)
 
-    ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY
+    # a small charge while the baseline recovers from a large one
+    recovery = hit_times[AFTER_LARGE] - hit_times[ALONE]
+    recovered = abs(recovery) <= RECOVERY
+    before_large = float(np.mean(window(t, pa, CHARGES[LARGE][1] - 100e-9, CHARGES[LARGE][1])[1]))
+    after_large = float(np.mean(window(t, pa, CHARGES[AFTER_LARGE][1] - 100e-9, CHARGES[AFTER_LARGE][1])[1]))
+
+    ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY and recovered
     return {
         "ok": int(ok),
         "trim_ok": int(trim_ok),
         "trim_code": code,
-        "hit_2p4fc_ns": hit_times[0] * 1e9,
-        "hit_20fc_ns": hit_times[1] * 1e9,
-        "width_2p4fc_ns": widths[0] * 1e9,
-        "width_20fc_ns": widths[1] * 1e9,
-        "gain_2p4fc_mv_per_fc": gains[0] * 1e-12,
-        "gain_20fc_mv_per_fc": gains[1] * 1e-12,
+        "hit_2p4fc_ns": hit_times[SMALL] * 1e9,
+        "hit_2fc_ns": hit_times[ALONE] * 1e9,
+        "hit_20fc_ns": hit_times[LARGE] * 1e9,
+        "hit_2fc_after_20fc_ns": hit_times[AFTER_LARGE] * 1e9,
+        "recovery_shift_ps": recovery * 1e12,
+        "baseline_shift_mv": (after_large - before_large) * 1e3,
+        "width_2p4fc_ns": widths[SMALL] * 1e9,
+        "width_20fc_ns": widths[LARGE] * 1e9,
+        "gain_2p4fc_mv_per_fc": gains[SMALL] * 1e-12,
+        "gain_20fc_mv_per_fc": gains[LARGE] * 1e-12,
         "gain_change_pct": linearity * 100,
         "pa_min_mv": lowest * 1e3,
     }

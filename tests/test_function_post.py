@@ -12,11 +12,15 @@ def pulse(t, start, stop, rise=0.2e-9):
     return VDD * np.clip((t - start) / rise, 0, 1) * np.clip((stop - t) / rise, 0, 1)
 
 
+CHARGE_STARTS = (4.5e-6, 5.0e-6, 5.5e-6, 7.0e-6)
+HITS = ((4.5e-6 + 5.7e-9, 110e-9), (5.0e-6 + 5.75e-9, 100e-9), (5.5e-6 + 5.8e-9, 360e-9),
+        (7.0e-6 + 5.9e-9, 100e-9))
+
+
 def record(path, code=11, done_at=2.7e-6 + 2e-9, fires_above=True, quiet_below=True,
-           quiet_hit=False, hits=((4.5e-6 + 5.7e-9, 110e-9), (5.5e-6 + 5.8e-9, 360e-9)),
-           extra_hit=None, gains=(11.0e-3, 11.1e-3)):
-    t = np.unique(np.concatenate([np.arange(0, 7.5e-6, 1e-9),
-                                  *[np.arange(s - 2e-9, s + 30e-9, 0.05e-9) for s in (4.5e-6, 5.5e-6)],
+           quiet_hit=False, hits=HITS, extra_hit=None, gains=(11.0e-3, 11.1e-3)):
+    t = np.unique(np.concatenate([np.arange(0, 7.6e-6, 1e-9),
+                                  *[np.arange(s - 2e-9, s + 30e-9, 0.05e-9) for s in CHARGE_STARTS],
                                   *[np.arange(s - 2e-9, s + 2e-9, 0.05e-9) for s in STROBES]]))
     strobe = sum(pulse(t, s, s + 200e-9) for s in STROBES)
     done = VDD * np.clip((t - done_at) / 0.1e-9, 0, 1)
@@ -35,7 +39,9 @@ def record(path, code=11, done_at=2.7e-6 + 2e-9, fires_above=True, quiet_below=T
     if extra_hit is not None:
         hit += pulse(t, extra_hit, extra_hit + 5e-9)
     pa = np.full_like(t, 0.73)
-    for (start, charge), gain in zip(((4.5e-6, 2.4e-15), (5.5e-6, 20e-15)), gains):
+    charges = ((4.5e-6, 2.4e-15, gains[0]), (5.0e-6, 2e-15, gains[0]), (5.5e-6, 20e-15, gains[1]),
+               (7.0e-6, 2e-15, gains[0]))
+    for start, charge, gain in charges:
         depth = gain / 1e-15 * charge
         pa -= np.where(t > start, depth * np.clip((t - start) / 3e-9, 0, 1) * np.exp(-(t - start) / 100e-9), 0)
     columns = {"time": t, "v(hit)": hit, "v(arm)": arm, "v(done)": done, **{f"v({k})": v for k, v in bits.items()},
@@ -88,8 +94,36 @@ def test_chatter_fails(folder):
 
 
 def test_narrower_large_hit_fails(folder):
-    record(folder / "function.txt", hits=((4.5e-6 + 5.7e-9, 360e-9), (5.5e-6 + 5.8e-9, 110e-9)))
+    record(folder / "function.txt", hits=(HITS[0][:1] + (400e-9,), HITS[1], HITS[2][:1] + (100e-9,), HITS[3]))
     assert post.function(folder)["ok"] == 0
+
+
+def test_small_charge_after_a_large_one_is_timed_against_the_lone_one(folder):
+    record(folder / "function.txt")
+    values = post.function(folder)
+    assert values["hit_2fc_ns"] == pytest.approx(5.85, abs=0.01)
+    assert values["hit_2fc_after_20fc_ns"] == pytest.approx(6.0, abs=0.01)
+    assert values["recovery_shift_ps"] == pytest.approx(150, abs=5)
+
+
+@pytest.mark.parametrize("late", [1.0e-9, -1.0e-9])
+def test_small_charge_moved_by_a_large_one_fails_in_both_directions(folder, late):
+    hits = HITS[:3] + ((HITS[1][0] + 2.0e-6 + late, 100e-9),)
+    record(folder / "function.txt", hits=hits)
+    values = post.function(folder)
+    assert values["recovery_shift_ps"] == pytest.approx(late * 1e12, abs=5)
+    assert values["ok"] == 0
+
+
+def test_chatter_after_a_large_charge_fails(folder):
+    record(folder / "function.txt", extra_hit=7.0e-6 + 300e-9)
+    assert post.function(folder)["ok"] == 0
+
+
+def test_missing_hit_after_a_large_charge_fails(folder):
+    record(folder / "function.txt", hits=HITS[:3])
+    with pytest.raises(MeasureError):
+        post.function(folder)
 
 
 @pytest.mark.parametrize("gains", [(11.0e-3, 10.5e-3), (10.5e-3, 11.0e-3)])
@@ -101,7 +135,7 @@ def test_gain_change_over_three_percent_fails_in_both_directions(folder, gains):
 
 
 def test_missing_hit_fails(folder):
-    record(folder / "function.txt", hits=((4.5e-6 + 5.7e-9, 110e-9),))
+    record(folder / "function.txt", hits=HITS[:1] + HITS[2:])
     with pytest.raises(MeasureError):
         post.function(folder)
 
