@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .wave import MeasureError, column, count_edges, crossings, first_crossing, read_wrdata, slope_at, window
+from .wave import MeasureError, column, count_edges, crossings, first_crossing, read_wrdata, settling_time, slope_at, window
 
 WALK_CHARGES = (2, 3, 5, 10, 20)
 
@@ -278,6 +278,35 @@ def leakwalk(folder):
     }
 
 
+# POWER-UP
+
+POWERUP_LEAKAGES = (0, 700)
+SETTLE_BANDS = {"pa": 2e-3, "zcd": 10e-3}  # 0.16 fC at pa, a quarter of the zero-crossing threshold
+FINAL_WINDOW = (10e-6, 1e-6)               # before the charge, where the final levels are taken
+
+
+def powerup(folder):
+    vdd = supply()
+    start = read_meta(folder / "powerup_meta.txt")["tq"]
+    final = (start - FINAL_WINDOW[0], start - FINAL_WINDOW[1])
+    out, ok = {}, True
+    for leak in POWERUP_LEAKAGES:
+        table = read_wrdata(folder / f"powerup_{leak}na.txt")
+        t, hit = column(table, "time"), column(table, "hit")
+        levels = {"pa": column(table, "xpix.pa"), "zcd": column(table, "xpix.zp") - column(table, "xpix.zn")}
+        settled = max(settling_time(t, levels[name], band, *final) for name, band in SETTLE_BANDS.items())
+        quiet = count_edges(t, hit, vdd / 2, "rise", settled, start) == 0
+        edges = count_edges(t, hit, vdd / 2, "rise", start, t[-1])
+        ok = ok and quiet and edges == 1
+        out[f"settle_{leak}na_us"] = settled * 1e6
+        out[f"edges_{leak}na"] = edges
+        if edges:
+            out[f"hit_{leak}na_ns"] = (first_crossing(t, hit, vdd / 2, "rise", after=start) - start) * 1e9
+    out["settle_us"] = max(out[f"settle_{leak}na_us"] for leak in POWERUP_LEAKAGES)
+    out["ok"] = int(ok)
+    return out
+
+
 # LOOP GAINS
 
 def loop_gain(path):
@@ -336,7 +365,7 @@ def margin(folder):
 
 # MAIN
 
-BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin}
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin, "powerup": powerup}
 
 
 def main(argv=None):

@@ -89,3 +89,16 @@ def slope_at(t, v, when, span):
 def count_edges(t, v, level, edge, start, stop):
     times = crossings(t, v, level, edge)
     return int(np.count_nonzero((times >= start) & (times <= stop)))
+
+
+def settling_time(t, v, band, start, stop):
+    """First time after which v stays within band of its mean over [start, stop] up to stop."""
+    _, tail = window(t, v, start, stop)
+    final = float(np.mean(tail))
+    tw, vw = window(t, v, t[0], stop)
+    outside = np.nonzero(np.abs(vw - final) > band)[0]
+    if outside.size == 0:
+        return float(tw[0])
+    if outside[-1] >= tw.size - 1 or tw[outside[-1] + 1] >= start:
+        raise MeasureError(f"not settled within {band:g} before {start:g}")
+    return float(tw[outside[-1] + 1])
