@@ -4,8 +4,8 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 .include benches/cells.inc
 
 * SUPPLY AND BENCH BIAS
-* The supply and every bench current rise together from zero in 1 us, through the
-* source resistance of a bench supply.
+* The supply and every bench current rise together from zero in 10 us, through the
+* source resistance of a bench supply, with the chip's decoupling at vdd.
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 1
 cdecouple vdd 0 100p
