@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl lint test signoff function sim clean
+.PHONY: all deps rtl lint test signoff function sim crossed clean
 
 all: rtl
 
@@ -51,6 +51,14 @@ function: deps rtl
 
 sim: deps rtl
 	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# CROSSED CORNERS
+# Outside CI. The table is written to doc/ whatever the verdict, so failures are recorded too.
+crossed: deps rtl
+	mkdir -p build
+	signoff run corners/crossed.toml > build/crossed.log 2>&1; echo "exit $$?" >> build/crossed.log
+	$(PYTHON) -m auccfd_measure.record build/signoff/crossed/spec/table.md build/crossed.log \
+		"make crossed" > doc/crossed-corners.md
 
 clean:
 	rm -rf build
