@@ -283,6 +283,7 @@ def leakwalk(folder):
 POWERUP_LEAKAGES = (0, 700)
 SETTLE_BANDS = {"pa": 2e-3, "zcd": 10e-3}  # 0.16 fC at pa, a quarter of the zero-crossing threshold
 FINAL_WINDOW = (10e-6, 1e-6)               # before the charge, where the final levels are taken
+QUIET_BEFORE = 50e-6                       # settled at least this long before the charge
 
 
 def powerup(folder):
@@ -295,7 +296,17 @@ def powerup(folder):
         t, hit = column(table, "time"), column(table, "hit")
         levels = {"pa": column(table, "xpix.pa"), "zcd": column(table, "xpix.zp") - column(table, "xpix.zn")}
         settled = max(settling_time(t, levels[name], band, *final) for name, band in SETTLE_BANDS.items())
-        quiet = count_edges(t, hit, vdd / 2, "rise", settled, start) == 0
+
+        # arm and hit must have come to rest too, or the pixel can't take the charge
+        for name in ("arm", "hit"):
+            for edge in ("rise", "fall"):
+                times = crossings(t, column(table, name), vdd / 2, edge)
+                times = times[times < final[0]]
+                if times.size:
+                    settled = max(settled, float(times[-1]))
+        quiet = settled <= start - QUIET_BEFORE
+        quiet = quiet and count_edges(t, hit, vdd / 2, "rise", settled, start) == 0
+        quiet = quiet and count_edges(t, column(table, "arm"), vdd / 2, "rise", settled, start) == 0
         edges = count_edges(t, hit, vdd / 2, "rise", start, t[-1])
         ok = ok and quiet and edges == 1
         out[f"settle_{leak}na_us"] = settled * 1e6

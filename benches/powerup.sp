@@ -1,5 +1,5 @@
 powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700 nA
-.param ileak=0 charge=2.4f tq=200u tramp=10u
+.param ileak=0 charge=2.4f tq=400u tramp=10u
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/cells.inc
 
@@ -7,7 +7,7 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 * The supply and every bench current rise together from zero in 10 us, through the
 * source resistance of a bench supply, with the chip's decoupling at vdd.
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply vdd 1
+rsupply supply vdd 10m
 cdecouple vdd 0 100p
 ipa 0 ib_pa pwl(0 0 {tramp} 10u)
 rpa ib_pa 0 10meg
@@ -51,13 +51,13 @@ xarmload arm_b arm vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "tq 200e-6" > powerup_meta.txt
+echo "tq 400e-6" > powerup_meta.txt
 foreach leak 0 700
   let leak_amps = $leak * 1e-9
   alterparam ileak = $&leak_amps
   reset
   save v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
-  tran 1n 200.1u 0 20n
+  tran 1n 400.1u 0 20n
   wrdata powerup_{$leak}na.txt v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
   destroy all
 end

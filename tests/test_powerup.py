@@ -59,11 +59,17 @@ def test_powerup_settles_at_the_slower_level_in_both_orders(folder, taus):
     assert values["hit_700na_ns"] == pytest.approx(6.1, abs=0.01)
 
 
-@pytest.mark.parametrize("hits", [(), (START + 6e-9, START + 40e-9), (START - 50e-6, START + 6e-9)])
+@pytest.mark.parametrize("hits", [(), (START + 6e-9, START + 40e-9), (START - 20e-6, START + 6e-9)])
 def test_powerup_without_exactly_one_hit_on_the_charge_fails(folder, hits):
     record(folder / "powerup_0na.txt")
     record(folder / "powerup_700na.txt", hits=hits, width=1e-6 if hits and hits[0] < START else 20e-9)
     assert post.powerup(folder)["ok"] == 0
+
+
+def test_powerup_waits_for_arm_to_fall(folder):
+    record(folder / "powerup_0na.txt")
+    record(folder / "powerup_700na.txt", hits=(20e-6, START + 6e-9), width=100e-6)
+    assert post.powerup(folder)["settle_700na_us"] == pytest.approx(120, abs=0.1)
 
 
 def test_powerup_still_drifting_fails(folder):
