@@ -1,17 +1,17 @@
 .subckt auccfd_cfd pa dp dn vcm dly1 dly0 vdd vss
 
 * DELAY LADDER
-* Resistors fall and capacitors rise towards the output, 2.5 ns of Elmore delay at code 2.
+* Resistors fall and capacitors rise towards the output, 1.9 ns of Elmore delay at code 2.
 * 8k, 4k, 3k and 2k
 xr1 pa lad1 vss rppd w=0.5u l=15.41u b=0
 xr2 lad1 lad2 vss rppd w=0.5u l=7.63u b=0
 xr3 lad2 lad3 vss rppd w=0.5u l=5.68u b=0
 xr4 lad3 lad4 vss rppd w=0.5u l=3.74u b=0
-* 17, 34, 30 and 47 fF fixed, the switched units bring the last two to 52 and 69 fF at code 2
+* 17, 34, 8 and 25 fF fixed, the switched units bring the last two to 30 and 47 fF at code 2
 xc1 lad1 vss cap_cmim w=3.33u l=3.33u
 xc2 lad2 vss cap_cmim w=4.74u l=4.74u
-xc3 lad3 vss cap_cmim w=4.42u l=4.42u
-xc4 lad4 vss cap_cmim w=5.54u l=5.54u
+xc3 lad3 vss cap_cmim w=2.3u l=2.3u
+xc4 lad4 vss cap_cmim w=4u l=4u
 
 * DELAY TRIM
 * 11 fF units on the last two nodes, 0.25 ns of Elmore delay per code step
@@ -29,13 +29,18 @@ xsw3b sw3b dly1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xsw4b sw4b dly1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FRACTION AND COUPLING
-* 85 fF units, two from the ladder and one over one from pa, so f = 0.5 with the same load
-* on dp and dn. Top plates face the high-impedance side. The units are this large for the
-* noise of the input bias devices.
+* Two 85 fF units from the ladder to dp. The divider is three 34 fF units from pa over two to
+* vss, so f = 0.6 with the same 170 fF on dn as on dp. Top plates face the high-impedance side.
+* The units are this large for the noise of the input bias devices.
+* At f = 0.6 the 2 fC underdrive grows by a third and the slow part of the pulse passes at 0.4
+* rather than 0.5, which cuts the leakage's shot noise at the discriminator.
 xcoupa dp lad4 cap_cmim w=7.5u l=7.5u
 xcoupb dp lad4 cap_cmim w=7.5u l=7.5u
-xtop dn pa cap_cmim w=7.5u l=7.5u
-xbottom dn vss cap_cmim w=7.5u l=7.5u
+xtop1 dn pa cap_cmim w=4.75u l=4.75u
+xtop2 dn pa cap_cmim w=4.75u l=4.75u
+xtop3 dn pa cap_cmim w=4.75u l=4.75u
+xbottom1 dn vss cap_cmim w=4.75u l=4.75u
+xbottom2 dn vss cap_cmim w=4.75u l=4.75u
 
 * INPUT BIAS
 * A 300 um PMOS in moderate inversion, gate on vss and well on vdd, 70 to 370 Mohm over
