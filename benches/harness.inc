@@ -10,6 +10,12 @@ isignal 0 in dc 0 ac 1 pwl(0 0 {tq} 0 {tq + 10p} {2 * charge / 3n} {tq + 3n} 0)
 xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
 + ib_pa ib_amp ib_disc ib_fb ib_dac vdd 0 auccfd_pixel
 
+* OPERATING POINT GUESS
+* The filter and post-amplifier outputs are held only by pseudo-resistors and the offset loop.
+* Started near their levels, Newton no longer falls into a state with the filter outputs at
+* the rails, which the discriminator's high-gain converter otherwise allowed at ss_cold.
+.nodeset v(xpix.dp)={0.56 * vdd} v(xpix.dn)={0.56 * vdd} v(xpix.zp)={vdd - 0.42} v(xpix.zn)={vdd - 0.42}
+
 * OUTPUT LOADS
 chit hit 0 20f
 xhitload hit_b hit vdd 0 sg13g2_inv_1

@@ -17,3 +17,6 @@ xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 cw_in in 0 15f
 cw_pa pa 0 25f
+
+* OPERATING POINT GUESS
+.nodeset v(dp)={0.56 * vdd} v(dn)={0.56 * vdd} v(zp)={vdd - 0.42} v(zn)={vdd - 0.42}
