@@ -6,4 +6,4 @@ With `rshunt=1e12` and `gmin=1e-15` all 32 codes converged, but the function ben
 
 The shunt draws at most 13 pA from a node. That moves the filter outputs by about 2.4 mV in common mode (both sides alike), the arming input by about 0.7 mV, which the trim removes, and loads the servo integrator to a DC gain of about 15000. The smallest designed current is the 10 nA servo tail. The shunt's thermal noise current at the input is 300 times below that of the 1.2 Mohm reset.
 
-With the push-pull converter in the discriminator the operating point at ss_cold failed again, though each of the two changes of that commit (converter, filter fraction) converged alone. In the margin bench the transient's own operating point fell back to a transient start and left the filter outputs 1.08 V apart, so the 2 fC underdrive read 47 mV instead of 86 mV, and the jitter bench stopped with a time step too small. Options for more gmin or source steps and skipping the first Newton iteration did not help for every bench. A `.nodeset` in the bench harness that starts the filter outputs near 0.56 vdd and the post-amplifier outputs near vdd - 0.42 V did: margin 3.68 sigma and jitter 97.6 ps at ss_cold, with dynamic gmin stepping completing at every operating point.
+With a push-pull converter tried in the discriminator (see the note on the converter and wiring) the operating point at ss_cold failed again. In the margin bench the transient's own operating point fell back to a transient start and left the filter outputs 1.08 V apart, so the 2 fC underdrive read 47 mV instead of 86 mV. A `.nodeset` in the bench harness that starts the filter outputs near 0.56 vdd and the post-amplifier outputs near vdd - 0.42 V fixed that bench but not every other one, and that converter was not kept. The `.nodeset` stays: with the first cut's converter the margin bench gives 3.67 sigma at ss_cold and jitter 144 ps at ss_hot, as without it.
