@@ -27,9 +27,9 @@ xrln vdd op vdd rppd w=0.5u l=72u ; matched to xrlp
 * SECOND GAIN STAGE
 xamp1 an op tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divides the converter offset by its gain
 xamp2 ap on tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xamp1
-xtamp tamp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
-xrap vdd ap vdd rppd w=0.5u l=48u ; 25k, same drop as the first stage
-xran vdd an vdd rppd w=0.5u l=48u ; matched to xrap
+xtamp tamp nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, for speed with wiring on its loads
+xrap vdd ap vdd rppd w=0.5u l=24u ; 12.5k, 0.1 V drop
+xran vdd an vdd rppd w=0.5u l=24u ; matched to xrap
 
 * DIFFERENTIAL TO CMOS
 * At balance the gate of xcs sits at the diode voltage. With twice the diode width and the tail current in
@@ -37,11 +37,11 @@ xran vdd an vdd rppd w=0.5u l=48u ; matched to xrap
 * The return to rest at the zero crossing turns the mirror on, which is the fast direction.
 xcmp1 o1 ap tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, its offset is divided by the first two gains
 xcmp2 dd an tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xcmp1
-xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
-xld dd dd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode
-xlo o1 dd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror, equal to the diode
-xcs cmp o1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the diode for twice its current
-xsk cmp nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA, flows only while fired
+xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, so the Miller-loaded gate of xcs still slews with 10 fF of wiring
+xld dd dd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode
+xlo o1 dd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror, equal to the diode
+xcs cmp o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the diode for twice its current
+xsk cmp nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA, flows only while fired
 
 * BUFFERS
 xbfn trigb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter

@@ -14,6 +14,6 @@ Attempts, each in the probe at tt (hit after the bench's zero crossing, or no hi
 | push-pull with a `.nodeset` on the filter and post-amplifier outputs | | | | margin converges at ss_cold, jitter fails at ss_hot |
 | push-pull with a `.nodeset` on the discriminator's inner nodes as well | | | | jitter converges at ss_hot, margin fails at ss_cold |
 
-The push-pull converter (every inner node a diode, the output swinging on the difference of two equal currents) took 20 fF of wiring on every inner node, but with it the pixel's operating point failed or fell back to a transient start at ss_cold and ss_hot. A fallback leaves the filter outputs at the rails, and one margin run read 47 mV of 2 fC underdrive instead of 86 mV with no error at all. We could not make every bench converge in the time we had, so the discriminator stays the first cut's, with the 37.5k first-stage loads.
+The push-pull converter (every inner node a diode, the output swinging on the difference of two equal currents) took 20 fF of wiring on every inner node, but with it the pixel's operating point failed or fell back to a transient start at ss_cold and ss_hot. A fallback leaves the filter outputs at the rails, and one margin run read 47 mV of 2 fC underdrive instead of 86 mV with no error at all. We could not make every bench converge with it, so we kept the first cut's topology with 16 uA in the second stage and the converter, a mirror and output device of twice the width and the 37.5k first-stage loads. It takes 10 fF of wiring on every inner node, and the layout must keep it there. In `zcd_block` it draws 47 to 54 uA over the corners (36 uA before), the threshold is 36 to 45 mV, the return point 9 to 10 mV, and over the five samples at tt the return point spreads 6.3 mV rms and the threshold 7.7 mV rms.
 
-Its drawn cell passes DRC and LVS in `signoff/auccfd_core.toml`, but its extracted netlist does not fire, so the pixel configuration simulates the discriminator's schematic while the filter and post-amplifier are extracted. This stands in the pending list. The next step is a converter whose output node does not load its input through the Miller capacitance (a cascode on the common-source device) and whose operating point is decided at DC.
+The next step is a converter whose output node does not load its input through the Miller capacitance (a cascode on the common-source device), with an operating point that is decided at DC.
