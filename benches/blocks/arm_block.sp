@@ -9,6 +9,7 @@ arm block testbench
 .param t0 = 1n
 .param t1 = {t0+0.6n}
 .param tri = 0
+.param up = 0
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -37,8 +38,8 @@ rb0 s0 thr0 1k
 * 0.6 ns linear rise, then the 100 ns decay as a few exponential points
 vpa pasrc 0 pwl(0 {base} {t0} {base} {t1} {base-step} {t1+20n} {base-step*exp(-0.2)} {t1+50n} {base-step*exp(-0.5)}
 + {t1+100n} {base-step*exp(-1)} {t1+200n} {base-step*exp(-2)} {t1+400n} {base-step*exp(-4)}) ac 1
-* slow triangle for the hysteresis, slow so that the comparator delay does not widen it
-vtri pasrc patri pwl(0 0 1n 0 201n {tri} 401n 0)
+* slow ramp for static thresholds and hysteresis, up first so that a code below zero starts released
+vtri pasrc patri pwl(0 0 1n 0 51n {-up} 251n {tri} 451n {-up})
 rpa patri pa 2k
 
 xdut pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdda 0 ib_disc auccfd_arm
@@ -74,59 +75,62 @@ let cin_ff = cin_pa*1e15
 let tau_us = 1/(2*pi*fcorner)*1e6
 echo "pa_input_cap_ff = $&cin_ff"
 echo "coupling_gain = $&pass"
+set pass = "$&pass"
 echo "coupling_tau_us = $&tau_us"
 
-* THRESHOLD SEARCH
-* smallest charge that fires, each trial from a fresh operating point and judged on the peak of arm
+* STATIC THRESHOLDS
+* Each code gets one slow ramp, 2.5 fC up and then 4 fC below the baseline, because the codes below
+* about 9 sit under zero and leave the comparator fired at rest.
+alterparam q = 0
+alterparam up = 0.03125
+alterparam tri = 0.05
 foreach c 0 8 16 24 31
   alterparam code = $c
-  set lo = 0
-  set hi = 4
-  repeat 9
-    let mid = ($lo + $hi)/2
-    set qtry = $&mid
-    alterparam q = $qtry
-    reset
-    tran 10p 4n
-    let peak = vecmax(v(arm))
-    if peak > $vhalf
-      set hi = $qtry
-    else
-      set lo = $qtry
-    end
-  end
-  let thr = $hi
+  reset
+  tran 0.2n 455n
+  meas tran pa_fire find v(pa) when v(arm)=$vhalf rise=1 from=52n
+  let thr = ($base - pa_fire)/0.0125
   echo "threshold_code{$c}_fc = $&thr"
-  set thr{$c} = $&thr
+  set thr{$c} = "$&thr"
 end
 
-* LSB
+* LSB AND OFFSET
+* The offset is the static threshold at code 16 less what the DAC alone sets between the inputs.
 let lsb = ($thr31 - $thr0)/31
 echo "lsb_fc = $&lsb"
+set lsb = "$&lsb"
+alterparam code = 16
+reset
+op
+let dac16 = (v(xdut.sig) - v(xdut.ref))/(0.0125*$pass)
+echo "dac_code16_fc = $&dac16"
+let offset = $thr16 - dac16
+echo "offset_fc = $&offset"
 
 * CODE FOR 1 FC
-let code1 = floor(8*(1 - $thr0)/($thr8 - $thr0)+0.5)
+let code1 = floor((1 - $thr0)/$lsb)
 set c1 = $&code1
 alterparam code = $c1
-set lo = 0
-set hi = 4
-repeat 9
-  let mid = ($lo + $hi)/2
-  set qtry = $&mid
-  alterparam q = $qtry
-  reset
-  tran 10p 4n
-  let peak = vecmax(v(arm))
-  if peak > $vhalf
-    set hi = $qtry
-  else
-    set lo = $qtry
-  end
-end
-let thr1 = $hi
+reset
+tran 0.2n 455n
+meas tran pa_fire find v(pa) when v(arm)=$vhalf rise=1 from=52n
+let thr1 = ($base - pa_fire)/0.0125
 echo "code_1fc = $c1"
 echo "threshold_1fc_code_fc = $&thr1"
-set thr1 = $&thr1
+set thr1 = "$&thr1"
+
+* HYSTERESIS
+* Read at the comparator input, because the coupling droops during the ramp and would widen it at pa.
+let triv = 2*$thr1*0.0125
+alterparam up = 0
+alterparam tri = $&triv
+reset
+tran 0.2n 455n
+meas tran sig_fire find v(xdut.sig) when v(arm)=$vhalf rise=1
+meas tran sig_release find v(xdut.sig) when v(arm)=$vhalf fall=1
+let hyst = (sig_release - sig_fire)/(0.0125*$pass)
+echo "hysteresis_fc = $&hyst"
+alterparam tri = 0
 
 * DELAY AT 2 FC
 alterparam q = 2
@@ -147,15 +151,5 @@ let step = high[1,$&last]-high[0,$&prev]
 let rises = (mean(abs(step))*length(step)+high[$&last]-high[0])/2
 echo "arm_rising_edges_2fc = $&rises"
 
-* HYSTERESIS
-alterparam q = 0
-let triv = 2*$thr1 * 0.0125
-alterparam tri = $&triv
-reset
-tran 0.2n 405n
-meas tran pa_fire find v(pa) when v(arm)=$vhalf rise=1
-meas tran pa_release find v(pa) when v(arm)=$vhalf fall=1
-let hyst = (pa_release-pa_fire)/0.0125
-echo "hysteresis_fc = $&hyst"
 .endc
 .end
