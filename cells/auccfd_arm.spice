@@ -9,7 +9,7 @@ xtop vdd vdd top vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xtsk top nb_disc vss vss sg13_lv_nmos w=1.1u l=1u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; 2 uA floor
 
 * INPUT COUPLING
-xcc pa sig cap_cmim w=9u l=9u ; 120 fF
+xcc pa sig cap_cmim w=9u l=9u ; 120 fF, 0.81 of pa reaches the pair
 xprep pgate pgate top vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; replica at 0.1 uA
 xpres sig pgate rest vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1/133 of the replica, about 50M
 xpsnk pgate ib_dac vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.1 uA into the replica
@@ -27,7 +27,7 @@ xrref top ref vdd rppd w=1u l=66u ; 18k, about 0.16 fC a code
 
 * CASCODE BIAS
 * Every unit sits under a cascode that holds its drain at the reference diode's level. Without it the
-* units run at the follower level and, through their output conductance at 0.1 uA, carry 10 to 35% more
+* units run at the follower level and, through their output conductance at 0.1 uA, carry 8 to 34% more
 * than the diode, by an amount that moves with the corner.
 xcbn pcas nb_disc vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 uA
 xcbd pcas pcas vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,17 +79,17 @@ xhk3 kick sig cap_cmim w=1.2u l=1.2u ; 2.2 fF, about 0.9 mV at the input
 xhkb kick vss vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; off, DC path only
 
 * INPUT PAIR
-xin1 on ref tin vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 2 um2, 0.35 fC rms offset against speed
+xin1 on ref tin vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 um2, a larger pair slows the first stage
 xin2 op sig tin vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matched to xin1
-xtin tin nb_disc vss vss sg13_lv_nmos w=10.4u l=1u as=3.536p ad=3.536p ps=21.48u pd=21.48u ; 14 uA, drain above the reference diode
-xrlp vdd on vdd rppd w=0.5u l=58u ; 43k, 0.3 V drop for a gain of 5
+xtin tin nb_disc vss vss sg13_lv_nmos w=10.4u l=1u as=3.536p ad=3.536p ps=21.48u pd=21.48u ; 20 uA
+xrlp vdd on vdd rppd w=0.5u l=58u ; 30k, 0.3 V drop
 xrln vdd op vdd rppd w=0.5u l=58u ; matched to xrlp
 
 * DIFFERENTIAL TO CMOS
 * Small mirrors, because the output node capacitance and not the gain sets the delay here.
-xcmp1 dp op tcmp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, its offset is divided by the first gain
+xcmp1 dp op tcmp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short, for a light load on the first stage
 xcmp2 dn on tcmp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xcmp1
-xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=7.2u l=1u as=2.448p ad=2.448p ps=15.08u pd=15.08u ; 9 uA, the rest of the budget goes to speed here
+xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=7.2u l=1u as=2.448p ad=2.448p ps=15.08u pd=15.08u ; 11 uA, the rest of the budget goes to speed here
 xldp dp dp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode load
 xldn dn dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode load
 xmup cmp dp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 pull-up
@@ -98,7 +98,7 @@ xmnd mir mir vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1
 xmns cmp mir vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-down, equal to the diode
 
 * OUTPUT
-xbfn armb cmp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small load on the converter
+xbfn armb cmp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the pmos
 xbfp armb cmp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; trip near the converter balance level
 xoun arm armb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the zcd latch, 20 fF and one inverter
 xoup arm armb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
