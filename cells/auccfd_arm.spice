@@ -26,7 +26,7 @@ xdref ib_dac ib_dac vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 xrref top ref vdd rppd w=1u l=66u ; 18k, about 0.16 fC a code
 
 * CASCODE BIAS
-* Every unit sits under a cascode that holds its drain at the reference diode's level. Without it the
+* Every unit sits under a cascode that holds its drain within 0.1 V of the reference diode. Without it the
 * units run at the follower level and, through their output conductance at 0.1 uA, carry 8 to 34% more
 * than the diode, by an amount that moves with the corner.
 xcbn pcas nb_disc vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 uA
@@ -81,7 +81,7 @@ xhkb kick vss vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=
 * INPUT PAIR
 xin1 on ref tin vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 um2, a larger pair slows the first stage
 xin2 op sig tin vss sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matched to xin1
-xtin tin nb_disc vss vss sg13_lv_nmos w=10.4u l=1u as=3.536p ad=3.536p ps=21.48u pd=21.48u ; 20 uA
+xtin tin nb_disc vss vss sg13_lv_nmos w=10.4u l=1u as=3.536p ad=3.536p ps=21.48u pd=21.48u ; 22 uA
 xrlp vdd on vdd rppd w=0.5u l=58u ; 30k, 0.3 V drop
 xrln vdd op vdd rppd w=0.5u l=58u ; matched to xrlp
 
@@ -89,7 +89,7 @@ xrln vdd op vdd rppd w=0.5u l=58u ; matched to xrlp
 * Small mirrors, because the output node capacitance and not the gain sets the delay here.
 xcmp1 dp op tcmp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short, for a light load on the first stage
 xcmp2 dn on tcmp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xcmp1
-xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=7.2u l=1u as=2.448p ad=2.448p ps=15.08u pd=15.08u ; 11 uA, the rest of the budget goes to speed here
+xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=7.2u l=1u as=2.448p ad=2.448p ps=15.08u pd=15.08u ; 13 uA, the rest of the budget goes to speed here
 xldp dp dp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode load
 xldn dn dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode load
 xmup cmp dp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 pull-up

@@ -50,7 +50,7 @@ xload out_b arm vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(pa) v(pasrc) v(arm) i(varm) i(vpa) v(ib_dac) v(xdut.sig)
+save v(vdd) v(pa) v(pasrc) v(arm) i(varm) i(vpa) v(ib_dac) v(xdut.sig) v(xdut.ref)
 
 * CURRENT AND PIN LEVELS
 op

@@ -7,7 +7,7 @@ To compare changes we replayed the pixel's pa waveform at 2 fC from the ss_cold 
 | change | arm rises at | block current at tt |
 |---|---|---|
 | 6u/0.5u input pair, converter tail 7.2u (14 uA first stage) | 3.62 ns | 47 uA |
-| first stage 20 uA into 30k | 3.55 ns | 55 uA |
+| first stage 22 uA into 30k | 3.55 ns | 55 uA |
 | converter pair 2u/0.13u instead of 2u/0.26u | 3.47 ns | 55 uA |
 | first inverter nmos 0.6u | 3.46 ns | 56 uA |
 

@@ -15,8 +15,8 @@ A threshold that is a number of units always carries these factors, so the code 
 ## Fix
 
 - The signal input now rests nine units below the follower, on its own 18k rppd matched to the reference resistor. Code 0 then sits about 1.2 fC below zero, and the reference resistor went from 9k to 18k, for about 0.14 fC a code at the block's 12.5 mV/fC and 0.16 fC at the pixel's gain at tt. A larger LSB shrinks the corner drift counted in codes, and the quantisation (0.05 fC rms at tt) stays well inside the 0.15 fC budget.
-- Every unit sits under a cascode whose gate comes from a diode stack (one unit and one cascode finger) fed from nb_disc, so the unit drains sit at the reference diode's level. In a block run the drop across the reference resistor at code 16 spanned 18.9 mV (ss_cold) to 29.3 mV (ff_hot) with the cascodes, against 19.9 to 35.9 mV without them.
-- The comparator got a 6u/0.5u input pair, a 2u/0.13u converter pair and a 0.5u/0.26u sink mirror, with 20 uA into 30k in the first stage and about 11 uA in the converter tail. The same sensitivity run gives 0.49 fC rms, of which the input pair is 0.32 fC. The block takes 56 uA at tt.
+- Every unit sits under a cascode whose gate comes from a diode stack (one unit and one cascode finger) fed from nb_disc, so the unit drains sit within 0.1 V of the reference diode (0.33 against 0.22 V at tt). In a block run the drop across the reference resistor at code 16 spanned 18.9 mV (ss_cold) to 29.3 mV (ff_hot) with the cascodes, against 19.9 to 35.9 mV without them.
+- The comparator got a 6u/0.5u input pair, a 2u/0.13u converter pair and a 0.5u/0.26u sink mirror, with 22 uA into 30k in the first stage and 13 uA in the converter tail. The same sensitivity run gives 0.49 fC rms, of which the input pair is 0.32 fC. The block takes 56 uA at tt.
 - The input pair's gate current through the coupling's pseudo-resistor shifted the input by 1.1 to 2.5 mV over the corners at about 100 Mohm, and by 0.3 to 0.4 mV at 25 Mohm. We kept about 50 Mohm, so that the coupling time constant stays between 4.9 and 9.8 us.
 
 ## Results
