@@ -10,7 +10,7 @@ ileak 0 in dc {ileak}
 
 * PREAMPLIFIER, LOOP BROKEN AT PA
 * Middlebrook's double injection between the output devices and the feedback network
-xcore in pa_amp pa vgf vdd 0 ib_pa ib_fb auccfd_csa_core
+xcore in pa_amp pa vgf vdd 0 ib_pa ib_fb 0 auccfd_csa_core
 vprobe pa_amp pa dc 0 ac {vac}
 iprobe 0 pa dc 0 ac {iac}
 xfeedback in pa vgf auccfd_csa_feedback

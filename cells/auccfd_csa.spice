@@ -1,5 +1,5 @@
-.subckt auccfd_csa in pa vdd vss nb_pa ib_fb
-xcore in pa pa vgf vdd vss nb_pa ib_fb auccfd_csa_core
+.subckt auccfd_csa in pa vdd vss nb_pa ib_fb arm
+xcore in pa pa vgf vdd vss nb_pa ib_fb arm auccfd_csa_core
 xfeedback in pa vgf auccfd_csa_feedback
 .ends auccfd_csa
 
@@ -10,7 +10,7 @@ xcf in pa cap_cmim w=7.25u l=7.25u  ; 80 fF, 12.5 mV/fC
 xreset pa vgf in pa sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and narrow for about 1.1 Mohm at Vds = 0
 .ends auccfd_csa_feedback
 
-.subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb
+.subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb arm
 
 * INPUT BRANCH
 xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 180 uA, wide for gm at the edge of weak inversion
@@ -50,14 +50,24 @@ xcgate vgf vr cap_cmim w=8u l=8u  ; holds vgf against the reset's gate coupling
 
 * SERVO INTEGRATOR
 * The integrator is the low-pass on pa, and at 700 nA it crosses over near 100 kHz, far below the reset pole.
+* The pair's well sits at vdd, so the tail node can drop during a hold without coupling into og.
 xtailref ob ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; copy of ib_fb
 xtaildiode ob ob vdd vdd sg13_lv_pmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; tail reference
 xtail tl ob vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 1/10 of the reference, 10 nA tail for a slow integrator
-xpairref na vr tl tl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica level
-xpairsense og sense tl tl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pa level
+xpairref na vr tl vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica level
+xpairsense og sense tl vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pa level
 xmirdiode na na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
 xmirror og na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
 xcint og vss cap_cmim w=28u l=28u  ; 1.2 pF integrator
+
+* SERVO HOLD
+* While arm is high the dump device takes the whole tail, which stays saturated, and the pair is cut off.
+* Its gate rises slowly through a starved pull-up after arm falls, so the hold outlasts the pulse's
+* sub-threshold tail by a few hundred ns instead of integrating it.
+xstarve hs ob vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 10 nA, like the tail
+xholdp release arm hs vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdn release arm vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdump vss release tl vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the tail node drops only part way
 
 * LEAKAGE SINK
 xsink in og sd vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small for low capacitance at in

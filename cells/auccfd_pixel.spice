@@ -4,7 +4,7 @@
 * BLOCKS
 xbias ib_pa ib_amp ib_disc vdd vss auccfd_bias
 xinject in vcal strobe vdd vss auccfd_inject
-xcsa in pa vdd vss ib_pa ib_fb auccfd_csa
+xcsa in pa vdd vss ib_pa ib_fb arm auccfd_csa
 xcfd pa dp dn vcm dly1 dly0 vdd vss auccfd_cfd
 xpostamp dp dn zp zn vcm vdd vss ib_amp auccfd_postamp
 xzcd zp zn arm hit vdd vss ib_disc auccfd_zcd

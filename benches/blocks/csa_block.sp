@@ -4,7 +4,7 @@ csa block: gain, linearity, rise, reset, noise and supply current
 .include ../../cells/auccfd_bias.spice
 .include ../../cells/auccfd_inject.spice
 
-.param ileak=0 qt=0 qi=0 tsig=3n
+.param ileak=0 qt=0 qi=0 tsig=3n ton=1 toff=1
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -29,7 +29,12 @@ vstrobe strobe_drive 0 0
 rstrobe strobe_drive strobe 1k
 xinject in vcal strobe vdd 0 auccfd_inject
 
-xcsa in pa vdd 0 ib_pa ib_fb auccfd_csa
+* ARMING
+* Stands in for the arming discriminator, high from ton to toff
+varm arm_drive 0 pwl(0 0 {ton} 0 {ton + 200p} {vdd} {toff} {vdd} {toff + 200p} 0)
+rarm arm_drive arm 1k
+
+xcsa in pa vdd 0 ib_pa ib_fb arm auccfd_csa
 xload pa 0 cap_cmim w=9.95u l=9.95u
 
 .control
@@ -88,6 +93,7 @@ let base = v(pa)[0]
 let drop2 = base - vecmin(v(pa))
 let gain2 = 1000*drop2/2
 echo "gain2_mv_fc = $&gain2"
+set gain2 = "$&gain2"
 let gain_diff_pct = 100*($gain20 - gain2)/gain2
 echo "gain_diff_pct = $&gain_diff_pct"
 let low = vecmin(v(pa)) + 1e-6
@@ -104,6 +110,7 @@ if tpeak > 0
 end
 
 * 20 FC AT 700 NA, BASELINE AFTER THE PULSE
+* The first run keeps arm low and gives the time over a 1 fC threshold, the second holds the servo over that time.
 alterparam ileak=700n
 alterparam qt=20f
 reset
@@ -114,6 +121,37 @@ meas tran pa_late max v(pa) from=400n to=3u
 if pa_late > 0
   let baseline_shift_mv = 1000*(pa_late - base)
   echo "baseline_shift_mv = $&baseline_shift_mv"
+end
+let level = base - 1e-3*$gain2
+let tarm = -1
+let tdisarm = -1
+meas tran tarm when v(pa)=$&level fall=1
+meas tran tdisarm when v(pa)=$&level rise=1
+if tarm > 0
+  if tdisarm > tarm
+    let tot_ns = 1e9*(tdisarm - tarm)
+    echo "tot_ns = $&tot_ns"
+    alterparam ton=$&tarm
+    alterparam toff=$&tdisarm
+    reset
+    tran 100p 3u
+    let base = v(pa)[0]
+    let offbase = abs(v(pa) - base)
+    let residue = -1
+    meas tran residue max offbase from=1.5u to=3u
+    if residue >= 0
+      let residue_mv = 1000*residue
+      echo "residue_mv = $&residue_mv"
+    end
+    let pa_late = -1
+    meas tran pa_late max v(pa) from=400n to=3u
+    if pa_late > 0
+      let held_shift_mv = 1000*(pa_late - base)
+      echo "held_shift_mv = $&held_shift_mv"
+    end
+    alterparam ton=1
+    alterparam toff=1
+  end
 end
 alterparam ileak=0
 

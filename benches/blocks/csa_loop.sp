@@ -27,7 +27,7 @@ xinject in vcal strobe vdd 0 auccfd_inject
 * CSA WITH TWO PROBES
 * Middlebrook double injection. The preamplifier probe sits between the output devices
 * and the feedback network with its load, the servo probe at the integrator's sense input.
-xcore in pa_amp sense vgf vdd 0 ib_pa ib_fb auccfd_csa_core
+xcore in pa_amp sense vgf vdd 0 ib_pa ib_fb 0 auccfd_csa_core
 vprobe pa_amp pa dc 0 ac {vac}
 iprobe 0 pa dc 0 ac {iac}
 xfeedback in pa vgf auccfd_csa_feedback
