@@ -50,11 +50,10 @@ xcgate vgf vr cap_cmim w=8u l=8u  ; holds vgf against the reset's gate coupling
 
 * SERVO INTEGRATOR
 * The integrator is the low-pass on pa, and at 700 nA it crosses over near 100 kHz, far below the reset pole.
-* The pair's well sits at vdd, so the tail node can drop during a hold without coupling into og.
 xtailref ob ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; copy of ib_fb
 xtaildiode ob ob vdd vdd sg13_lv_pmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; tail reference
 xtail tl ob vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 1/10 of the reference, 10 nA tail for a slow integrator
-xpairref na vr tl vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica level
+xpairref na vr tl vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica level, well on vdd so a hold does not couple into og
 xpairsense og sense tl vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pa level
 xmirdiode na na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
 xmirror og na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
@@ -62,12 +61,24 @@ xcint og vss cap_cmim w=28u l=28u  ; 1.2 pF integrator
 
 * SERVO HOLD
 * While arm is high the dump device takes the whole tail, which stays saturated, and the pair is cut off.
-* Its gate rises slowly through a starved pull-up after arm falls, so the hold outlasts the pulse's
-* sub-threshold tail by a few hundred ns instead of integrating it.
-xstarve hs ob vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 10 nA, like the tail
-xholdp release arm hs vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xholdn release arm vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdump vss release tl vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the tail node drops only part way
+* The hold ends some 200 ns after arm falls, when late has run down, so the pulse's tail below threshold
+* is not integrated either.
+* arm comes in through a capacitor because og floats during a hold. The operating point then never sees
+* a hold, whatever arm does while it is being solved.
+xcouple arm armac cap_cmim w=4u l=4u  ; 24 fF
+xbleed armac vss vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; off, tens of microseconds with xcouple
+xarmp armb armac vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xarmn armb armac vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp armd armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbufn armd armb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcharge late armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdrain late ib_fb vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 10 nA
+xclate late vss cap_cmim w=2u l=2u
+xnorp1 nor armd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorp2 release late nor vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorn1 release armd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnorn2 release late vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdump vss release tl vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the tail node drops only part way and comes back fast
 
 * LEAKAGE SINK
 xsink in og sd vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small for low capacitance at in
