@@ -41,3 +41,7 @@ What is left comes mostly from the mirror. Its gate node discharges through the 
 - The same with a weak dump device, the well at vdd and no delay. It came to 0.75 mV at tt and 1.5 mV at ss_cold, where the pulse's tail below threshold was integrated after the release.
 - The sense input held on 0.5 pF behind 100 kohm of rppd and a transmission gate. The pair stays balanced during the hold, but it integrated the tail after the release, 2.2 mV at ss_cold.
 - A capacitor on the tail node for a slow release. The residue moved between 0.2 and 2.2 mV with its size and corner, so it was not kept.
+
+## In the pixel
+
+We ran the whole pixel at tt from the leakwalk deck with 700 nA, the trim code fixed at 11, 20 fC at 10 ns and 2 fC at 1.51 us. Just before the second charge `pa` sat 0.34 mV above its baseline, against 6.25 mV with the first cut. Arming came 0.33 ns later than for an isolated 2 fC charge. The hit still came 1.27 ns late (1.51 ns with the first cut), so the rest of that delay arises after `pa`, in the filter, the post-amplifier's offset loop or the zero-crossing discriminator.
