@@ -8,7 +8,7 @@ A weak PMOS (0.15u by 8u) on the tail node with its gate low takes the whole 10 
 
 The hold ends when both `arm` and `late` are low. `late` is pulled up while `arm` is high and runs down afterwards through a long NMOS into 1 pF. The hold then also covers the tail of the pulse below threshold, which would otherwise be integrated and leave 1 to 2 mV at ss_cold.
 
-The dump gate falls through a 4u long pull-down, so the tail node drops over some 10 ns. A fast drop kicked 0.6 mV into `pa` through the pair's gate capacitance and the replica level, which cost 1 ps of jitter at tt.
+The dump gate falls through a 4u long pull-down, so the tail node drops over some 10 ns. A faster drop kicked 0.36 to 0.6 mV into `pa` through the pair's gate capacitance and the replica level, and cost 1 ps of jitter at tt (120.7 against 119.7 ps).
 
 ## Operating point
 
