@@ -1,5 +1,5 @@
-.subckt auccfd_csa in pa vdd vss nb_pa ib_fb
-xcore in pa pa vgf vdd vss nb_pa ib_fb auccfd_csa_core
+.subckt auccfd_csa in pa vdd vss nb_pa ib_fb arm
+xcore in pa pa vgf vdd vss nb_pa ib_fb arm auccfd_csa_core
 xfeedback in pa vgf auccfd_csa_feedback
 .ends auccfd_csa
 
@@ -10,7 +10,7 @@ xcf in pa cap_cmim w=7.25u l=7.25u  ; 80 fF, 12.5 mV/fC
 xreset pa vgf in pa sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and narrow for about 1.1 Mohm at Vds = 0
 .ends auccfd_csa_feedback
 
-.subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb
+.subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb arm
 
 * INPUT BRANCH
 xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 180 uA, wide for gm at the edge of weak inversion
@@ -53,11 +53,32 @@ xcgate vgf vr cap_cmim w=8u l=8u  ; holds vgf against the reset's gate coupling
 xtailref ob ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; copy of ib_fb
 xtaildiode ob ob vdd vdd sg13_lv_pmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; tail reference
 xtail tl ob vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 1/10 of the reference, 10 nA tail for a slow integrator
-xpairref na vr tl tl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica level
-xpairsense og sense tl tl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pa level
+xpairref na vr tl vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; replica level, well on vdd so a hold does not couple into og
+xpairsense og sense tl vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pa level
 xmirdiode na na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
 xmirror og na vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirror load
 xcint og vss cap_cmim w=28u l=28u  ; 1.2 pF integrator
+
+* SERVO HOLD
+* While arm is high the dump device takes the whole tail, which stays saturated, and the pair is cut off.
+* The hold ends some 200 ns after arm falls, when late has run down, so the pulse's tail below threshold
+* is not integrated either.
+* arm comes in through a capacitor because og floats during a hold. The operating point then never sees
+* a hold, whatever arm does while it is being solved.
+xcouple arm armac cap_cmim w=4u l=4u  ; 24 fF
+xbleed armac vss vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; off, tens of microseconds with xcouple
+xarmp armb armac vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xarmn armb armac vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp armd armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbufn armd armb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcharge late armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdrain late vdd vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 0.25 Mohm, with xclate it sets the delay
+xclate late vss cap_cmim w=26u l=26u
+xnorp1 nor armd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorp2 release late nor vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorn1 release armd vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnorn2 release late vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdump vss release tl vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the tail node drops only part way and comes back fast
 
 * LEAKAGE SINK
 xsink in og sd vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small for low capacitance at in
