@@ -90,7 +90,7 @@ def trim_code(path, vdd):
         raise MeasureError(f"{path}: no final code")
     if len(rows) != len(TRIM_WEIGHTS):
         raise MeasureError(f"{path}: {len(rows)} trials, expected {len(TRIM_WEIGHTS)}")
-    code = 0
+    code, rests_fired = 0, set()
     for number, (row, weight) in enumerate(zip(rows, TRIM_WEIGHTS), start=2):
         try:
             trial, peak, before, end = (float(value) for value in row)
@@ -102,8 +102,10 @@ def trim_code(path, vdd):
             raise MeasureError(f"{path}:{number}: the trial's measure failed")
         if end < TRIM_STOP * 0.999:
             raise MeasureError(f"{path}:{number}: the trial's transient stopped at {end:.3g} s")
+        if before >= vdd / 2 and peak <= vdd / 2:
+            raise MeasureError(f"{path}:{number}: arm was high before the strobe and low after it")
         if before >= vdd / 2:
-            raise MeasureError(f"{path}:{number}: arm was high before the strobe")
+            rests_fired.add(int(trial))
         if peak > vdd / 2:
             code = int(trial)
     try:
@@ -112,6 +114,8 @@ def trim_code(path, vdd):
         raise MeasureError(f"{path}: final code: {error}") from error
     if recorded != code:
         raise MeasureError(f"{path}: final code {recorded:g}, the trials give {code}")
+    if code in rests_fired:
+        raise MeasureError(f"{path}: arm was high before the strobe at the final code {code}")
     return code
 
 

@@ -4,9 +4,10 @@
 * because a crossing measure that fails keeps its old value and would read a silent trial
 * as fired.
 * A vector missing from the current plot is looked up in const, so every verdict is set to
-* an impossible -1 there before its transient. A trial whose run stopped early, whose
-* measure failed or whose arm was high before the strobe is recorded as invalid, and the
-* post fails on it.
+* an impossible -1 there before its transient. A trial whose run stopped early or whose
+* measure failed is recorded as invalid, and the post fails on it. A code whose threshold
+* lies below the resting input keeps arm high before the strobe; that counts as fired, and
+* the post fails only if the final code is such a code.
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -56,7 +57,7 @@ dowhile applied eq 0
     let arm_before = $arm_before
     let t_end = $t_end
     echo "$&trial $&arm_peak $&arm_before $&t_end" >> $trim_record
-    if arm_peak ge 0 and arm_before ge 0 and arm_before lt $supply / 2 and t_end gt 59.9n
+    if arm_peak ge 0 and arm_before ge 0 and t_end gt 59.9n
       let valid = valid + 1
       if arm_peak gt $supply / 2
         let code = trial

@@ -155,7 +155,8 @@ def test_walk_prints_the_trim_code(folder):
 @pytest.mark.parametrize("row, value, message", [
     (1, (1, -1), "measure failed"),            # verdict left at its impossible value
     (2, (3, 25e-9), "stopped"),                # transient ended early
-    (3, (2, VDD), "high before the strobe"),   # arm already high
+    (2, (2, VDD), "final code 12"),            # arm already high at the final code
+    (3, (2, VDD), "low after it"),             # arm high before the strobe of a silent trial
     (0, (0, 8), "trial 8"),                    # trial out of the search's order
 ])
 def test_trim_record_with_a_bad_trial_fails(row, value, message, tmp_path):
@@ -182,6 +183,12 @@ def test_trim_record_missing_or_garbled_fails(edit, tmp_path):
     path.write_text(text)
     with pytest.raises(MeasureError):
         post.trim_code(path, VDD)
+
+
+def test_trim_record_counts_a_code_resting_fired_below_the_final_one(tmp_path):
+    # code 8 rests fired, so the search goes on up and keeps 12, which fires on the strobe
+    trim_record(tmp_path / "trim.txt", 13, 1, (2, VDD))
+    assert post.trim_code(tmp_path / "trim.txt", VDD) == 12
 
 
 def test_walk_without_a_trim_record_fails(folder):

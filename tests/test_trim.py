@@ -48,16 +48,23 @@ def test_bench_search_records_five_valid_trials(known, tmp_path):
 
 
 # With known = 13 the trials are 16, 8, 12, 14 and 13; each case spoils one of them.
-@pytest.mark.parametrize("spoil, message", [
-    ({"abort": 8}, "stopped"),
-    ({"abort": 14}, "stopped"),
-    ({"early": 12}, "high before the strobe"),
+@pytest.mark.parametrize("spoil, valid, message", [
+    ({"abort": 8}, 4, "stopped"),
+    ({"abort": 14}, 4, "stopped"),
+    ({"early": 12}, 5, "high before the strobe at the final code 12"),
 ])
-def test_bench_search_with_a_spoilt_trial_fails(spoil, message, tmp_path):
+def test_bench_search_with_a_spoilt_trial_fails(spoil, valid, message, tmp_path):
     values = run_deck(known_deck(known=13, **spoil), tmp_path)
-    assert values["trim_valid_trials"] == 4
+    assert values["trim_valid_trials"] == valid
     with pytest.raises(MeasureError, match=message):
         post.trim_code(tmp_path / "trim.txt", 1.2)
+
+
+def test_bench_search_takes_a_code_resting_fired_as_fired(tmp_path):
+    # with known = 13 the trials are 16, 8, 12, 14, 13; code 8 rests fired and is kept
+    values = run_deck(known_deck(known=13, early=8), tmp_path)
+    assert values["trim_valid_trials"] == 5
+    assert post.trim_code(tmp_path / "trim.txt", 1.2) == values["trim_code"] == 12
 
 
 # TRIM LOGIC IN D_COSIM
