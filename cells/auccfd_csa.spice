@@ -66,7 +66,9 @@ xcint og vss cap_cmim w=28u l=28u  ; 1.2 pF integrator
 * arm comes in through a capacitor because og floats during a hold. The operating point then never sees
 * a hold, whatever arm does while it is being solved.
 xcouple arm armac cap_cmim w=4u l=4u  ; 24 fF
-xbleed armac vss vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; off, tens of microseconds with xcouple
+* A hold is ended about 1 us after arm rises, whatever arm does then. At power-up with leakage arm stays
+* high while pa recovers, and an off device as the bleed held the servo for hundreds of microseconds at ss_cold.
+xbleed armac ib_fb vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 15 nA from the ib_fb diode, 1 us with xcouple
 xarmp armb armac vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xarmn armb armac vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xbufp armd armb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
