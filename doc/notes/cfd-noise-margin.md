@@ -6,7 +6,7 @@ Attempts, each with the `margin` bench (schematic):
 
 | attempt | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| first cut, f = 0.5, 40 mV threshold | 2.98 | 2.70 | 3.0 | 3.1 |
+| first cut, f = 0.5, 40 mV threshold | 2.98 | 2.70 | 2.70 to 3.11 over the corners in CI (commit 4ac0a6a) | |
 | f = 0.6, delay code 2 as before (crossing 4.99 ns at tt) | 5.66 | | | |
 | f = 0.6 with the ladder's last two capacitors 22 fF smaller, kept | 4.02 | 3.67 | 4.12 | 4.07 |
 
