@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl lint test signoff function sim clean
+.PHONY: all deps rtl lint layout plot test signoff function sim clean
 
 all: rtl
 
@@ -30,11 +30,26 @@ $(TRIM_LIBRARY): $(TRIM_SOURCES)
 
 rtl: $(TRIM_LIBRARY)
 
+# CORE LAYOUT
+# Magic writes rppd without EXTBlock, so each GDS gets it from a script afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := auccfd_cfd auccfd_postamp auccfd_zcd
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	mkdir -p build/layout && rm -f $@
+	cd build/layout && LAYOUT_DIR=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/$< > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
+	$$PYTHON_EXE layout/extblock.py $@
+
+layout: $(LAYOUT_GDS)
+
 lint:
 	verilator --lint-only -Wall --top-module auccfd_trim_cosim $(TRIM_SOURCES)
 
 # TESTS AND SIGN-OFF
-test: deps rtl lint
+test: deps rtl lint layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -43,7 +58,7 @@ test: deps rtl lint
 		signoff run $$config || exit 1; \
 	done
 
-signoff: deps rtl
+signoff: deps rtl layout
 	signoff run signoff/auccfd.toml
 
 function: deps rtl

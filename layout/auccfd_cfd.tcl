@@ -1,0 +1,104 @@
+source [file join [file dirname [info script]] common.tcl]
+
+lay::start auccfd_cfd
+set gap 1.0
+
+# DELAY-CODE SWITCHES
+set y [lay::channel below_switches 0 6]
+set y [expr {$y + 0.6}]
+set x 2
+set top $y
+foreach {inst w} {xsw3a 1 xsw3b 2 xsw4b 2 xsw4a 1} {
+    set bb [lay::mos $inst nmos $w 0.13 $x $y]
+    set x [expr {[lindex $bb 2] + 2.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+set ry [lay::rail xsw3a 0.5 $x]
+lay::point 0.8 $ry metal1 vss below_switches
+foreach {inst drain gate} {xsw3a sw3a dly0 xsw4a sw4a dly0 xsw3b sw3b dly1 xsw4b sw4b dly1} {
+    lay::pin $inst D $drain below_switches
+    lay::pin $inst S vss below_switches
+    lay::pin $inst G $gate above_switches
+}
+
+# LADDER RESISTORS
+set y [lay::channel above_switches [expr {$top + 0.5}] 7]
+set y [expr {$y + 0.6}]
+set x 3
+set top $y
+foreach {inst l a b} {xr1 15.41 pa lad1 xr2 7.63 lad1 lad2 xr3 5.68 lad2 lad3 xr4 3.74 lad3 lad4} {
+    set bb [lay::res $inst 0.5 $l $x $y]
+    lay::pin $inst R1 $a above_ladder
+    lay::pin $inst R2 $b above_switches
+    set x [expr {$x + 3}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+
+# INPUT BIAS
+# Four rows of pseudo-resistor segments, each chain split after its third segment. The gates
+# go to vss above each row, the rings to vdd along its bottom.
+set segments {
+    p {vcm biasp1 45 biasp1 biasp2 64 biasp2 biasp3 64}
+    p {biasp3 biasp4 64 biasp4 biasp5 32 biasp5 biasp6 16 biasp6 biasp7 8 biasp7 biasp8 4 biasp8 biasp9 2 biasp9 dp 1}
+    n {vcm biasn1 45 biasn1 biasn2 64 biasn2 biasn3 64}
+    n {biasn3 biasn4 64 biasn4 biasn5 32 biasn5 biasn6 16 biasn6 biasn7 8 biasn7 biasn8 4 biasn8 biasn9 2 biasn9 dn 1}
+}
+set below above_ladder
+set count 0
+foreach {side row} $segments {
+    incr count
+    set y [lay::channel $below [expr {$top + 0.5}] 10]
+    set y [expr {$y + 0.6}]
+    set x 2
+    set top $y
+    set above bias_row$count
+    foreach {a b l} $row {
+        set inst xbias${side}[incr index($side)]
+        set bb [lay::mos $inst pmos 0.15 $l $x $y]
+        lay::pin $inst D $a $below
+        lay::pin $inst S $b $below
+        lay::pin $inst G vss $above
+        set x [expr {[lindex $bb 2] + 1.5}]
+        set top [expr {max($top, [lindex $bb 3])}]
+        set last $inst
+    }
+    set ry [lay::rail $last 1.2 $x]
+    lay::point [expr {$x - 0.4}] $ry metal1 vdd $below
+    set below $above
+}
+
+# CAPACITORS
+# Ladder on the left, then the trim units next to their nodes, then the fraction divider as
+# one common-centroid row: coupling, top, bottom, coupling.
+set y [lay::channel $below [expr {$top + 0.5}] 9]
+set y [expr {$y + 0.5}]
+set x 4
+set top $y
+foreach {inst size tnet bnet} {
+    xc1 3.33 lad1 vss
+    xc2 4.74 lad2 vss
+    xc3 4.42 lad3 vss
+    xtrim3a 2.66 lad3 sw3a
+    xtrim3b 2.66 lad3 sw3b
+    xtrim3c 2.66 lad3 sw3b
+    xtrim4a 2.66 lad4 sw4a
+    xtrim4b 2.66 lad4 sw4b
+    xtrim4c 2.66 lad4 sw4b
+    xc4 5.54 lad4 vss
+    xcoupa 7.5 dp lad4
+    xtop 7.5 dn pa
+    xbottom 7.5 dn vss
+    xcoupb 7.5 dp lad4
+} {
+    set x [expr {$x + $size / 2.0 + 0.6}]
+    set bb [lay::cap $inst $size $x $y]
+    lay::pin $inst C2 $bnet $below
+    lay::pin $inst C1 $tnet above_caps
+    set x [expr {$x + $size / 2.0 + 3.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+lay::channel above_caps [expr {$top + 0.5}] 6
+
+lay::finish {pa dp dn vcm dly1 dly0 vdd vss}
+lay::write $::env(LAYOUT_DIR)
+quit -noprompt

@@ -1,0 +1,314 @@
+# Placement and channel wiring shared by the core's cell scripts.
+# Devices come from the kit's generators. Every pin is lifted to a vertical Metal3 stub that ends
+# on its net's Metal4 track in a named channel; nets that use several channels are joined by
+# Metal3 spines to the right of the devices.
+
+namespace eval lay {
+    variable pins {}
+    variable stubs {}
+    variable chan
+    variable cellname
+    variable right 0
+}
+
+proc lay::g {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    set x1 [g $x1]; set y1 [g $y1]; set x2 [g $x2]; set y2 [g $y2]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc lay::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc lay::start {name} {
+    variable cellname $name
+    variable pins {}
+    variable stubs {}
+    variable right 0
+    variable chan
+    array unset chan
+    units microns
+    snap internal
+    cellname create $name
+    load $name
+    box 0 0 0 0
+}
+
+# DEVICES
+# The device's origin (its centre in the generator) goes to x y. Returns its bounding box.
+proc lay::device {inst gen x y args} {
+    variable cellname
+    variable right
+    load $cellname
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen $inst {*}$args
+    set def [instance list celldef $inst]
+    select cell $inst
+    delete
+    load $def
+    box 0 0 0 0
+    select top cell
+    set bb [select bbox]
+    foreach label {D G S B R1 R2} {
+        # findlabel leaves the box alone on a miss
+        box 0 0 0 0
+        catch {findlabel $label}
+        set b [box values]
+        if {$b eq {0 0 0 0} || $b eq {0.0 0.0 0.0 0.0}} continue
+        set ::lay::term($inst,$label) [list [expr {$x + [lindex $b 0]}] [expr {$y + [lindex $b 1]}]]
+    }
+    load $cellname
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $def child 0 0
+    identify $inst
+    set box [list [expr {$x + [lindex $bb 0]}] [expr {$y + [lindex $bb 1]}] \
+                 [expr {$x + [lindex $bb 2]}] [expr {$y + [lindex $bb 3]}]]
+    set ::lay::bbox($inst) $box
+    if {[lindex $box 2] > $right} { set right [lindex $box 2] }
+    return $box
+}
+
+# Size of a generated device, for placing rows before drawing them.
+proc lay::measure {gen args} {
+    variable cellname
+    load $cellname
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen measure_tmp {*}$args
+    set def [instance list celldef measure_tmp]
+    select cell measure_tmp
+    delete
+    load $def
+    box 0 0 0 0
+    select top cell
+    set bb [select bbox]
+    load $cellname
+    return $bb
+}
+
+# MOS with contacts at both gate ends; the kit's rules on pSD need both. The generator's Metal2
+# on short gate and drain contacts is under the minimum area, so each pin gets a patch. Long
+# channels get half the poly contact, or the gate's Metal1 comes within 0.18 um of a 0.15 um
+# drain contact.
+proc lay::mos {inst type w l xleft ybottom} {
+    set options [list w $w l $l nf 1 guard 1 botc 1 topc 1]
+    if {$l >= 1} { lappend options polycov 50 viagate 50 }
+    set bb [measure sg13_lv_$type {*}$options]
+    set x [expr {$xleft - [lindex $bb 0]}]
+    set y [expr {$ybottom - [lindex $bb 1]}]
+    device $inst sg13_lv_$type $x $y {*}$options
+    foreach term {D S} {
+        set side [expr {[lindex $::lay::term($inst,$term) 0] < $x ? -1 : 1}]
+        lappend ::lay::term($inst,$term) diffusion $side
+    }
+    lappend ::lay::term($inst,G) gate $y
+
+    # bottom gate contact
+    set gy [expr {2 * $y - [lindex $::lay::term($inst,G) 1]}]
+    rect metal2 [expr {$x - 0.1}] [expr {$gy - 0.6}] [expr {$x + 0.1}] [expr {$gy + 0.145}]
+    return $::lay::bbox($inst)
+}
+
+proc lay::res {inst w l xleft ybottom} {
+    set bb [measure rppd w $w l $l bar 0 guard 0]
+    set x [expr {$xleft - [lindex $bb 0]}]
+    set y [expr {$ybottom - [lindex $bb 1]}]
+    return [device $inst rppd $x $y w $w l $l bar 0 guard 0]
+}
+
+# MIM cap with a Metal5 tab under its bottom plate and a TopMetal1 strap up from its top plate,
+# each ending in a Metal4 landing. Via4 keeps 0.81 um from the MIM (MIM.i) and TopVia1 1.17 um
+# from the MIM contacts, so both landings sit outside the plate.
+proc lay::cap {inst size x ybottom} {
+    set bb [measure cap_cmim w $size l $size]
+    set y [expr {$ybottom + 1.5 - [lindex $bb 1]}]
+    device $inst cap_cmim $x $y w $size l $size
+    set plate $::lay::bbox($inst)
+    set bottom [lindex $plate 1]
+    set top [lindex $plate 3]
+
+    # bottom plate tab
+    rect metal5 [expr {$x - 0.3}] [expr {$bottom - 1.5}] [expr {$x + 0.3}] $bottom
+    square via4 $x [expr {$bottom - 1.2}] 0.1
+    square metal4 $x [expr {$bottom - 1.2}] 0.2
+    set ::lay::term($inst,C2) [list $x [expr {$bottom - 1.2}] metal4]
+
+    # top plate strap
+    rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$top + 2.4}]
+    square via5 $x [expr {$top + 1.5}] 0.31
+    square via4 $x [expr {$top + 1.5}] 0.1
+    square metal4 $x [expr {$top + 1.5}] 0.2
+    set ::lay::term($inst,C1) [list $x [expr {$top + 1.5}] metal4]
+    set ::lay::bbox($inst) [list [lindex $plate 0] [expr {$bottom - 1.5}] [lindex $plate 2] [expr {$top + 2.4}]]
+    return $::lay::bbox($inst)
+}
+
+# CHANNELS AND PINS
+proc lay::channel {name ybottom tracks} {
+    variable chan
+    set chan($name) [list $ybottom $tracks]
+    return [expr {$ybottom + 0.6 * $tracks + 0.2}]
+}
+
+# A pin of a placed device, by terminal, wired to a net in a channel.
+proc lay::pin {inst term net channel} {
+    variable pins
+    set t $::lay::term($inst,$term)
+    set layer metal2
+    if {[llength $t] > 2} { set layer [lindex $t 2] }
+    lappend pins [list $net [lindex $t 0] [lindex $t 1] $layer $channel [lindex $t 3]]
+}
+
+# A pin at a free point, on metal1 (a ring rail) or metal2.
+proc lay::point {x y layer net channel} {
+    variable pins
+    lappend pins [list $net $x $y $layer $channel]
+}
+
+# Metal1 rail over the bottom edges of the guard rings of a row, at the ring of inst.
+proc lay::rail {inst x1 x2} {
+    set y [lindex $::lay::term($inst,B) 1]
+    # widened outwards only, the gate contact sits just inside the ring
+    rect metal1 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.08}]
+    return [expr {$y - 0.07}]
+}
+
+proc lay::track_y {channel index} {
+    variable chan
+    return [expr {[lindex $chan($channel) 0] + 0.4 + 0.6 * $index}]
+}
+
+# ROUTING
+proc lay::finish {ports} {
+    variable pins
+    variable chan
+    variable right
+
+    # Tracks: nets reached from below take the low tracks, nets reached from above the high ones.
+    foreach name [array names chan] {
+        set ch [lindex $chan($name) 0]
+        set below {}; set above {}
+        foreach p $pins {
+            lassign $p net x y layer channel
+            if {$channel ne $name} continue
+            if {$y < $ch} { dict set below $net 1 } else { dict set above $net 1 }
+        }
+        set order {}
+        foreach net [dict keys $below] { if {![dict exists $above $net]} { lappend order $net } }
+        foreach net [dict keys $below] { if {[dict exists $above $net]} { lappend order $net } }
+        foreach net [dict keys $above] { if {![dict exists $below $net]} { lappend order $net } }
+        if {[llength $order] > [lindex $chan($name) 1]} {
+            error "channel $name needs [llength $order] tracks: $order"
+        }
+        set i 0
+        foreach net $order {
+            set track($name,$net) [track_y $name $i]
+            incr i
+        }
+    }
+
+    # stubs
+    set stubs {}
+    foreach p $pins {
+        lassign $p net x y layer channel extra
+        set ty $track($channel,$net)
+        switch $layer {
+            diffusion {
+                # narrow devices leave Metal1 and Metal2 under their minimum areas
+                rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+                set out [expr {$x + 0.4 * $extra}]
+                rect metal2 [expr {min($x, $out) - 0.1}] [expr {$y - 0.15}] [expr {max($x, $out) + 0.1}] [expr {$y + 0.15}]
+                square via2 $x $y 0.1
+            }
+            gate {
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.6}]
+                square via2 $x $y 0.1
+            }
+            metal1 {
+                square via1 $x $y 0.1
+                square metal2 $x $y 0.2
+                square via2 $x $y 0.1
+            }
+            metal2 {
+                # the resistor heads' Metal2 is under the minimum area
+                square metal2 $x $y 0.22
+                square via2 $x $y 0.1
+            }
+            metal4 { square via3 $x $y 0.1 }
+        }
+        if {$ty < $y} {
+            set y1 [expr {$ty - 0.15}]; set y2 [expr {$y + 0.15}]
+        } else {
+            set y1 [expr {$y - 0.15}]; set y2 [expr {$ty + 0.15}]
+        }
+        rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        square via3 $x $ty 0.1
+        lappend stubs [list $net $x $y1 $y2]
+        lappend span($channel,$net) $x
+    }
+
+    # a short between stubs of two nets is no DRC error, so look for it here
+    set n [llength $stubs]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $stubs $i] na xa a1 a2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $stubs $j] nb xb b1 b2
+            if {$na eq $nb} continue
+            if {abs($xa - $xb) < 0.41 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
+                error "stubs of $na and $nb collide at x $xa $xb"
+            }
+        }
+    }
+
+    # spines for nets on several channels, and for every port so that it has one labelled place
+    set nets {}
+    foreach key [array names span] {
+        lassign [split $key ,] channel net
+        dict lappend nets $net $channel
+    }
+    set sx [expr {$right + 3.0}]
+    foreach net [lsort [dict keys $nets]] {
+        set channels [dict get $nets $net]
+        set ys {}
+        foreach channel $channels { lappend ys $track($channel,$net) }
+        if {[llength $channels] > 1} {
+            set spine($net) $sx
+            set ys [lsort -real $ys]
+            rect metal3 [expr {$sx - 0.1}] [expr {[lindex $ys 0] - 0.15}] \
+                [expr {$sx + 0.1}] [expr {[lindex $ys end] + 0.15}]
+            foreach ty $ys { square via3 $sx $ty 0.1 }
+            set sx [expr {$sx + 0.6}]
+        }
+        foreach channel $channels {
+            set xs [lsort -real $span($channel,$net)]
+            set x1 [lindex $xs 0]; set x2 [lindex $xs end]
+            if {[info exists spine($net)]} { set x2 $spine($net) }
+            # Metal4 minimum area is 0.144 um2
+            if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
+            set ty $track($channel,$net)
+            rect metal4 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$x2 + 0.15}] [expr {$ty + 0.1}]
+            set first($net) [list $x1 $ty]
+        }
+    }
+
+    # port labels on the Metal4 tracks, in the schematic's order
+    set index 1
+    foreach net $ports {
+        lassign $first($net) x y
+        box [g $x]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.2}]]um [g [expr {$y + 0.1}]]um
+        label $net c metal4
+        port make $index
+        incr index
+    }
+}
+
+proc lay::write {dir} {
+    variable cellname
+    load $cellname
+    select top cell
+    gds write $dir/$cellname.gds
+}
