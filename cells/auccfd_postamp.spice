@@ -48,8 +48,12 @@ xfiltn5 filt_n4 rep_src filt_n5 filt_n sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p
 xfiltn6 filt_n5 rep_src filt_n6 filt_n sg13_lv_pmos w=0.15u l=32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfiltn7 filt_n6 rep_src filt_n filt_n sg13_lv_pmos w=0.15u l=37u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* 1.6 pF across, so the loop crosses below 100 kHz with the lowest filter resistance (ff_hot)
-xcfilt filt_p filt_n cap_cmim w=32.6u l=32.6u
+* 1.6 pF across, so the loop crosses below 100 kHz with the lowest filter resistance (ff_hot).
+* Four units, since the kit's MIM generator stops at 30 um a side.
+xcfilt1 filt_p filt_n cap_cmim w=16.3u l=16.3u
+xcfilt2 filt_p filt_n cap_cmim w=16.3u l=16.3u
+xcfilt3 filt_p filt_n cap_cmim w=16.3u l=16.3u
+xcfilt4 filt_p filt_n cap_cmim w=16.3u l=16.3u
 
 * OFFSET CORRECTION PAIR
 * An NMOS pair at the cascode sources. A PMOS pair into the loads would need its gates

@@ -246,7 +246,20 @@ proc lay::finish {ports} {
             set y1 [expr {$y - 0.15}]; set y2 [expr {$ty + 0.15}]
         }
         rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-        square via3 $x $ty 0.1
+        # a stub closer than the Via3 spacing to one of its own net shares that one's via
+        set shared 0
+        if {[info exists vias($channel,$net)]} {
+            foreach vx $vias($channel,$net) {
+                if {abs($vx - $x) < 0.5} {
+                    rect metal3 [expr {min($vx, $x) - 0.1}] [expr {$ty - 0.15}] [expr {max($vx, $x) + 0.1}] [expr {$ty + 0.15}]
+                    set shared 1
+                }
+            }
+        }
+        if {!$shared} {
+            square via3 $x $ty 0.1
+            lappend vias($channel,$net) $x
+        }
         lappend stubs [list $net $x $y1 $y2]
         lappend span($channel,$net) $x
     }
