@@ -97,13 +97,20 @@ proc lay::measure {gen args} {
 proc lay::mos {inst type w l xleft ybottom} {
     set options [list w $w l $l nf 1 guard 1 botc 1 topc 1]
     if {$l >= 1} { lappend options polycov 50 viagate 50 }
+    # Short and narrow, the generator's drain Metal2 comes within 0.21 um of the gate's, so
+    # Via1 on the drains is drawn here instead.
+    set drain diffusion
+    if {$w < 1 && $l < 1} {
+        lappend options viasrc 0 viadrn 0
+        set drain diffusion_via
+    }
     set bb [measure sg13_lv_$type {*}$options]
     set x [expr {$xleft - [lindex $bb 0]}]
     set y [expr {$ybottom - [lindex $bb 1]}]
     device $inst sg13_lv_$type $x $y {*}$options
     foreach term {D S} {
         set side [expr {[lindex $::lay::term($inst,$term) 0] < $x ? -1 : 1}]
-        lappend ::lay::term($inst,$term) diffusion $side
+        lappend ::lay::term($inst,$term) $drain $side
     }
     lappend ::lay::term($inst,G) gate $y
 
@@ -113,11 +120,13 @@ proc lay::mos {inst type w l xleft ybottom} {
     return $::lay::bbox($inst)
 }
 
-proc lay::res {inst w l xleft ybottom} {
-    set bb [measure rppd w $w l $l bar 0 guard 0]
+# An n-type ring puts the body in an n-well that the ring ties to its own net.
+proc lay::res {inst w l xleft ybottom {nring 0}} {
+    set options [list w $w l $l bar 0 guard $nring n_guard $nring]
+    set bb [measure rppd {*}$options]
     set x [expr {$xleft - [lindex $bb 0]}]
     set y [expr {$ybottom - [lindex $bb 1]}]
-    return [device $inst rppd $x $y w $w l $l bar 0 guard 0]
+    return [device $inst rppd $x $y {*}$options]
 }
 
 # MIM cap with a Metal5 tab under its bottom plate and a TopMetal1 strap up from its top plate,
@@ -217,11 +226,17 @@ proc lay::finish {ports} {
         lassign $p net x y layer channel extra
         set ty $track($channel,$net)
         switch $layer {
-            diffusion {
+            diffusion - diffusion_via {
                 # narrow devices leave Metal1 and Metal2 under their minimum areas
                 rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+                # the stub leaves from outside the contact, clear of the gate stub above it
                 set out [expr {$x + 0.4 * $extra}]
-                rect metal2 [expr {min($x, $out) - 0.1}] [expr {$y - 0.15}] [expr {max($x, $out) + 0.1}] [expr {$y + 0.15}]
+                set inner [expr {$x - 0.15 * $extra}]
+                set outer [expr {$out + 0.2 * $extra}]
+                set half [expr {$layer eq "diffusion" ? 0.15 : 0.1}]
+                rect metal2 [expr {min($inner, $outer)}] [expr {$y - $half}] [expr {max($inner, $outer)}] [expr {$y + $half}]
+                if {$layer eq "diffusion_via"} { square via1 $x $y 0.1 }
+                set x $out
                 square via2 $x $y 0.1
             }
             gate {
