@@ -1,38 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_cfd
-set gap 1.0
-
-# DELAY-CODE SWITCHES
-set y [lay::channel below_switches 0 6]
-set y [expr {$y + 0.6}]
-set x 2
-set top $y
-foreach {inst w} {xsw3a 1 xsw3b 2 xsw4b 2 xsw4a 1} {
-    set bb [lay::mos $inst nmos $w 0.13 $x $y]
-    set x [expr {[lindex $bb 2] + 2.0}]
-    set top [expr {max($top, [lindex $bb 3])}]
-}
-set ry [lay::rail xsw3a 0.5 $x]
-lay::point 0.8 $ry metal1 vss below_switches
-foreach {inst drain gate} {xsw3a sw3a dly0 xsw4a sw4a dly0 xsw3b sw3b dly1 xsw4b sw4b dly1} {
-    lay::pin $inst D $drain below_switches
-    lay::pin $inst S vss below_switches
-    lay::pin $inst G $gate above_switches
-}
-
-# LADDER RESISTORS
-set y [lay::channel above_switches [expr {$top + 0.5}] 7]
-set y [expr {$y + 0.6}]
-set x 3
-set top $y
-foreach {inst l a b} {xr1 15.41 pa lad1 xr2 7.63 lad1 lad2 xr3 5.68 lad2 lad3 xr4 3.74 lad3 lad4} {
-    set bb [lay::res $inst 0.5 $l $x $y]
-    lay::pin $inst R1 $a above_ladder
-    lay::pin $inst R2 $b above_switches
-    set x [expr {$x + 3}]
-    set top [expr {max($top, [lindex $bb 3])}]
-}
 
 # INPUT BIAS
 # Four rows of pseudo-resistor segments, each chain split after its third segment. The gates
@@ -43,7 +11,8 @@ set segments {
     n {vcm biasn1 45 biasn1 biasn2 64 biasn2 biasn3 64}
     n {biasn3 biasn4 64 biasn4 biasn5 32 biasn5 biasn6 16 biasn6 biasn7 8 biasn7 biasn8 4 biasn8 biasn9 2 biasn9 dn 1}
 }
-set below above_ladder
+set below below_bias
+set top -0.5
 set count 0
 foreach {side row} $segments {
     incr count
@@ -67,37 +36,70 @@ foreach {side row} $segments {
     set below $above
 }
 
-# CAPACITORS
-# Ladder on the left, then the trim units next to their nodes, then the fraction divider as
-# one common-centroid row: coupling, top, bottom, coupling.
-set y [lay::channel $below [expr {$top + 0.5}] 9]
-set y [expr {$y + 0.5}]
-set x 4
+# DELAY-CODE SWITCHES
+set y [lay::channel $below [expr {$top + 0.5}] 7]
+set y [expr {$y + 0.6}]
+set x 20
 set top $y
-foreach {inst size tnet bnet} {
+foreach {inst w drain gate} {xsw3a 1 sw3a dly0 xsw3b 2 sw3b dly1 xsw4b 2 sw4b dly1 xsw4a 1 sw4a dly0} {
+    set bb [lay::mos $inst nmos $w 0.13 $x $y]
+    lay::pin $inst D $drain $below
+    lay::pin $inst S vss $below
+    lay::pin $inst G $gate above_switches
+    set x [expr {[lindex $bb 2] + 2.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+set ry [lay::rail xsw3a 19.5 $x]
+lay::point [expr {$x - 0.4}] $ry metal1 vss $below
+
+# CAPACITOR COLUMNS
+# Ladder and trim units first, grouped by node, then the fraction divider as one
+# common-centroid row: coupling, top, bottom, coupling. Each ladder resistor sits under the
+# group of the node it feeds, to keep lad3 and lad4 short.
+set caps {
     xc1 3.33 lad1 vss
     xc2 4.74 lad2 vss
-    xc3 4.42 lad3 vss
     xtrim3a 2.66 lad3 sw3a
     xtrim3b 2.66 lad3 sw3b
+    xc3 4.42 lad3 vss
     xtrim3c 2.66 lad3 sw3b
     xtrim4a 2.66 lad4 sw4a
     xtrim4b 2.66 lad4 sw4b
-    xtrim4c 2.66 lad4 sw4b
     xc4 5.54 lad4 vss
+    xtrim4c 2.66 lad4 sw4b
     xcoupa 7.5 dp lad4
     xtop 7.5 dn pa
     xbottom 7.5 dn vss
     xcoupb 7.5 dp lad4
-} {
+}
+set x 2
+foreach {inst size tnet bnet} $caps {
     set x [expr {$x + $size / 2.0 + 0.6}]
-    set bb [lay::cap $inst $size $x $y]
-    lay::pin $inst C2 $bnet $below
-    lay::pin $inst C1 $tnet above_caps
-    set x [expr {$x + $size / 2.0 + 3.0}]
+    set centre($inst) $x
+    set x [expr {$x + $size / 2.0 + 2.6}]
+}
+
+# LADDER RESISTORS
+# Alternate ends face up, so lad2, lad4 and pa stay in the channel under the capacitors.
+set y [lay::channel above_switches [expr {$top + 0.5}] 7]
+set y [expr {$y + 0.6}]
+set top $y
+foreach {inst l upper lower under} {xr1 15.41 pa lad1 xc1 xr2 7.63 lad2 lad1 xc2 xr3 5.68 lad2 lad3 xc3 xr4 3.74 lad4 lad3 xc4} {
+    set bb [lay::res $inst 0.5 $l [expr {$centre($under) - 0.5}] $y]
+    lay::pin $inst R1 $upper above_ladder
+    lay::pin $inst R2 $lower above_switches
     set top [expr {max($top, [lindex $bb 3])}]
 }
-lay::channel above_caps [expr {$top + 0.5}] 6
+
+# CAPACITORS
+# Both plates of every unit are wired from below.
+set y [lay::channel above_ladder [expr {$top + 0.5}] 12]
+set y [expr {$y + 0.5}]
+foreach {inst size tnet bnet} $caps {
+    lay::cap $inst $size $centre($inst) $y down
+    lay::pin $inst C2 $bnet above_ladder
+    lay::pin $inst C1 $tnet above_ladder
+}
 
 lay::finish {pa dp dn vcm dly1 dly0 vdd vss}
 lay::write $::env(LAYOUT_DIR)

@@ -21,10 +21,12 @@ proc row {type y x entries below above} {
 # TAILS AND BIAS SINKS
 set y [lay::channel below_tails 0 8]
 set y [expr {$y + 0.6}]
+# Fingers as wide as the schematic's, since the mirror ratios to the reference diode hold only
+# at equal finger widths.
 set entries {}
-foreach index {1 2 3 4} { lappend entries xtail1_$index 6 1 tail1 nb_amp vss }
-foreach index {1 2 3 4 5 6 7 8} { lappend entries xtail2_$index 5.6 1 tail2 nb_amp vss }
-foreach index {1 2 3 4} { lappend entries xtailtrim_$index 4.8 1 tail_trim nb_amp vss }
+for {set index 1} {$index <= 12} {incr index} { lappend entries xtail1_$index 2 1 tail1 nb_amp vss }
+for {set index 1} {$index <= 24} {incr index} { lappend entries xtail2_$index 1.865 1 tail2 nb_amp vss }
+for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
 set top [row nmos $y 2 $entries below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
@@ -62,38 +64,60 @@ set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss above_tails
 
 # RESISTORS
-# Loads in two series halves, interdigitated p, n, p, n. Every extra pair of heads adds
-# 140 ohm, so the halves are 0.27 um short of half the schematic's length.
+# Loads in two series halves, interdigitated p, n, p, n, and the bias resistors in four
+# pieces. The joints face up and both ends down. Every extra pair of heads adds 140 ohm,
+# so each piece is a little short of its share of the schematic's length (the extraction must stay within 1% of it).
 set y [lay::channel above_pairs [expr {$top + 0.5}] 17]
 set y [expr {$y + 0.6}]
 set x 3
 set top $y
 set resistors {
-    xload1p_a 22.66 vdd load1p above_res
-    xload1n_a 22.66 vdd load1n above_res
-    xload1p_b 22.66 mid_p load1p above_res
-    xload1n_b 22.66 mid_n load1n above_res
-    xload2p_a 13.715 vdd load2p above_res
-    xload2n_a 13.715 vdd load2n above_res
-    xload2p_b 13.715 zn load2p above_res
-    xload2n_b 13.715 zp load2n above_res
-    xcres_a 25.72 vdd cres1 above_res
-    xcres_b 25.72 cres2 cres1 above_res
-    xcres_c 25.72 cres2 cbias above_res
-    xreph_a 28.95 rep_src reph1 above_res
-    xreph_b 28.95 reph2 reph1 above_res
-    xreph_c 28.95 reph2 vss above_res
+    xload1p_a 22.66 load1p vdd
+    xload1n_a 22.66 load1n vdd
+    xload1p_b 22.66 load1p mid_p
+    xload1n_b 22.66 load1n mid_n
+    xload2p_a 13.715 load2p vdd
+    xload2n_a 13.715 load2n vdd
+    xload2p_b 13.715 load2p zn
+    xload2n_b 13.715 load2n zp
+    xcres_a 19.275 cres1 vdd
+    xcres_b 19.275 cres1 cres2
+    xcres_c 19.275 cres3 cres2
+    xcres_d 19.275 cres3 cbias
+    xreph_a 21.7 reph1 rep_src
+    xreph_b 21.7 reph1 reph2
+    xreph_c 21.7 reph3 reph2
+    xreph_d 21.7 reph3 vss
 }
-foreach {inst l upper lower upper_channel} $resistors {
+foreach {inst l upper lower} $resistors {
     set bb [lay::res $inst 0.5 $l $x $y]
-    lay::pin $inst R1 $upper $upper_channel
+    lay::pin $inst R1 $upper above_res
     lay::pin $inst R2 $lower above_pairs
     set x [expr {$x + 2.5}]
     set top [expr {max($top, [lindex $bb 3])}]
 }
 
+# SMALL CAPACITORS
+# Neutralising pair and the vcm capacitor over the resistors, wired from below.
+set y [lay::channel above_res [expr {$top + 0.5}] 14]
+set y [expr {$y + 0.5}]
+set x 6
+set top $y
+foreach {inst size tnet bnet} {
+    xneutp 2.2 mid_p zp
+    xneutn 2.2 mid_n zn
+    xcvcm 8 vcm vss
+} {
+    set x [expr {$x + $size / 2.0 + 0.6}]
+    set bb [lay::cap $inst $size $x $y down]
+    lay::pin $inst C2 $bnet above_res
+    lay::pin $inst C1 $tnet above_res
+    set x [expr {$x + $size / 2.0 + 3.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+
 # PMOS SOURCES
-set y [lay::channel above_res [expr {$top + 0.5}] 12]
+set y [lay::channel above_small_caps [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
@@ -104,9 +128,9 @@ set entries {
     xrepsrc_1 2 2 vcm pbias vdd
     xrepsrc_2 2 2 vcm pbias vdd
 }
-set top [row pmos $y 2 $entries above_res above_sources]
+set top [row pmos $y 2 $entries above_small_caps above_sources]
 set ry [lay::rail $last 1.0 $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_res
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_small_caps
 
 # OFFSET LOOP FILTER
 # Each side in its own row, its wells tied to its own end of the filter.
@@ -129,29 +153,18 @@ foreach side {p n} out {zp zn} {
     set below filter_$side
 }
 
-# CAPACITORS
-# The filter capacitor as four units in a row, the neutralising pair beside it.
+# FILTER CAPACITOR
+# Four units in a row, wired from below next to the filter rows.
 set y [lay::channel $below [expr {$top + 0.5}] 8]
 set y [expr {$y + 0.5}]
 set x 3
-set top $y
-foreach {inst size tnet bnet} {
-    xneutp 2.2 mid_p zp
-    xcfilt1 16.3 filt_p filt_n
-    xcfilt2 16.3 filt_p filt_n
-    xcfilt3 16.3 filt_p filt_n
-    xcfilt4 16.3 filt_p filt_n
-    xneutn 2.2 mid_n zn
-    xcvcm 8 vcm vss
-} {
-    set x [expr {$x + $size / 2.0 + 0.6}]
-    set bb [lay::cap $inst $size $x $y]
-    lay::pin $inst C2 $bnet $below
-    lay::pin $inst C1 $tnet above_caps
-    set x [expr {$x + $size / 2.0 + 3.0}]
-    set top [expr {max($top, [lindex $bb 3])}]
+foreach inst {xcfilt1 xcfilt2 xcfilt3 xcfilt4} {
+    set x [expr {$x + 16.3 / 2.0 + 0.6}]
+    lay::cap $inst 16.3 $x $y down
+    lay::pin $inst C2 filt_n $below
+    lay::pin $inst C1 filt_p $below
+    set x [expr {$x + 16.3 / 2.0 + 3.0}]
 }
-lay::channel above_caps [expr {$top + 0.5}] 5
 
 lay::finish {dp dn zp zn vcm vdd vss nb_amp}
 lay::write $::env(LAYOUT_DIR)

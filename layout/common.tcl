@@ -129,30 +129,42 @@ proc lay::res {inst w l xleft ybottom {nring 0}} {
     return [device $inst rppd $x $y {*}$options]
 }
 
-# MIM cap with a Metal5 tab under its bottom plate and a TopMetal1 strap up from its top plate,
+# MIM cap with a Metal5 tab from its bottom plate and a TopMetal1 strap from its top plate,
 # each ending in a Metal4 landing. Via4 keeps 0.81 um from the MIM (MIM.i) and TopVia1 1.17 um
-# from the MIM contacts, so both landings sit outside the plate.
-proc lay::cap {inst size x ybottom} {
+# from the MIM contacts, so both landings sit outside the plate. With both pins down, the tab
+# leaves from the plate's left edge and the strap from its centre.
+proc lay::cap {inst size x ybottom {pins up}} {
     set bb [measure cap_cmim w $size l $size]
-    set y [expr {$ybottom + 1.5 - [lindex $bb 1]}]
+    set reach [expr {$pins eq "down" ? 2.4 : 1.5}]
+    set y [expr {$ybottom + $reach - [lindex $bb 1]}]
     device $inst cap_cmim $x $y w $size l $size
     set plate $::lay::bbox($inst)
+    set left [lindex $plate 0]
     set bottom [lindex $plate 1]
     set top [lindex $plate 3]
 
     # bottom plate tab
-    rect metal5 [expr {$x - 0.3}] [expr {$bottom - 1.5}] [expr {$x + 0.3}] $bottom
-    square via4 $x [expr {$bottom - 1.2}] 0.1
-    square metal4 $x [expr {$bottom - 1.2}] 0.2
-    set ::lay::term($inst,C2) [list $x [expr {$bottom - 1.2}] metal4]
+    set tx [expr {$pins eq "down" ? $left + 0.3 : $x}]
+    rect metal5 [expr {$tx - 0.3}] [expr {$bottom - 1.5}] [expr {$tx + 0.3}] $bottom
+    square via4 $tx [expr {$bottom - 1.2}] 0.1
+    square metal4 $tx [expr {$bottom - 1.2}] 0.2
+    set ::lay::term($inst,C2) [list $tx [expr {$bottom - 1.2}] metal4]
 
     # top plate strap
-    rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$top + 2.4}]
-    square via5 $x [expr {$top + 1.5}] 0.31
-    square via4 $x [expr {$top + 1.5}] 0.1
-    square metal4 $x [expr {$top + 1.5}] 0.2
-    set ::lay::term($inst,C1) [list $x [expr {$top + 1.5}] metal4]
-    set ::lay::bbox($inst) [list [lindex $plate 0] [expr {$bottom - 1.5}] [lindex $plate 2] [expr {$top + 2.4}]]
+    if {$pins eq "down"} {
+        set sy [expr {$bottom - 1.5}]
+        rect metal6 [expr {$x - 0.82}] [expr {$bottom - 2.4}] [expr {$x + 0.82}] $y
+        set outer [expr {$bottom - 2.4}]
+    } else {
+        set sy [expr {$top + 1.5}]
+        rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$top + 2.4}]
+        set outer [expr {$top + 2.4}]
+    }
+    square via5 $x $sy 0.31
+    square via4 $x $sy 0.1
+    square metal4 $x $sy 0.2
+    set ::lay::term($inst,C1) [list $x $sy metal4]
+    set ::lay::bbox($inst) [list $left [expr {min($bottom - 1.5, $outer)}] [lindex $plate 2] [expr {max($top, $outer)}]]
     return $::lay::bbox($inst)
 }
 
@@ -160,7 +172,7 @@ proc lay::cap {inst size x ybottom} {
 proc lay::channel {name ybottom tracks} {
     variable chan
     set chan($name) [list $ybottom $tracks]
-    return [expr {$ybottom + 0.6 * $tracks + 0.2}]
+    return [expr {$ybottom + 0.8 * $tracks + 0.2}]
 }
 
 # A pin of a placed device, by terminal, wired to a net in a channel.
@@ -188,7 +200,7 @@ proc lay::rail {inst x1 x2} {
 
 proc lay::track_y {channel index} {
     variable chan
-    return [expr {[lindex $chan($channel) 0] + 0.4 + 0.6 * $index}]
+    return [expr {[lindex $chan($channel) 0] + 0.4 + 0.8 * $index}]
 }
 
 # ROUTING
@@ -292,29 +304,51 @@ proc lay::finish {ports} {
         }
     }
 
-    # spines for nets on several channels, and for every port so that it has one labelled place
+    # Spines join the tracks of a net that uses several channels. Each runs on Metal3 at the
+    # free column nearest the middle of its pins, clear of every stub and other spine.
     set nets {}
     foreach key [array names span] {
         lassign [split $key ,] channel net
         dict lappend nets $net $channel
     }
-    set sx [expr {$right + 3.0}]
     foreach net [lsort [dict keys $nets]] {
         set channels [dict get $nets $net]
         set ys {}
-        foreach channel $channels { lappend ys $track($channel,$net) }
+        set xs {}
+        foreach channel $channels {
+            lappend ys $track($channel,$net)
+            set xs [concat $xs $span($channel,$net)]
+        }
         if {[llength $channels] > 1} {
-            set spine($net) $sx
             set ys [lsort -real $ys]
-            rect metal3 [expr {$sx - 0.1}] [expr {[lindex $ys 0] - 0.15}] \
-                [expr {$sx + 0.1}] [expr {[lindex $ys end] + 0.15}]
+            set y1 [expr {[lindex $ys 0] - 0.15}]
+            set y2 [expr {[lindex $ys end] + 0.15}]
+            set xs [lsort -real $xs]
+            set centre [lindex $xs [expr {[llength $xs] / 2}]]
+            set sx ""
+            for {set step 0} {$step < 4000 && $sx eq ""} {incr step} {
+                set offset [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+                set candidate [g [expr {$centre + $offset}]]
+                set free 1
+                foreach stub $stubs {
+                    lassign $stub other x a1 a2
+                    if {abs($candidate - $x) < 0.45 && $y1 < $a2 + 0.25 && $a1 < $y2 + 0.25} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} { set sx $candidate }
+            }
+            if {$sx eq ""} { error "no column for the spine of $net" }
+            set spine($net) $sx
+            rect metal3 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
             foreach ty $ys { square via3 $sx $ty 0.1 }
-            set sx [expr {$sx + 0.6}]
+            lappend stubs [list $net $sx $y1 $y2]
         }
         foreach channel $channels {
             set xs [lsort -real $span($channel,$net)]
+            if {[info exists spine($net)]} { lappend xs $spine($net); set xs [lsort -real $xs] }
             set x1 [lindex $xs 0]; set x2 [lindex $xs end]
-            if {[info exists spine($net)]} { set x2 $spine($net) }
             # Metal4 minimum area is 0.144 um2
             if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
             set ty $track($channel,$net)
