@@ -16,7 +16,7 @@ set top -0.5
 set count 0
 foreach {side row} $segments {
     incr count
-    set y [lay::channel $below [expr {$top + 0.5}] 10]
+    set y [lay::channel $below [expr {$top + 0.5}] 11]
     set y [expr {$y + 0.6}]
     set x 2
     set top $y
@@ -93,7 +93,7 @@ foreach {inst l upper lower under} {xr1 15.41 pa lad1 xc1 xr2 7.63 lad2 lad1 xc2
 
 # CAPACITORS
 # Both plates of every unit are wired from below.
-set y [lay::channel above_ladder [expr {$top + 0.5}] 12]
+set y [lay::channel above_ladder [expr {$top + 0.5}] 14]
 set y [expr {$y + 0.5}]
 foreach {inst size tnet bnet} $caps {
     lay::cap $inst $size $centre($inst) $y down

@@ -99,7 +99,7 @@ foreach {inst l upper lower} $resistors {
 
 # SMALL CAPACITORS
 # Neutralising pair and the vcm capacitor over the resistors, wired from below.
-set y [lay::channel above_res [expr {$top + 0.5}] 14]
+set y [lay::channel above_res [expr {$top + 0.5}] 16]
 set y [expr {$y + 0.5}]
 set x 6
 set top $y

@@ -2,14 +2,18 @@ source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_zcd
 
-# Places MOS fingers left to right from x; each entry is inst w l drain gate source.
-proc row {type y x entries below above} {
+# Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
+# leave downwards for drain and source and upwards for the gate, unless moves names a pin
+# (inst.D, inst.G, inst.S) and its channel.
+proc row {type y x entries below above {moves {}}} {
     set top $y
     foreach {inst w l drain gate source} $entries {
         set bb [lay::mos $inst $type $w $l $x $y]
-        lay::pin $inst D $drain $below
-        lay::pin $inst S $source $below
-        lay::pin $inst G $gate $above
+        foreach term {D G S} net [list $drain $gate $source] {
+            set channel [expr {$term eq "G" ? $above : $below}]
+            if {[dict exists $moves $inst.$term]} { set channel [dict get $moves $inst.$term] }
+            lay::pin $inst $term $net $channel
+        }
         set x [expr {[lindex $bb 2] + 1.0}]
         set top [expr {max($top, [lindex $bb 3])}]
         set ::last $inst
@@ -27,17 +31,49 @@ set top [row nmos $y 2 {
     xtthr 4.8 1 tthr nb_disc vss
     xtamp 4.8 1 tamp nb_disc vss
     xtcmp 4.8 1 tcmp nb_disc vss
-    xsk 4.8 1 cmp nb_disc vss
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
 
-# INPUT PAIRS
-# Signal and threshold pairs as two common-centroid quads of half-width fingers between
-# shorted dummies, then the second stage and the converter pairs.
-set y [lay::channel above_tails [expr {$top + 0.5}] 14]
+# INPUT PAIRS AND LOADS
+# One row holds the signal path: the first loads, the signal and threshold pairs as two
+# common-centroid quads of half-width fingers between shorted dummies, the second stage, its
+# loads, the converter pair and the mirror. The stages pass on, op, an, ap, o1 and dd through
+# the channel below, so none of them leaves it; 15 fF more on o1 and dd is enough to lose
+# the 2 fC return. Each load is four series pieces, interdigitated p, n, with the joints
+# alternating up and down and both ends down. Every extra pair of heads adds 140 ohm, so the
+# pieces are a little short of a quarter of the schematic's 48 um (the extraction must stay
+# within 1% of it).
+proc loads {p n x y} {
+    set start $x
+    foreach index {1 2 3 4} {
+        foreach side [list $p $n] {
+            set end [dict get {lp on ln op ap ap an an} $side]
+            set from [expr {$index == 1 ? "vdd" : "r${side}[expr {$index - 1}]"}]
+            set to [expr {$index == 4 ? $end : "r${side}$index"}]
+            set inst xr${side}_$index
+            if {$index % 2} { set upper $to; set lower $from } else { set upper $from; set lower $to }
+            set bb [lay::res $inst 0.5 11.9 $x $y 1]
+            lay::pin $inst R1 $upper above_pairs
+            lay::pin $inst R2 $lower above_tails
+            set x [expr {[lindex $bb 2] + 1.0}]
+            set ::restop [lindex $bb 3]
+            set last $inst
+        }
+    }
+    set ry [lay::rail $last $start $x]
+    lay::point [expr {$x - 0.4}] $ry metal1 vdd above_tails
+    return $x
+}
+
+set y [lay::channel above_tails [expr {$top + 0.5}] 24]
 set y [expr {$y + 0.6}]
-set top [row nmos $y 2 {
+set x [loads lp ln 2 $y]
+set top $restop
+
+set x [expr {$x + 1.0}]
+set start $x
+set top [expr {max($top, [row nmos $y $x {
     xdummy_l 1.5 0.25 vss vss vss
     xsig1_1 1.5 0.25 on zp tsig
     xsig2_1 1.5 0.25 op zn tsig
@@ -50,41 +86,40 @@ set top [row nmos $y 2 {
     xdummy_r 1.5 0.25 vss vss vss
     xamp1 1 0.18 an op tamp
     xamp2 1 0.18 ap on tamp
+} above_tails above_pairs {xamp1.G above_tails xamp2.G above_tails}])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
+
+set x [loads ap an [expr {$rowend + 1.0}] $y]
+
+set x [expr {$x + 1.0}]
+set start $x
+set top [expr {max($top, [row nmos $y $x {
     xcmp1 1 0.13 o1 ap tcmp
     xcmp2 1 0.13 dd an tcmp
-} above_tails above_pairs]
-set ry [lay::rail $last 1.0 $rowend]
-lay::point 1.3 $ry metal1 vss above_tails
-
-# LOGIC, NMOS
-set y [lay::channel above_pairs [expr {$top + 0.5}] 19]
-set y [expr {$y + 0.6}]
-set top [row nmos $y 2 {
+    xsk 4.8 1 cmp nb_disc vss
     xbfn 0.5 0.13 trigb cmp vss
-    xtgn 0.5 0.13 trig trigb vss
-    xsn1 1 0.13 seenb arm sx
-    xsn2 1 0.13 sx trig vss
-    xsn3 1 0.13 sx seen vss
-    xsin 0.5 0.13 seen seenb vss
-    xhn1 1.5 0.13 hitb arm hx
-    xhn2 1.5 0.13 hx trigb hz
-    xhn3 1.5 0.13 hz seen vss
-    xhn4 1 0.13 hx hit vss
-    xhon 1 0.13 hit hitb vss
-} above_pairs above_nlogic]
-set ry [lay::rail $last 1.0 $rowend]
-lay::point 1.3 $ry metal1 vss above_pairs
+} above_tails above_pairs {xcmp1.G above_tails xcmp2.G above_tails xbfn.G above_tails}])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
-# LOGIC, MUX AND MIRROR, PMOS
-set y [lay::channel above_nlogic [expr {$top + 0.5}] 20]
-set y [expr {$y + 0.6}]
-set top [row pmos $y 2 {
-    xmuxy 0.5 0.13 gb trig yref
-    xmuxx 0.5 0.13 gb trigb xret
+set x [expr {$rowend + 1.5}]
+set start $x
+set top [expr {max($top, [row pmos $y $x {
     xld 0.5 0.13 dd dd vdd
     xlo 0.5 0.13 o1 dd vdd
     xcs 1 0.13 cmp o1 vdd
     xbfp 1 0.13 trigb cmp vdd
+} above_tails above_tails])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
+
+# MUX AND LOGIC, PMOS
+set y [lay::channel above_pairs [expr {$top + 0.5}] 34]
+set y [expr {$y + 0.6}]
+set top [row pmos $y 2 {
+    xmuxy 0.5 0.13 gb trig yref
+    xmuxx 0.5 0.13 gb trigb xret
     xtgp 1 0.13 trig trigb vdd
     xsp1 1 0.13 seenb arm vdd
     xsp2 2 0.13 seenb trig sy
@@ -95,46 +130,54 @@ set top [row pmos $y 2 {
     xhp3 2 0.13 hy trigb vdd
     xhp4 2 0.13 hy seen vdd
     xhop 2 0.13 hit hitb vdd
-} above_nlogic above_plogic]
+} above_pairs above_plogic]
 set ry [lay::rail $last 1.0 $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_nlogic
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
 
-# RESISTORS
-# Bodies in n-wells on vdd, as in the schematic. The loads are split in series halves and
-# interdigitated; every extra pair of heads adds 140 ohm, so the pieces are 0.27 um short
-# of their share of the schematic's length.
-set y [lay::channel above_plogic [expr {$top + 0.5}] 21]
+# LOGIC, NMOS
+set y [lay::channel above_plogic [expr {$top + 0.5}] 24]
+set y [expr {$y + 0.6}]
+set top [row nmos $y 2.7 {
+    xtgn 0.5 0.13 trig trigb vss
+    xsn1 1 0.13 seenb arm sx
+    xsn2 1 0.13 sx trig vss
+    xsn3 1 0.13 sx seen vss
+    xsin 0.5 0.13 seen seenb vss
+    xhn1 1.5 0.13 hitb arm hx
+    xhn2 1.5 0.13 hx trigb hz
+    xhn3 1.5 0.13 hz seen vss
+    xhn4 1 0.13 hx hit vss
+    xhon 1 0.13 hit hitb vss
+} above_plogic above_nlogic]
+set ry [lay::rail $last 1.0 $rowend]
+lay::point 1.3 $ry metal1 vss above_plogic
+
+# THRESHOLD DIVIDER
+# The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
+# extra heads, as above.
+set y [lay::channel above_nlogic [expr {$top + 0.5}] 19]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
-set resistors {
-    xrlp_a 23.865 vdd rlp
-    xrln_a 23.865 vdd rln
-    xrlp_b 23.865 on rlp
-    xrln_b 23.865 op rln
-    xrap_a 23.865 vdd rap
-    xran_a 23.865 vdd ran
-    xrap_b 23.865 ap rap
-    xran_b 23.865 an ran
-    xrthr 19.52 xret yref
-    xrret 4.88 xref xret
-    xrtop_a 45.78 vdd rtop1
-    xrtop_b 45.78 rtop2 rtop1
-    xrtop_c 45.78 rtop2 rtop3
-    xrtop_d 45.78 rtop4 rtop3
-    xrtop_e 45.78 rtop4 xref
+set divider {}
+set from vdd
+for {set index 1} {$index <= 10} {incr index} {
+    set to [expr {$index == 10 ? "xref" : "rtop$index"}]
+    if {$index % 2} { lappend divider xrtop_$index 22.84 $to $from } else { lappend divider xrtop_$index 22.84 $from $to }
+    set from $to
 }
-foreach {inst l upper lower} $resistors {
+lappend divider xrret 4.88 xref xret xrthr 19.52 xret yref
+foreach {inst l upper lower} $divider {
     set bb [lay::res $inst 0.5 $l $x $y 1]
-    lay::pin $inst R1 $upper above_res
-    lay::pin $inst R2 $lower above_plogic
+    lay::pin $inst R1 $upper above_div
+    lay::pin $inst R2 $lower above_nlogic
     set x [expr {[lindex $bb 2] + 1.0}]
     set top [expr {max($top, [lindex $bb 3])}]
     set last $inst
 }
 set ry [lay::rail $last 1.0 $x]
-lay::point [expr {$x - 0.4}] $ry metal1 vdd above_plogic
-lay::channel above_res [expr {$top + 0.5}] 12
+lay::point [expr {$x - 0.4}] $ry metal1 vdd above_nlogic
+lay::channel above_div [expr {$top + 0.5}] 12
 
 lay::finish {zp zn arm hit vdd vss nb_disc}
 lay::write $::env(LAYOUT_DIR)

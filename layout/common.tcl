@@ -209,7 +209,52 @@ proc lay::finish {ports} {
     variable chan
     variable right
 
-    # Tracks: nets reached from below take the low tracks, nets reached from above the high ones.
+    # Spine columns come first, against stubs that reach across their whole channel.
+    set rough {}
+    foreach p $pins {
+        lassign $p net x y layer channel extra
+        lassign $chan($channel) ch count
+        set far [expr {$y < $ch ? $ch + 0.8 * $count + 0.2 : $ch}]
+        if {$layer eq "diffusion" || $layer eq "diffusion_via"} { set x [expr {$x + 0.4 * $extra}] }
+        lappend rough [list $net $x [expr {min($y, $far) - 0.2}] [expr {max($y, $far) + 0.2}]]
+        dict set reach $net $channel 1
+        lappend pinx($net) $x
+        lappend inchannel($channel,$net) $x
+    }
+    foreach net [lsort [dict keys $reach]] {
+        set channels [dict keys [dict get $reach $net]]
+        if {[llength $channels] < 2} continue
+        set y1 1e9; set y2 -1e9
+        foreach channel $channels {
+            lassign $chan($channel) ch count
+            set y1 [expr {min($y1, $ch)}]
+            set y2 [expr {max($y2, $ch + 0.8 * $count + 0.2)}]
+        }
+        set xs [lsort -real $pinx($net)]
+        set centre [lindex $xs [expr {[llength $xs] / 2}]]
+        set sx ""
+        for {set step 0} {$step < 4000 && $sx eq ""} {incr step} {
+            set offset [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+            set candidate [g [expr {$centre + $offset}]]
+            set free 1
+            foreach stub $rough {
+                lassign $stub other x a1 a2
+                if {abs($candidate - $x) < 0.45 && $y1 < $a2 + 0.25 && $a1 < $y2 + 0.25} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} { set sx $candidate }
+        }
+        if {$sx eq ""} { error "no column for the spine of $net" }
+        set spine($net) $sx
+        lappend rough [list $net $sx $y1 $y2]
+        foreach channel $channels { lappend inchannel($channel,$net) $sx }
+    }
+
+    # Tracks: nets reached from below take the low tracks, nets reached from above the high
+    # ones, with an empty track between the groups to keep the rows apart. Nets whose spans
+    # do not overlap share a track.
     foreach name [array names chan] {
         set ch [lindex $chan($name) 0]
         set below {}; set above {}
@@ -218,17 +263,86 @@ proc lay::finish {ports} {
             if {$channel ne $name} continue
             if {$y < $ch} { dict set below $net 1 } else { dict set above $net 1 }
         }
-        set order {}
-        foreach net [dict keys $below] { if {![dict exists $above $net]} { lappend order $net } }
-        foreach net [dict keys $below] { if {[dict exists $above $net]} { lappend order $net } }
-        foreach net [dict keys $above] { if {![dict exists $below $net]} { lappend order $net } }
-        if {[llength $order] > [lindex $chan($name) 1]} {
-            error "channel $name needs [llength $order] tracks: $order"
+        set groups {{} {} {}}
+        foreach net [dict keys $below] {
+            lset groups [expr {[dict exists $above $net] ? 1 : 0}] end+1 $net
         }
-        set i 0
-        foreach net $order {
-            set track($name,$net) [track_y $name $i]
-            incr i
+        foreach net [dict keys $above] {
+            if {![dict exists $below $net]} { lset groups 2 end+1 $net }
+        }
+        # A net reached from both sides takes a track of its own, above every such net whose
+        # stub from below would otherwise run alongside its stub from above.
+        set both [lindex $groups 1]
+        if {[llength $both] > 1} {
+            set under {}
+            foreach p $pins {
+                lassign $p net x y layer channel extra
+                if {$channel ne $name || [lsearch $both $net] < 0} continue
+                if {$layer eq "diffusion" || $layer eq "diffusion_via"} { set x [expr {$x + 0.4 * $extra}] }
+                if {$y < $ch} { lappend from_below [list $net $x] } else { lappend from_above [list $net $x] }
+            }
+            foreach a $from_above {
+                foreach b $from_below {
+                    if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 0.5} {
+                        dict lappend under [lindex $a 0] [lindex $b 0]
+                    }
+                }
+            }
+            set sorted {}
+            set left $both
+            while {[llength $left] > 0} {
+                set placed 0
+                foreach net $left {
+                    set ready 1
+                    if {[dict exists $under $net]} {
+                        foreach other [dict get $under $net] {
+                            if {[lsearch $sorted $other] < 0} { set ready 0 }
+                        }
+                    }
+                    if {$ready} {
+                        lappend sorted $net
+                        set left [lsearch -all -inline -not -exact $left $net]
+                        set placed 1
+                        break
+                    }
+                }
+                if {!$placed} { error "channel $name: no track order for $left" }
+            }
+            lset groups 1 $sorted
+            unset -nocomplain from_below from_above
+        }
+        set index 0
+        set groupindex -1
+        foreach group $groups {
+            incr groupindex
+            if {[llength $group] == 0} continue
+            if {$index > 0} { incr index }
+            if {$groupindex == 1} {
+                foreach net $group {
+                    set track($name,$net) [track_y $name $index]
+                    incr index
+                }
+                continue
+            }
+            set spans {}
+            foreach net $group {
+                set xs [lsort -real $inchannel($name,$net)]
+                lappend spans [list [expr {[lindex $xs 0] - 0.5}] [expr {max([lindex $xs end], [lindex $xs 0] + 0.6) + 0.5}] $net]
+            }
+            set ends {}
+            foreach interval [lsort -real -index 0 $spans] {
+                lassign $interval left right net
+                set slot -1
+                for {set t 0} {$t < [llength $ends]} {incr t} {
+                    if {[lindex $ends $t] < $left - 0.3} { set slot $t; break }
+                }
+                if {$slot < 0} { lappend ends $right; set slot [expr {[llength $ends] - 1}] } else { lset ends $slot $right }
+                set track($name,$net) [track_y $name [expr {$index + $slot}]]
+            }
+            incr index [llength $ends]
+        }
+        if {$index > [lindex $chan($name) 1]} {
+            error "channel $name needs $index tracks"
         }
     }
 
@@ -304,8 +418,7 @@ proc lay::finish {ports} {
         }
     }
 
-    # Spines join the tracks of a net that uses several channels. Each runs on Metal3 at the
-    # free column nearest the middle of its pins, clear of every stub and other spine.
+    # spines, and the tracks that they join
     set nets {}
     foreach key [array names span] {
         lassign [split $key ,] channel net
@@ -313,37 +426,13 @@ proc lay::finish {ports} {
     }
     foreach net [lsort [dict keys $nets]] {
         set channels [dict get $nets $net]
-        set ys {}
-        set xs {}
-        foreach channel $channels {
-            lappend ys $track($channel,$net)
-            set xs [concat $xs $span($channel,$net)]
-        }
-        if {[llength $channels] > 1} {
+        if {[info exists spine($net)]} {
+            set ys {}
+            foreach channel $channels { lappend ys $track($channel,$net) }
             set ys [lsort -real $ys]
-            set y1 [expr {[lindex $ys 0] - 0.15}]
-            set y2 [expr {[lindex $ys end] + 0.15}]
-            set xs [lsort -real $xs]
-            set centre [lindex $xs [expr {[llength $xs] / 2}]]
-            set sx ""
-            for {set step 0} {$step < 4000 && $sx eq ""} {incr step} {
-                set offset [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
-                set candidate [g [expr {$centre + $offset}]]
-                set free 1
-                foreach stub $stubs {
-                    lassign $stub other x a1 a2
-                    if {abs($candidate - $x) < 0.45 && $y1 < $a2 + 0.25 && $a1 < $y2 + 0.25} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} { set sx $candidate }
-            }
-            if {$sx eq ""} { error "no column for the spine of $net" }
-            set spine($net) $sx
-            rect metal3 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
+            set sx $spine($net)
+            rect metal3 [expr {$sx - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$sx + 0.1}] [expr {[lindex $ys end] + 0.15}]
             foreach ty $ys { square via3 $sx $ty 0.1 }
-            lappend stubs [list $net $sx $y1 $y2]
         }
         foreach channel $channels {
             set xs [lsort -real $span($channel,$net)]

@@ -40,11 +40,13 @@ xload out_b hit vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(sd) v(hit)
-let half = {vdd}/2
+save v(vdd) v(sd) v(hit)
+op
+let half = v(vdd)/2
+set vhalf = $&half
 tran 5p 8n
 meas tran tz when v(sd)=0 fall=last
-meas tran th when v(hit)=half rise=1
+meas tran th when v(hit)=$vhalf rise=1
 let delay = (th-tz)*1e12
 echo "delay_ps = $&delay"
 .endc
