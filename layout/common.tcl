@@ -4,6 +4,7 @@
 # Metal3 spines to the right of the devices.
 
 namespace eval lay {
+    variable critical {}
     variable pins {}
     variable stubs {}
     variable chan
@@ -329,17 +330,41 @@ proc lay::finish {ports} {
                 set xs [lsort -real $inchannel($name,$net)]
                 lappend spans [list [expr {[lindex $xs 0] - 0.5}] [expr {max([lindex $xs end], [lindex $xs 0] + 0.6) + 0.5}] $net]
             }
-            set ends {}
+            # critical nets first, so they take the tracks nearest their row
+            set ordered {}
             foreach interval [lsort -real -index 0 $spans] {
+                if {[lsearch $::lay::critical [lindex $interval 2]] >= 0} { lappend ordered $interval }
+            }
+            foreach interval [lsort -real -index 0 $spans] {
+                if {[lsearch $::lay::critical [lindex $interval 2]] < 0} { lappend ordered $interval }
+            }
+            set used {}
+            foreach interval $ordered {
                 lassign $interval left right net
                 set slot -1
-                for {set t 0} {$t < [llength $ends]} {incr t} {
-                    if {[lindex $ends $t] < $left - 0.3} { set slot $t; break }
+                for {set t 0} {$t < [llength $used] && $slot < 0} {incr t} {
+                    set fits 1
+                    foreach taken [lindex $used $t] {
+                        if {$left < [lindex $taken 1] + 0.3 && [lindex $taken 0] < $right + 0.3} { set fits 0 }
+                    }
+                    if {$fits} { set slot $t }
                 }
-                if {$slot < 0} { lappend ends $right; set slot [expr {[llength $ends] - 1}] } else { lset ends $slot $right }
+                if {$slot < 0} {
+                    lappend used [list [list $left $right]]
+                    set slot [expr {[llength $used] - 1}]
+                } else {
+                    lset used $slot [concat [lindex $used $slot] [list [list $left $right]]]
+                }
+                set slotof($net) $slot
+            }
+            set count [llength $used]
+            foreach net $group {
+                set slot $slotof($net)
+                # the group above counts its tracks down from the top
+                if {$groupindex == 2} { set slot [expr {$count - 1 - $slot}] }
                 set track($name,$net) [track_y $name [expr {$index + $slot}]]
             }
-            incr index [llength $ends]
+            incr index $count
         }
         if {$index > [lindex $chan($name) 1]} {
             error "channel $name needs $index tracks"
