@@ -33,6 +33,7 @@ rtl: $(TRIM_LIBRARY)
 # CORE LAYOUT
 # Magic writes rppd without EXTBlock, so each GDS gets it from a script afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := auccfd_cfd auccfd_postamp auccfd_zcd
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
@@ -41,9 +42,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	cd build/layout && LAYOUT_DIR=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/$< > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
-	$$PYTHON_EXE layout/extblock.py $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 layout: $(LAYOUT_GDS)
+
+doc/core-layout.png: $(LAYOUT_GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout $@
+
+plot: doc/core-layout.png
 
 lint:
 	verilator --lint-only -Wall --top-module auccfd_trim_cosim $(TRIM_SOURCES)

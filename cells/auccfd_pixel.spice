@@ -12,16 +12,11 @@ xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd vss ib_disc auccfd_arm
 
 * WIRE LOADS
 * Estimates for a 300 um pixel with the analog core in one corner; each group goes
-* when its block is drawn and extracted.
+* when its block is drawn and extracted. The filter and post-amplifier group has gone,
+* since their extracted netlists hold their wiring.
 * csa group
 cw_in in vss 15f
 cw_pa pa vss 25f
-* cfd and postamp group
-cw_dp dp vss 4f
-cw_dn dn vss 4f
-cw_vcm vcm vss 8f
-cw_zp zp vss 5f
-cw_zn zn vss 5f
 * discriminator group
 cw_arm arm vss 20f
 cw_hit hit vss 10f
