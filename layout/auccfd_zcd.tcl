@@ -94,16 +94,15 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 set x [loads ap an [expr {$rowend + 1.0}] $y]
 
-set x [expr {$x + 1.0}]
+# converter pair, mirror and output stage side by side, so o1, dd and cmp span a few um
+set x [expr {$x + 2.0}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xcmp1 1 0.13 o1 ap tcmp
     xcmp2 1 0.13 dd an tcmp
-    xsk 4.8 1 cmp nb_disc vss
-    xbfn 0.5 0.13 trigb cmp vss
-} above_tails above_pairs {xcmp1.G above_tails xcmp2.G above_tails xbfn.G above_tails}])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
+    xcmp1 1 0.13 o1 ap tcmp
+} above_tails above_pairs {xcmp1.G above_tails xcmp2.G above_tails}])}]
+set ry [lay::rail $last [expr {$start - 1.0}] $rowend]
+lay::point [expr {$start - 0.7}] $ry metal1 vss above_tails
 
 set x [expr {$rowend + 1.5}]
 set start $x
@@ -115,6 +114,15 @@ set top [expr {max($top, [row pmos $y $x {
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
+
+set x [expr {$rowend + 1.5}]
+set start $x
+set top [expr {max($top, [row nmos $y $x {
+    xsk 4.8 1 cmp nb_disc vss
+    xbfn 0.5 0.13 trigb cmp vss
+} above_tails above_pairs {xbfn.G above_tails}])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 # MUX AND LOGIC, PMOS
 set y [lay::channel above_pairs [expr {$top + 0.5}] 34]
