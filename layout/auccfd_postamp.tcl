@@ -1,15 +1,21 @@
 source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_postamp
+# nets that load the two stages take the tracks nearest their pins
+set lay::critical {mid_p mid_n zp zn}
 
-# Places MOS fingers left to right from x; each entry is inst w l drain gate source.
-proc row {type y x entries below above} {
+# Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
+# leave downwards for drain and source and upwards for the gate, unless moves names a pin
+# (inst.D, inst.G, inst.S) and its channel.
+proc row {type y x entries below above {moves {}}} {
     set top $y
     foreach {inst w l drain gate source} $entries {
         set bb [lay::mos $inst $type $w $l $x $y]
-        lay::pin $inst D $drain $below
-        lay::pin $inst S $source $below
-        lay::pin $inst G $gate $above
+        foreach term {D G S} net [list $drain $gate $source] {
+            set channel [expr {$term eq "G" ? $above : $below}]
+            if {[dict exists $moves $inst.$term]} { set channel [dict get $moves $inst.$term] }
+            lay::pin $inst $term $net $channel
+        }
         set x [expr {[lindex $bb 2] + 1.0}]
         set top [expr {max($top, [lindex $bb 3])}]
         set ::last $inst
@@ -34,52 +40,77 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # PAIRS AND CASCODES
 # Every pair is common-centroid (ABBA) with half-width fingers, and the row ends in shorted
-# dummies so that no pair finger sits at an edge.
+# dummies so that no pair finger sits at an edge. The second stage and the cascodes come
+# first and send their drains up, so mid_p, mid_n, zp and zn stay in the channel under
+# their loads.
 set y [lay::channel above_tails [expr {$top + 0.5}] 16]
 set y [expr {$y + 0.6}]
 set entries {xdummy_l 4 0.2 vss vss vss}
+set moves {}
+foreach a {p n n p} b {1 1 2 2} {
+    set drain [expr {$a eq "p" ? "zn" : "zp"}]
+    set gate [expr {$a eq "p" ? "mid_p" : "mid_n"}]
+    lappend entries xin2${a}_$b 5 0.25 $drain $gate tail2
+    dict set moves xin2${a}_$b.D above_pairs
+}
+foreach a {p n n p} b {1 1 2 2} {
+    set drain [expr {$a eq "p" ? "mid_n" : "mid_p"}]
+    set source [expr {$a eq "p" ? "casc_n" : "casc_p"}]
+    lappend entries xcas1${a}_$b 3 0.13 $drain cbias $source
+    dict set moves xcas1${a}_$b.D above_pairs
+}
 foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_n" : "casc_p"}]
     set gate [expr {$a eq "p" ? "dp" : "dn"}]
     lappend entries xin1${a}_$b 4 0.2 $drain $gate tail1
 }
 foreach a {p n n p} b {1 1 2 2} {
-    set drain [expr {$a eq "p" ? "mid_n" : "mid_p"}]
-    set source [expr {$a eq "p" ? "casc_n" : "casc_p"}]
-    lappend entries xcas1${a}_$b 3 0.13 $drain cbias $source
-}
-foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_p" : "casc_n"}]
     set gate [expr {$a eq "p" ? "filt_p" : "filt_n"}]
     lappend entries xtrim${a}_$b 6 0.13 $drain $gate tail_trim
 }
-foreach a {p n n p} b {1 1 2 2} {
-    set drain [expr {$a eq "p" ? "zn" : "zp"}]
-    set gate [expr {$a eq "p" ? "mid_p" : "mid_n"}]
-    lappend entries xin2${a}_$b 5 0.25 $drain $gate tail2
-}
 lappend entries xrep 2.7 0.2 vcm vcm rep_src xdummy_r 4 0.2 vss vss vss
-set top [row nmos $y 2 $entries above_tails above_pairs]
+set top [row nmos $y 2 $entries above_tails above_pairs $moves]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss above_tails
 
-# RESISTORS
-# Loads in two series halves, interdigitated p, n, p, n, and the bias resistors in four
-# pieces. The joints face up and both ends down. Every extra pair of heads adds 140 ohm,
-# so each piece is a little short of its share of the schematic's length (the extraction must stay within 1% of it).
-set y [lay::channel above_pairs [expr {$top + 0.5}] 17]
+# RESISTORS AND SMALL CAPACITORS
+# Loads in two series halves, interdigitated p, n, p, n, over the devices they load, then
+# the neutralising pair, the bias resistors in four pieces and the vcm capacitor. The joints
+# face up and both ends down. Every extra pair of heads adds 140 ohm, so each piece is a
+# little short of its share of the schematic's length (the extraction must stay within 1%
+# of it).
+set y [lay::channel above_pairs [expr {$top + 0.5}] 20]
 set y [expr {$y + 0.6}]
 set x 3
 set top $y
 set resistors {
-    xload1p_a 22.66 load1p vdd
-    xload1n_a 22.66 load1n vdd
-    xload1p_b 22.66 load1p mid_p
-    xload1n_b 22.66 load1n mid_n
     xload2p_a 13.715 load2p vdd
     xload2n_a 13.715 load2n vdd
     xload2p_b 13.715 load2p zn
     xload2n_b 13.715 load2n zp
+    xload1p_a 22.66 load1p vdd
+    xload1n_a 22.66 load1n vdd
+    xload1p_b 22.66 load1p mid_p
+    xload1n_b 22.66 load1n mid_n
+}
+foreach {inst l upper lower} $resistors {
+    set bb [lay::res $inst 0.5 $l $x $y]
+    lay::pin $inst R1 $upper above_res
+    lay::pin $inst R2 $lower above_pairs
+    set x [expr {$x + 3.5}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+set x [expr {$x + 1.0}]
+foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
+    set x [expr {$x + $size / 2.0 + 0.6}]
+    set bb [lay::cap $inst $size $x $y down]
+    lay::pin $inst C2 $bnet above_pairs
+    lay::pin $inst C1 $tnet above_pairs
+    set x [expr {$x + $size / 2.0 + 3.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+set resistors {
     xcres_a 19.275 cres1 vdd
     xcres_b 19.275 cres1 cres2
     xcres_c 19.275 cres3 cres2
@@ -96,28 +127,14 @@ foreach {inst l upper lower} $resistors {
     set x [expr {$x + 2.5}]
     set top [expr {max($top, [lindex $bb 3])}]
 }
-
-# SMALL CAPACITORS
-# Neutralising pair and the vcm capacitor over the resistors, wired from below.
-set y [lay::channel above_res [expr {$top + 0.5}] 16]
-set y [expr {$y + 0.5}]
-set x 6
-set top $y
-foreach {inst size tnet bnet} {
-    xneutp 2.2 mid_p zp
-    xneutn 2.2 mid_n zn
-    xcvcm 8 vcm vss
-} {
-    set x [expr {$x + $size / 2.0 + 0.6}]
-    set bb [lay::cap $inst $size $x $y down]
-    lay::pin $inst C2 $bnet above_res
-    lay::pin $inst C1 $tnet above_res
-    set x [expr {$x + $size / 2.0 + 3.0}]
-    set top [expr {max($top, [lindex $bb 3])}]
-}
+set x [expr {$x + 5.0}]
+set bb [lay::cap xcvcm 8 $x $y down]
+lay::pin xcvcm C2 vss above_pairs
+lay::pin xcvcm C1 vcm above_pairs
+set top [expr {max($top, [lindex $bb 3])}]
 
 # PMOS SOURCES
-set y [lay::channel above_small_caps [expr {$top + 0.5}] 12]
+set y [lay::channel above_res [expr {$top + 0.5}] 16]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
@@ -128,9 +145,9 @@ set entries {
     xrepsrc_1 2 2 vcm pbias vdd
     xrepsrc_2 2 2 vcm pbias vdd
 }
-set top [row pmos $y 2 $entries above_small_caps above_sources]
+set top [row pmos $y 2 $entries above_res above_sources]
 set ry [lay::rail $last 1.0 $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_small_caps
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_res
 
 # OFFSET LOOP FILTER
 # Each side in its own row, its wells tied to its own end of the filter.
