@@ -1,4 +1,4 @@
-# Post-amplifier gain after extraction
+# Post-amplifier after extraction
 
 The first extracted post-amplifier gave a gain of 37.2 at 10 MHz in the core_postamp bench at tt, against 25.6 for the schematic. Two causes added up.
 
@@ -8,3 +8,15 @@ The first extracted post-amplifier gave a gain of 37.2 at 10 MHz in the core_pos
 We placed each spine beside the pins of its net and drew every finger at the schematic's width (xtail1 12 x 2 um, xtail2 24 x 1.865 um, xtailtrim 8 x 2.4 um). The core_postamp bench on the extracted netlist now gives 25.47 at tt, 25.69 at ss_cold, 24.25 at ss_hot and 26.21 at ff_hot, within 1% of the schematic at every corner.
 
 The planted layout fault of the core configuration repeats the first slip on xtail1 alone; it gives 32.1 at tt.
+
+## Bandwidth
+
+The gain holds, but the wiring on mid_p, mid_n, zp and zn halves the bandwidth. The postamp_block bench at tt gives:
+
+| figure | schematic | first extraction | now |
+|---|---|---|---|
+| bw1_mhz | 328.7 | 148.5 | 168.8 |
+| bw_mhz | 242.6 | 117.2 | 130.8 |
+| delay_ps_2f | 1035 | 1819 | 1647 |
+
+The first extraction already had the spines beside their pins. Sending the drains of the cascodes and of the second pair up, into the channel under their loads, and moving the neutralising pair into the resistor row brought mid_p to 19 fF and zn to 22 fF. What is left is spread over a dozen neighbours (vss 5.9 fF on zn, mid_n 3.3 fF, cbias 2.9 fF on mid_p, and so on). Each stage still needs 300 MHz; that takes a denser layout of the pairs and loads (shared diffusion, no ring per finger), and the filter's crossing in the pixel is 0.6 to 0.8 ns later until then.
