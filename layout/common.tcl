@@ -1,12 +1,6 @@
-# Placement and channel wiring shared by the core's cell scripts.
-# Devices come from the kit's generators. Every pin is lifted to a vertical Metal3 stub that ends
-# on its net's Metal4 track in a named channel; nets that use several channels are joined by
-# Metal3 spines to the right of the devices.
-
 namespace eval lay {
     variable critical {}
     variable pins {}
-    variable stubs {}
     variable chan
     variable cellname
     variable right 0
@@ -29,7 +23,6 @@ proc lay::square {layer x y half} {
 proc lay::start {name} {
     variable cellname $name
     variable pins {}
-    variable stubs {}
     variable right 0
     variable chan
     array unset chan
@@ -340,20 +333,20 @@ proc lay::finish {ports} {
             }
             set used {}
             foreach interval $ordered {
-                lassign $interval left right net
+                lassign $interval low high net
                 set slot -1
                 for {set t 0} {$t < [llength $used] && $slot < 0} {incr t} {
                     set fits 1
                     foreach taken [lindex $used $t] {
-                        if {$left < [lindex $taken 1] + 0.3 && [lindex $taken 0] < $right + 0.3} { set fits 0 }
+                        if {$low < [lindex $taken 1] + 0.3 && [lindex $taken 0] < $high + 0.3} { set fits 0 }
                     }
                     if {$fits} { set slot $t }
                 }
                 if {$slot < 0} {
-                    lappend used [list [list $left $right]]
+                    lappend used [list [list $low $high]]
                     set slot [expr {[llength $used] - 1}]
                 } else {
-                    lset used $slot [concat [lindex $used $slot] [list [list $left $right]]]
+                    lset used $slot [concat [lindex $used $slot] [list [list $low $high]]]
                 }
                 set slotof($net) $slot
             }
