@@ -4,11 +4,11 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn by 
 
 ![core layout](../core-layout.png)
 
-| cell | width (um) | height (um) |
-|---|---|---|
-| auccfd_cfd | 185.8 | 106.4 |
-| auccfd_postamp | 199.7 | 165.6 |
-| auccfd_zcd | 145.6 | 150.1 |
+| cell | width (um) | height (um) | area in signoff (um2) |
+|---|---|---|---|
+| auccfd_cfd | 185.8 | 106.4 | 19768 |
+| auccfd_postamp | 199.7 | 145.6 | 29085 |
+| auccfd_zcd | 145.6 | 150.1 | 21853 |
 
 ## Placement and wiring
 
@@ -27,7 +27,8 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Post-amplifier
 
-- Bottom to top: tails and bias sinks, the pairs and cascodes, the resistors, the neutralising and vcm capacitors, the PMOS sources, one row per side of the loop filter and the four filter capacitor units.
+- Bottom to top: tails and bias sinks, the pairs and cascodes, the resistors with the neutralising and vcm capacitors, the PMOS sources, one row per side of the loop filter and the four filter capacitor units.
+- The second stage and the cascodes send their drains up, and the loads stand right over them, so mid_p, mid_n, zp and zn stay in one channel.
 - The first and second stage pairs, the cascodes and the offset-correction pair are each common-centroid (ABBA) with half-width fingers. Shorted dummies close the row at both ends.
 - Every finger has the schematic's width; the mirror ratios hold only at equal finger widths.
 - The loads are two series halves each, interdigitated p, n, p, n, with the joint up and both ends down. The bias resistors are four pieces each.
@@ -45,15 +46,17 @@ A resistor split into pieces has extra heads, 70 ohm each. The pieces are shorte
 
 ## Results
 
-DRC and LVS are clean on all three cells. The rows on each block alone:
+DRC and LVS are clean on all three cells, and the planted tail-finger fault moves the gain to 29.8 to 34.1, outside its row at every corner. The rows on each block alone, from signoff run on the core configuration:
 
 | row | tt | ss_cold | ss_hot | ff_hot | limits |
 |---|---|---|---|---|---|
 | cfd_crossing (ns) | 3.97 | 3.56 | 4.42 | 4.43 | 3.0 to 4.5 |
-| postamp_gain | 25.47 | 25.69 | 24.25 | 26.21 | 22 to 29 |
+| postamp_gain | 25.48 | 25.69 | 24.26 | 26.21 | 22 to 29 |
 | zcd_delay (ps) | no hit | no hit | no hit | no hit | at most 1600 |
 
-The schematic gives 3.07 to 3.84 ns, 24.4 to 26.4 and 1340 to 1480 ps. The wiring capacitance that moves the filter's crossing and stops the discriminator is described in the notes "Filter crossing after extraction" and "Discriminator after extraction".
+The schematic gives 3.07 to 3.84 ns, 24.4 to 26.4 and 1340 to 1480 ps.
+
+In the pixel at tt, the walk bench (no mismatch samples) with the extracted filter and post-amplifier and the schematic discriminator gave 12.9 ps of walk, the hit at 7.03 ns against 5.77 ns and the crossing at 5.73 ns against 4.46 ns. With the extracted discriminator too, no charge gives a hit. The jitter bench on the extracted core gave 148.9 ps against 119.8 ps, with the filter's slope at 1.89 mV/ns against 2.90 mV/ns, because the crossing comes 1.3 ns later on the falling part of the pulse. The wiring capacitance that moves the filter's crossing and stops the discriminator is described in the notes "Filter crossing after extraction" and "Discriminator after extraction".
 
 ## What was hard
 
