@@ -16,7 +16,8 @@ The gain holds, but the wiring on mid_p, mid_n, zp and zn halves the bandwidth. 
 | figure | schematic | first extraction | now |
 |---|---|---|---|
 | bw1_mhz | 328.7 | 148.5 | 168.8 |
+| bw2_mhz | 365.7 | 220.0 | 243.6 |
 | bw_mhz | 242.6 | 117.2 | 130.8 |
 | delay_ps_2f | 1035 | 1819 | 1647 |
 
-The first extraction already had the spines beside their pins. Sending the drains of the cascodes and of the second pair up, into the channel under their loads, and moving the neutralising pair into the resistor row brought mid_p to 19 fF and zn to 22 fF. What is left is spread over a dozen neighbours (vss 5.9 fF on zn, mid_n 3.3 fF, cbias 2.9 fF on mid_p, and so on). Each stage still needs 300 MHz; that takes a denser layout of the pairs and loads (shared diffusion, no ring per finger), and the filter's crossing in the pixel is 0.6 to 0.8 ns later until then.
+The first extraction already had the spines beside their pins. Sending the drains of the cascodes and of the second pair up, into the channel under their loads, and moving the neutralising pair into the resistor row brought mid_p to 19 fF and zn to 22 fF. What is left is spread over a dozen neighbours (vss 5.9 fF on zn, mid_n 3.3 fF, cbias 2.9 fF on mid_p, and so on). A track pitch of 1.2 um instead of 0.8 um made it worse (bw_mhz 119.6), since the stubs grow with the channels. Each stage still needs 300 MHz; that takes a denser layout of the pairs and loads (shared diffusion, no ring per finger), and the filter's crossing in the pixel is 0.6 to 0.8 ns later until then.
