@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .wave import MeasureError, column, count_edges, crossings, first_crossing, read_wrdata, slope_at, window
+from .wave import MeasureError, column, count_edges, crossings, first_crossing, read_wrdata, settling_time, slope_at, window
 
 WALK_CHARGES = (2, 3, 5, 10, 20)
 
@@ -71,12 +71,57 @@ def hit_timing(table, start, vdd):
     return out
 
 
+# TRIM SEARCH RECORD
+
+TRIM_WEIGHTS = (16, 8, 4, 2, 1)
+TRIM_STOP = 60e-9
+
+
+def trim_code(path, vdd):
+    """Final code of a bench's trim search, after checking every trial and replaying the search."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0] != ["trial", "arm_peak", "arm_before", "t_end"]:
+        raise MeasureError(f"{path}: not a trim record")
+    rows, final = lines[1:-1], lines[-1] if len(lines) > 1 else []
+    if len(final) != 2 or final[0] != "code":
+        raise MeasureError(f"{path}: no final code")
+    if len(rows) != len(TRIM_WEIGHTS):
+        raise MeasureError(f"{path}: {len(rows)} trials, expected {len(TRIM_WEIGHTS)}")
+    code = 0
+    for number, (row, weight) in enumerate(zip(rows, TRIM_WEIGHTS), start=2):
+        try:
+            trial, peak, before, end = (float(value) for value in row)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if trial != code + weight:
+            raise MeasureError(f"{path}:{number}: trial {trial:g} where the search sets {code + weight}")
+        if peak < 0 or before < 0:
+            raise MeasureError(f"{path}:{number}: the trial's measure failed")
+        if end < TRIM_STOP * 0.999:
+            raise MeasureError(f"{path}:{number}: the trial's transient stopped at {end:.3g} s")
+        if before >= vdd / 2:
+            raise MeasureError(f"{path}:{number}: arm was high before the strobe")
+        if peak > vdd / 2:
+            code = int(trial)
+    try:
+        recorded = float(final[1])
+    except ValueError as error:
+        raise MeasureError(f"{path}: final code: {error}") from error
+    if recorded != code:
+        raise MeasureError(f"{path}: final code {recorded:g}, the trials give {code}")
+    return code
+
+
 def walk(folder):
     vdd = supply()
+    code = trim_code(folder / "walk_trim.txt", vdd)
     start = read_meta(folder / "walk_meta.txt")["tq"]
     results = {q: hit_timing(read_wrdata(folder / f"walk_q{q}.txt"), start, vdd) for q in WALK_CHARGES}
     hit_times = [results[q]["hit"] for q in WALK_CHARGES]
-    out = {"walk_ps": figures.spread(hit_times) * 1e12}
+    out = {"walk_ps": figures.spread(hit_times) * 1e12, "trim_code": code}
     for q in WALK_CHARGES:
         out[f"hit_{q}fc_ns"] = results[q]["hit"] * 1e9
     out["crossing_2fc_ns"] = results[2]["crossing"] * 1e9
@@ -91,8 +136,10 @@ def walk(folder):
 FUNCTION_STROBES = 7                  # five trim decisions, then two checks
 TRIM_DECISIONS = 5
 QUIET = (3.9e-6, 4.5e-6)
-CHARGES = ((2.4e-15, 4.5e-6, 5.5e-6), (20e-15, 5.5e-6, 7.5e-6))
+CHARGES = ((2.4e-15, 4.5e-6, 5.0e-6), (2e-15, 5.0e-6, 5.5e-6), (20e-15, 5.5e-6, 7.0e-6), (2e-15, 7.0e-6, 7.6e-6))
+SMALL, ALONE, LARGE, AFTER_LARGE = range(4)
 LINEARITY = 0.03
+RECOVERY = 800e-12                    # the walk limit
 
 
 def pulse_gain(t, pa, charge, start):
@@ -140,23 +187,35 @@ def function(folder):
         fall = first_crossing(t, hit, half, "fall", after=rise, before=stop)
         hit_times.append(rise - start)
         widths.append(fall - rise)
-        gain, lowest = pulse_gain(t, pa, charge, start)
+        gain, pulse_low = pulse_gain(t, pa, charge, start)
         gains.append(gain)
+        if charge == CHARGES[LARGE][0]:
+            lowest = pulse_low
     one_edge = all(count == 1 for count in edges)
-    wider = widths[1] > widths[0]
-    linearity = abs(gains[1] / gains[0] - 1)
+    wider = widths[LARGE] > widths[SMALL]
+    linearity = abs(gains[LARGE] / gains[SMALL] - 1)
 
-    ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY
+    # a small charge while the baseline recovers from a large one
+    recovery = hit_times[AFTER_LARGE] - hit_times[ALONE]
+    recovered = abs(recovery) <= RECOVERY
+    before_large = float(np.mean(window(t, pa, CHARGES[LARGE][1] - 100e-9, CHARGES[LARGE][1])[1]))
+    after_large = float(np.mean(window(t, pa, CHARGES[AFTER_LARGE][1] - 100e-9, CHARGES[AFTER_LARGE][1])[1]))
+
+    ok = trim_ok and quiet_hit and quiet_arm and one_edge and wider and linearity <= LINEARITY and recovered
     return {
         "ok": int(ok),
         "trim_ok": int(trim_ok),
         "trim_code": code,
-        "hit_2p4fc_ns": hit_times[0] * 1e9,
-        "hit_20fc_ns": hit_times[1] * 1e9,
-        "width_2p4fc_ns": widths[0] * 1e9,
-        "width_20fc_ns": widths[1] * 1e9,
-        "gain_2p4fc_mv_per_fc": gains[0] * 1e-12,
-        "gain_20fc_mv_per_fc": gains[1] * 1e-12,
+        "hit_2p4fc_ns": hit_times[SMALL] * 1e9,
+        "hit_2fc_ns": hit_times[ALONE] * 1e9,
+        "hit_20fc_ns": hit_times[LARGE] * 1e9,
+        "hit_2fc_after_20fc_ns": hit_times[AFTER_LARGE] * 1e9,
+        "recovery_shift_ps": recovery * 1e12,
+        "baseline_shift_mv": (after_large - before_large) * 1e3,
+        "width_2p4fc_ns": widths[SMALL] * 1e9,
+        "width_20fc_ns": widths[LARGE] * 1e9,
+        "gain_2p4fc_mv_per_fc": gains[SMALL] * 1e-12,
+        "gain_20fc_mv_per_fc": gains[LARGE] * 1e-12,
         "gain_change_pct": linearity * 100,
         "pa_min_mv": lowest * 1e3,
     }
@@ -206,6 +265,7 @@ def enc(folder):
 
 def leakwalk(folder):
     vdd = supply()
+    codes = {leak: trim_code(folder / f"leakwalk_trim_{leak}na.txt", vdd) for leak in (0, 700)}
     start = read_meta(folder / "leakwalk_meta.txt")["tq"]
     times = {leak: hit_timing(read_wrdata(folder / f"leakwalk_{leak}na.txt"), start, vdd)["hit"]
              for leak in (0, 700)}
@@ -213,7 +273,49 @@ def leakwalk(folder):
         "leak_walk_ps": abs(times[700] - times[0]) * 1e12,
         "hit_0na_ns": times[0] * 1e9,
         "hit_700na_ns": times[700] * 1e9,
+        "trim_code_0na": codes[0],
+        "trim_code_700na": codes[700],
     }
+
+
+# POWER-UP
+
+POWERUP_LEAKAGES = (0, 700)
+SETTLE_BANDS = {"pa": 2e-3, "zcd": 10e-3}  # 0.16 fC at pa, a quarter of the zero-crossing threshold
+FINAL_WINDOW = (10e-6, 1e-6)               # before the charge, where the final levels are taken
+QUIET_BEFORE = 50e-6                       # settled at least this long before the charge
+
+
+def powerup(folder):
+    vdd = supply()
+    start = read_meta(folder / "powerup_meta.txt")["tq"]
+    final = (start - FINAL_WINDOW[0], start - FINAL_WINDOW[1])
+    out, ok = {}, True
+    for leak in POWERUP_LEAKAGES:
+        table = read_wrdata(folder / f"powerup_{leak}na.txt")
+        t, hit = column(table, "time"), column(table, "hit")
+        levels = {"pa": column(table, "xpix.pa"), "zcd": column(table, "xpix.zp") - column(table, "xpix.zn")}
+        settled = max(settling_time(t, levels[name], band, *final) for name, band in SETTLE_BANDS.items())
+
+        # arm and hit must have come to rest too, or the pixel can't take the charge
+        for name in ("arm", "hit"):
+            for edge in ("rise", "fall"):
+                times = crossings(t, column(table, name), vdd / 2, edge)
+                times = times[times < final[0]]
+                if times.size:
+                    settled = max(settled, float(times[-1]))
+        quiet = settled <= start - QUIET_BEFORE
+        quiet = quiet and count_edges(t, hit, vdd / 2, "rise", settled, start) == 0
+        quiet = quiet and count_edges(t, column(table, "arm"), vdd / 2, "rise", settled, start) == 0
+        edges = count_edges(t, hit, vdd / 2, "rise", start, t[-1])
+        ok = ok and quiet and edges == 1
+        out[f"settle_{leak}na_us"] = settled * 1e6
+        out[f"edges_{leak}na"] = edges
+        if edges:
+            out[f"hit_{leak}na_ns"] = (first_crossing(t, hit, vdd / 2, "rise", after=start) - start) * 1e9
+    out["settle_us"] = max(out[f"settle_{leak}na_us"] for leak in POWERUP_LEAKAGES)
+    out["ok"] = int(ok)
+    return out
 
 
 # LOOP GAINS
@@ -274,7 +376,7 @@ def margin(folder):
 
 # MAIN
 
-BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin}
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin, "powerup": powerup}
 
 
 def main(argv=None):

@@ -44,9 +44,9 @@ lay::point 1.3 $ry metal1 vss below_tails
 # the channel below, so none of them leaves it; 15 fF more on o1 and dd is enough to lose
 # the 2 fC return. Each load is four series pieces, interdigitated p, n, with the joints
 # alternating up and down and both ends down. Every extra pair of heads adds 140 ohm, so the
-# pieces are a little short of a quarter of the schematic's 48 um (the extraction must stay
-# within 1% of it).
-proc loads {p n x y} {
+# pieces are a little short of a quarter of the schematic's 72 and 48 um (the extraction must
+# stay within 1% of it).
+proc loads {p n l x y} {
     set start $x
     foreach index {1 2 3 4} {
         foreach side [list $p $n] {
@@ -55,7 +55,7 @@ proc loads {p n x y} {
             set to [expr {$index == 4 ? $end : "r${side}$index"}]
             set inst xr${side}_$index
             if {$index % 2} { set upper $to; set lower $from } else { set upper $from; set lower $to }
-            set bb [lay::res $inst 0.5 11.9 $x $y 1]
+            set bb [lay::res $inst 0.5 $l $x $y 1]
             lay::pin $inst R1 $upper above_pairs
             lay::pin $inst R2 $lower above_tails
             set x [expr {[lindex $bb 2] + 1.0}]
@@ -70,7 +70,7 @@ proc loads {p n x y} {
 
 set y [lay::channel above_tails [expr {$top + 0.5}] 24]
 set y [expr {$y + 0.6}]
-set x [loads lp ln 2 $y]
+set x [loads lp ln 17.85 2 $y]
 set top $restop
 
 set x [expr {$x + 1.0}]
@@ -92,7 +92,7 @@ set top [expr {max($top, [row nmos $y $x {
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
-set x [loads ap an [expr {$rowend + 1.0}] $y]
+set x [loads ap an 11.9 [expr {$rowend + 1.0}] $y]
 
 # converter pair, mirror and output stage side by side, so o1, dd and cmp span a few um
 set x [expr {$x + 2.0}]
