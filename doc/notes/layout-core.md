@@ -8,7 +8,7 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn by 
 |---|---|---|---|
 | auccfd_cfd | 185.8 | 106.4 | 19768 |
 | auccfd_postamp | 199.7 | 145.6 | 29085 |
-| auccfd_zcd | 145.6 | 150.1 | 21853 |
+| auccfd_zcd | 145.6 | 156.1 | 22719 |
 
 ## Placement and wiring
 
@@ -36,7 +36,7 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Discriminator
 
-- One row holds the signal path: the first-stage loads, the signal and threshold pairs as two common-centroid quads of half-width fingers between shorted dummies, the second stage, its loads, the converter pair, the mirror and the output stage. on, op, an, ap, o1 and dd then never leave the channel under it.
+- One row holds the signal path: the first-stage loads (72 um, four 17.85 um pieces each), the signal and threshold pairs as two common-centroid quads of half-width fingers between shorted dummies, the second stage, its loads, the converter pair, the mirror and the output stage. on, op, an, ap, o1 and dd then never leave the channel under it.
 - Above it stand the mux and logic PMOS, the logic NMOS and the threshold divider, whose 120k resistor is ten pieces.
 - Resistor bodies sit in n-wells on vdd, as in the schematic.
 

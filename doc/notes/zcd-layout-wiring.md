@@ -18,4 +18,6 @@ The mirror nodes o1 and dd carry 0.5 um PMOS at 8 uA, and a few femtofarads ther
 2. The signal path in one row with its loads, the mirror and the converter pair, logic rows above, loads in four pieces beside the pairs. on 22 fF, o1 13 fF, dd 12 fF. No hit.
 3. As 2, with the converter pair beside the mirror and the signal-path nets on the tracks nearest their pins. on 17.8 fF, op 18.5 fF, o1 10.5 fF, dd 10.1 fF, cmp 12.9 fF. No hit.
 
+The first-stage loads have since grown from 48 to 72 um for offset, which puts 37.5k on on and op and makes them slower still; the extraction of that version fails the same way.
+
 About half of what is left on o1 and dd is the PMOS's own drain and gate metal next to its source strap and ring, which no routing removes. The discriminator needs more current in its converter stage or a larger mirror, so that 10 to 20 fF of wiring costs a fraction of its delay. Its schematic is being resized for offset, and that change is the place for it; the layout follows the netlist.
