@@ -20,4 +20,4 @@ The mirror nodes o1 and dd carry 0.5 um PMOS at 8 uA, and a few femtofarads ther
 
 The first-stage loads have since grown from 48 to 72 um for offset, which puts 37.5k on on and op and makes them slower still; the extraction of that version fails the same way.
 
-About half of what is left on o1 and dd is the PMOS's own drain and gate metal next to its source strap and ring, which no routing removes. The discriminator needs more current in its converter stage or a larger mirror, so that 10 to 20 fF of wiring costs a fraction of its delay. Its schematic is being resized for offset, and that change is the place for it; the layout follows the netlist.
+What is left on o1 and dd is spread out: 3.8 and 4.0 fF to vdd, and 1.5 to 1.8 fF each to dd or o1, cmp and ap or an. The discriminator needs more current in its converter stage or a larger mirror, so that 10 to 20 fF of wiring costs a fraction of its delay. Its schematic is being resized for offset, and that change is the place for it; the layout follows the netlist.
