@@ -12,7 +12,7 @@ The cause is the wiring capacitance on the high-impedance nodes of the signal pa
 | 15 fF on an and ap only | 1547 ps |
 | 15 fF on o1 and dd only | no hit |
 
-The mirror nodes o1 and dd carry 0.5 um PMOS at 8 uA, and a few femtofarads there decide the return. Three layouts were tried, each with the core_zcd bench at tt on its extraction.
+The mirror nodes o1 and dd carry 0.5 um PMOS that share the converter's 8 uA tail, and a few femtofarads there decide the return. Three layouts were tried, each with the core_zcd bench at tt on its extraction.
 
 1. Rows by function (tails, pairs, logic, resistors), every net in shared channels. on had 39 fF, cmp 29 fF with 11 fF of it to on. No hit; the first stage reached -34 mV against -77 mV in the schematic.
 2. The signal path in one row with its loads, the mirror and the converter pair, logic rows above, loads in four pieces beside the pairs. on 22 fF, o1 13 fF, dd 12 fF. No hit.
