@@ -52,11 +52,11 @@ DRC and LVS are clean on all three cells, and the planted tail-finger fault move
 |---|---|---|---|---|---|
 | cfd_crossing (ns) | 3.97 | 3.56 | 4.42 | 4.43 | 3.0 to 4.5 |
 | postamp_gain | 25.48 | 25.69 | 24.26 | 26.21 | 22 to 29 |
-| zcd_delay (ps) | no hit | no hit | no hit | no hit | at most 1600 |
+| zcd_delay (ps) | no hit | no hit | no hit | no hit | at most 1700 |
 
-The schematic gives 3.07 to 3.84 ns, 24.4 to 26.4 and 1340 to 1480 ps.
+The schematic gives 3.07 to 3.84 ns, 24.4 to 26.4 and 1390 to 1520 ps.
 
-In the pixel at tt, the walk bench (no mismatch samples) with the extracted filter and post-amplifier and the schematic discriminator gave 12.9 ps of walk, the hit at 7.03 ns against 5.77 ns and the crossing at 5.73 ns against 4.46 ns. With the extracted discriminator too, no charge gives a hit. The jitter bench on the extracted core gave 148.9 ps against 119.8 ps, with the filter's slope at 1.89 mV/ns against 2.90 mV/ns, because the crossing comes 1.3 ns later on the falling part of the pulse. The wiring capacitance that moves the filter's crossing and stops the discriminator is described in the notes "Filter crossing after extraction" and "Discriminator after extraction".
+In the pixel at tt, the walk bench (no mismatch samples) gave 36.9 ps of walk on the schematics. With the extracted filter and post-amplifier and the schematic discriminator it gave 18.3 ps, the hit at 7.11 ns against 5.75 ns and the crossing at 5.73 ns against 4.38 ns. With the extracted discriminator too, no charge gives a hit. The jitter bench on the extracted core gave 149.7 ps against 119.9 ps on the schematics, with the filter's slope at 1.89 mV/ns against 2.90 mV/ns, because the crossing comes 1.3 ns later on the falling part of the pulse. The wiring capacitance that moves the filter's crossing and stops the discriminator is described in the notes "Filter crossing after extraction" and "Discriminator after extraction".
 
 ## What was hard
 

@@ -1,6 +1,6 @@
 # Discriminator after extraction
 
-The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at any corner. The schematic fires after 1340 to 1480 ps. Its DC transfer is unchanged by the layout: a DC sweep at tt gave the same on - op within 0.5 mV at 0, 50 and 105 mV of input.
+The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at any corner. The schematic fires after 1340 to 1480 ps (1390 to 1520 ps since its first-stage loads grew to 72 um). Its DC transfer is unchanged by the layout: a DC sweep at tt gave the same on - op within 0.5 mV at 0, 50 and 105 mV of input.
 
 The cause is the wiring capacitance on the high-impedance nodes of the signal path. The schematic alone, with capacitors to ground added in the core_zcd bench at tt, gave:
 
