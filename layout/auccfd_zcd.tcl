@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
-set lay::critical {o1 dd on op an ap cmp}
+set lay::critical {da db mn cmp on op an ap}
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
 # leave downwards for drain and source and upwards for the gate, unless moves names a pin
@@ -31,8 +31,10 @@ set top [row nmos $y 2 {
     xtref 2 1 yref nb_disc vss
     xtsig 4.8 1 tsig nb_disc vss
     xtthr 4.8 1 tthr nb_disc vss
-    xtamp 4.8 1 tamp nb_disc vss
-    xtcmp 4.8 1 tcmp nb_disc vss
+    xtamp_1 4.8 1 tamp nb_disc vss
+    xtamp_2 4.8 1 tamp nb_disc vss
+    xtcmp_1 4.8 1 tcmp nb_disc vss
+    xtcmp_2 4.8 1 tcmp nb_disc vss
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
@@ -40,19 +42,18 @@ lay::point 1.3 $ry metal1 vss below_tails
 # INPUT PAIRS AND LOADS
 # One row holds the signal path: the first loads, the signal and threshold pairs as two
 # common-centroid quads of half-width fingers between shorted dummies, the second stage, its
-# loads, the converter pair and the mirror. The stages pass on, op, an, ap, o1 and dd through
-# the channel below, so none of them leaves it; 15 fF more on o1 and dd is enough to lose
-# the 2 fC return. Each load is four series pieces, interdigitated p, n, with the joints
-# alternating up and down and both ends down. Every extra pair of heads adds 140 ohm, so the
-# pieces are a little short of a quarter of the schematic's 72 and 48 um (the extraction must
-# stay within 1% of it).
-proc loads {p n l x y} {
+# loads, the converter pair and the mirrors. The stages pass on, op, an, ap, da, db, mn and
+# cmp through the channel below, so none of them leaves it. Each load is series pieces,
+# interdigitated p, n, with the joints alternating up and down and both ends down. Every
+# extra pair of heads adds 140 ohm, so the pieces are a little short of their share of the
+# schematic's 72 and 24 um (the extraction must stay within 1% of it).
+proc loads {p n l count x y} {
     set start $x
-    foreach index {1 2 3 4} {
+    for {set index 1} {$index <= $count} {incr index} {
         foreach side [list $p $n] {
             set end [dict get {lp on ln op ap ap an an} $side]
             set from [expr {$index == 1 ? "vdd" : "r${side}[expr {$index - 1}]"}]
-            set to [expr {$index == 4 ? $end : "r${side}$index"}]
+            set to [expr {$index == $count ? $end : "r${side}$index"}]
             set inst xr${side}_$index
             if {$index % 2} { set upper $to; set lower $from } else { set upper $from; set lower $to }
             set bb [lay::res $inst 0.5 $l $x $y 1]
@@ -70,7 +71,7 @@ proc loads {p n l x y} {
 
 set y [lay::channel above_tails [expr {$top + 0.5}] 24]
 set y [expr {$y + 0.6}]
-set x [loads lp ln 17.85 2 $y]
+set x [loads lp ln 17.85 4 2 $y]
 set top $restop
 
 set x [expr {$x + 1.0}]
@@ -92,24 +93,33 @@ set top [expr {max($top, [row nmos $y $x {
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
-set x [loads ap an 11.9 [expr {$rowend + 1.0}] $y]
+set x [loads ap an 11.9 2 [expr {$rowend + 1.0}] $y]
 
-# converter pair, mirror and output stage side by side, so o1, dd and cmp span a few um
+# converter pair, mirrors and buffer side by side, in the order of their nets, so da, db, mn
+# and cmp each span a few um
 set x [expr {$x + 2.0}]
 set start $x
+set top [expr {max($top, [row pmos $y $x {
+    xdb 1.5 0.26 vdd db db
+    xmub 1.5 0.26 mn db vdd
+} above_tails above_tails])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$start + 0.3}] $ry metal1 vdd above_tails
+
+set x [expr {$rowend + 1.5}]
+set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xcmp2 1 0.13 dd an tcmp
-    xcmp1 1 0.13 o1 ap tcmp
-} above_tails above_pairs {xcmp1.G above_tails xcmp2.G above_tails}])}]
-set ry [lay::rail $last [expr {$start - 1.0}] $rowend]
-lay::point [expr {$start - 0.7}] $ry metal1 vss above_tails
+    xcmp2 1 0.13 db an tcmp
+    xcmp1 1 0.13 da ap tcmp
+} above_tails above_tails])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row pmos $y $x {
-    xld 0.5 0.13 dd dd vdd
-    xlo 0.5 0.13 o1 dd vdd
-    xcs 1 0.13 cmp o1 vdd
+    xda 1.5 0.26 vdd da da
+    xmua 1.5 0.26 cmp da vdd
     xbfp 1 0.13 trigb cmp vdd
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
@@ -118,9 +128,10 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
 set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xsk 4.8 1 cmp nb_disc vss
+    xmns 0.75 0.26 cmp mn vss
+    xmnd 0.75 0.26 vss mn mn
     xbfn 0.5 0.13 trigb cmp vss
-} above_tails above_pairs {xbfn.G above_tails}])}]
+} above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 

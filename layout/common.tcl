@@ -429,7 +429,15 @@ proc lay::finish {ports} {
         lassign [lindex $stubs $i] na xa a1 a2
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $stubs $j] nb xb b1 b2
-            if {$na eq $nb} continue
+            if {$na eq $nb} {
+                # two stubs of one net closer than the Metal3 space are filled, against a notch
+                set low [expr {max($a1, $b1)}]
+                set high [expr {min($a2, $b2)}]
+                if {abs($xa - $xb) < 0.41 && $low < $high} {
+                    rect metal3 [expr {min($xa, $xb) - 0.1}] $low [expr {max($xa, $xb) + 0.1}] $high
+                }
+                continue
+            }
             if {abs($xa - $xb) < 0.41 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
                 error "stubs of $na and $nb collide at x $xa $xb"
             }
