@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 lay::start auccfd_postamp
 # nets that load the two stages take the tracks nearest their pins
 set lay::critical {mid_p mid_n zp zn}
+set lay::gap 1
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
 # leave downwards for drain and source and upwards for the gate, unless moves names a pin

@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
 set lay::critical {da db mn cmp on op an ap}
+set lay::gap 1
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
 # leave downwards for drain and source and upwards for the gate, unless moves names a pin

@@ -1,5 +1,6 @@
 namespace eval lay {
     variable critical {}
+    variable gap 0
     variable pins {}
     variable chan
     variable cellname
@@ -315,6 +316,7 @@ proc lay::finish {ports} {
                 foreach net $group {
                     set track($name,$net) [track_y $name $index]
                     incr index
+                    if {$::lay::gap && [lsearch $::lay::critical $net] >= 0} { incr index }
                 }
                 continue
             }
@@ -345,6 +347,10 @@ proc lay::finish {ports} {
                 if {$slot < 0} {
                     lappend used [list [list $low $high]]
                     set slot [expr {[llength $used] - 1}]
+                    # with gap set, a critical net keeps the next track empty
+                    if {$::lay::gap && [lsearch $::lay::critical $net] >= 0} {
+                        lappend used [list [list -1e9 1e9]]
+                    }
                 } else {
                     lset used $slot [concat [lindex $used $slot] [list [list $low $high]]]
                 }
