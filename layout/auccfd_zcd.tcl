@@ -26,7 +26,7 @@ proc row {type y x entries below above {moves {}}} {
 }
 
 # TAILS AND SINKS
-set y [lay::channel below_tails 0 8]
+set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
 set top [row nmos $y 2 {
     xtref 2 1 yref nb_disc vss
@@ -70,7 +70,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 24]
+set y [lay::channel above_tails [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.85 4 2 $y]
 set top $restop
@@ -96,22 +96,12 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 set x [loads ap an 11.9 2 [expr {$rowend + 1.0}] $y]
 
-# converter pair, mirrors and buffer side by side, in the order of their nets, so da, db, mn
-# and cmp each span a few um
+# converter and mirrors as one chain in the order of their nets (db, mn, cmp, da), so each of
+# them spans two or three neighbouring devices
 set x [expr {$x + 2.0}]
-set start $x
-set top [expr {max($top, [row pmos $y $x {
-    xdb 1.5 0.26 vdd db db
-    xmub 1.5 0.26 mn db vdd
-} above_tails above_tails])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$start + 0.3}] $ry metal1 vdd above_tails
-
-set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
     xcmp2 1 0.13 db an tcmp
-    xcmp1 1 0.13 da ap tcmp
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
@@ -119,9 +109,8 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row pmos $y $x {
-    xda 1.5 0.26 vdd da da
-    xmua 1.5 0.26 cmp da vdd
-    xbfp 1 0.13 trigb cmp vdd
+    xdb 1.5 0.26 vdd db db
+    xmub 1.5 0.26 mn db vdd
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
@@ -129,55 +118,76 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
 set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xmns 0.75 0.26 cmp mn vss
     xmnd 0.75 0.26 vss mn mn
+    xmns 0.75 0.26 cmp mn vss
     xbfn 0.5 0.13 trigb cmp vss
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
+set x [expr {$rowend + 1.5}]
+set start $x
+set top [expr {max($top, [row pmos $y $x {
+    xbfp 1 0.13 trigb cmp vdd
+    xmua 1.5 0.26 cmp da vdd
+    xda 1.5 0.26 vdd da da
+} above_tails above_tails])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
+
+set x [expr {$rowend + 1.5}]
+set start $x
+set top [expr {max($top, [row nmos $y $x {
+    xcmp1 1 0.13 da ap tcmp
+} above_tails above_tails])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
+
 # MUX AND LOGIC, PMOS
-set y [lay::channel above_pairs [expr {$top + 0.5}] 34]
+# The logic stands over the converter, its trigb and trig gates at the right end over the
+# buffer, so trigb reaches them on a short spine.
+set logic 84
+set y [lay::channel above_pairs [expr {$top + 0.5}] 11]
 set y [expr {$y + 0.6}]
-set top [row pmos $y 2 {
-    xmuxy 0.5 0.13 gb trig yref
-    xmuxx 0.5 0.13 gb trigb xret
-    xtgp 1 0.13 trig trigb vdd
+set top [row pmos $y $logic {
     xsp1 1 0.13 seenb arm vdd
     xsp2 2 0.13 seenb trig sy
     xsp3 2 0.13 sy seen vdd
     xsip 1 0.13 seen seenb vdd
     xhp1 1 0.13 hitb arm vdd
     xhp2 2 0.13 hitb hit hy
-    xhp3 2 0.13 hy trigb vdd
-    xhp4 2 0.13 hy seen vdd
     xhop 2 0.13 hit hitb vdd
+    xhp4 2 0.13 hy seen vdd
+    xhp3 2 0.13 hy trigb vdd
+    xmuxy 0.5 0.13 gb trig yref
+    xmuxx 0.5 0.13 gb trigb xret
+    xtgp 1 0.13 trig trigb vdd
 } above_pairs above_plogic]
-set ry [lay::rail $last 1.0 $rowend]
+set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
 
 # LOGIC, NMOS
-set y [lay::channel above_plogic [expr {$top + 0.5}] 24]
+set y [lay::channel above_plogic [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
-set top [row nmos $y 2.7 {
-    xtgn 0.5 0.13 trig trigb vss
+set top [row nmos $y [expr {$logic + 0.7}] {
     xsn1 1 0.13 seenb arm sx
     xsn2 1 0.13 sx trig vss
     xsn3 1 0.13 sx seen vss
     xsin 0.5 0.13 seen seenb vss
     xhn1 1.5 0.13 hitb arm hx
-    xhn2 1.5 0.13 hx trigb hz
-    xhn3 1.5 0.13 hz seen vss
     xhn4 1 0.13 hx hit vss
     xhon 1 0.13 hit hitb vss
+    xhn3 1.5 0.13 hz seen vss
+    xhn2 1.5 0.13 hx trigb hz
+    xtgn 0.5 0.13 trig trigb vss
 } above_plogic above_nlogic]
-set ry [lay::rail $last 1.0 $rowend]
-lay::point 1.3 $ry metal1 vss above_plogic
+set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
+lay::point [expr {$logic - 0.7}] $ry metal1 vss above_plogic
 
 # THRESHOLD DIVIDER
 # The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
 # extra heads, as above.
-set y [lay::channel above_nlogic [expr {$top + 0.5}] 19]
+set y [lay::channel above_nlogic [expr {$top + 0.5}] 10]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
@@ -199,7 +209,7 @@ foreach {inst l upper lower} $divider {
 }
 set ry [lay::rail $last 1.0 $x]
 lay::point [expr {$x - 0.4}] $ry metal1 vdd above_nlogic
-lay::channel above_div [expr {$top + 0.5}] 12
+lay::channel above_div [expr {$top + 0.5}] 3
 
 lay::finish {zp zn arm hit vdd vss nb_disc}
 lay::write $::env(LAYOUT_DIR)

@@ -357,14 +357,18 @@ proc lay::finish {ports} {
                 set slotof($net) $slot
             }
             set count [llength $used]
+            # the group above counts its tracks down from the top of the channel, to keep the
+            # stubs from the row above short
+            set base $index
+            if {$groupindex == 2} { set base [expr {max($index, [lindex $chan($name) 1] - $count)}] }
             foreach net $group {
                 set slot $slotof($net)
-                # the group above counts its tracks down from the top
                 if {$groupindex == 2} { set slot [expr {$count - 1 - $slot}] }
-                set track($name,$net) [track_y $name [expr {$index + $slot}]]
+                set track($name,$net) [track_y $name [expr {$base + $slot}]]
             }
             incr index $count
         }
+        puts "channel $name uses $index of [lindex $chan($name) 1] tracks"
         if {$index > [lindex $chan($name) 1]} {
             error "channel $name needs $index tracks"
         }
