@@ -41,9 +41,10 @@ set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
 
 # INPUT PAIRS AND LOADS
-# One row holds the signal path: the first loads, the signal and threshold pairs as two
-# common-centroid quads of half-width fingers between shorted dummies, the second stage, its
-# loads, the converter pair and the mirrors. The stages pass on, op, an, ap, da, db, mn and
+# One row holds the signal path: the first loads, the signal pair nested in the threshold
+# pair between shorted dummies, the second stage, its loads, the converter pair and the
+# mirrors. Whole devices, with on and op each on one side, keep the first stage's nodes to
+# two drains each; split into common-centroid quads they stopped the 2 fC return. The stages pass on, op, an, ap, da, db, mn and
 # cmp through the channel below, so none of them leaves it. Each load is series pieces,
 # interdigitated p, n, with the joints alternating up and down and both ends down. Every
 # extra pair of heads adds 140 ohm, so the pieces are a little short of their share of the
@@ -70,7 +71,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 13]
+set y [lay::channel above_tails [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.85 4 2 $y]
 set top $restop
@@ -79,14 +80,10 @@ set x [expr {$x + 1.0}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
     xdummy_l 1.5 0.25 vss vss vss
-    xsig1_1 1.5 0.25 on zp tsig
-    xsig2_1 1.5 0.25 op zn tsig
-    xsig2_2 1.5 0.25 op zn tsig
-    xsig1_2 1.5 0.25 on zp tsig
-    xthr1_1 1.5 0.25 on gb tthr
-    xthr2_1 1.5 0.25 op xref tthr
-    xthr2_2 1.5 0.25 op xref tthr
-    xthr1_2 1.5 0.25 on gb tthr
+    xthr1 3 0.25 on gb tthr
+    xsig1 3 0.25 on zp tsig
+    xsig2 3 0.25 op zn tsig
+    xthr2 3 0.25 op xref tthr
     xdummy_r 1.5 0.25 vss vss vss
     xamp1 1 0.18 an op tamp
     xamp2 1 0.18 ap on tamp
@@ -96,12 +93,13 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 set x [loads ap an 11.9 2 [expr {$rowend + 1.0}] $y]
 
-# converter and mirrors as one chain in the order of their nets (db, mn, cmp, da), so each of
-# them spans two or three neighbouring devices
+# converter pair first, by its loads, then the two mirror branches interleaved, so an and ap
+# stay short and da, db, mn and cmp each span a few devices
 set x [expr {$x + 2.0}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
     xcmp2 1 0.13 db an tcmp
+    xcmp1 1 0.13 da ap tcmp
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
@@ -110,27 +108,10 @@ set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row pmos $y $x {
     xdb 1.5 0.26 vdd db db
-    xmub 1.5 0.26 mn db vdd
-} above_tails above_tails])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
-
-set x [expr {$rowend + 1.5}]
-set start $x
-set top [expr {max($top, [row nmos $y $x {
-    xmnd 0.75 0.26 vss mn mn
-    xmns 0.75 0.26 cmp mn vss
-    xbfn 0.5 0.13 trigb cmp vss
-} above_tails above_tails])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
-
-set x [expr {$rowend + 1.5}]
-set start $x
-set top [expr {max($top, [row pmos $y $x {
-    xbfp 1 0.13 trigb cmp vdd
-    xmua 1.5 0.26 cmp da vdd
     xda 1.5 0.26 vdd da da
+    xmub 1.5 0.26 mn db vdd
+    xmua 1.5 0.26 cmp da vdd
+    xbfp 1 0.13 trigb cmp vdd
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
@@ -138,7 +119,9 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
 set x [expr {$rowend + 1.5}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xcmp1 1 0.13 da ap tcmp
+    xbfn 0.5 0.13 trigb cmp vss
+    xmns 0.75 0.26 cmp mn vss
+    xmnd 0.75 0.26 vss mn mn
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
@@ -146,7 +129,7 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 # MUX AND LOGIC, PMOS
 # The logic stands over the converter, its trigb and trig gates at the right end over the
 # buffer, so trigb reaches them on a short spine.
-set logic 84
+set logic [expr {[lindex $lay::bbox(xbfp) 2] - 40.0}]
 set y [lay::channel above_pairs [expr {$top + 0.5}] 11]
 set y [expr {$y + 0.6}]
 set top [row pmos $y $logic {
