@@ -26,7 +26,7 @@ proc row {type y x entries below above {moves {}}} {
 }
 
 # TAILS AND BIAS SINKS
-set y [lay::channel below_tails 0 8]
+set y [lay::channel below_tails 0 5]
 set y [expr {$y + 0.6}]
 # Fingers as wide as the schematic's, since the mirror ratios to the reference diode hold only
 # at equal finger widths.
@@ -35,16 +35,40 @@ for {set index 1} {$index <= 12} {incr index} { lappend entries xtail1_$index 2 
 for {set index 1} {$index <= 24} {incr index} { lappend entries xtail2_$index 1.865 1 tail2 nb_amp vss }
 for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
-set top [row nmos $y 2 $entries below_tails above_tails]
+set top [row nmos $y 2 $entries below_tails above_sinks]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
+
+# PMOS SOURCES
+# Right under the pairs, so casc_p and casc_n stay in the channel between them.
+set y [lay::channel above_sinks [expr {$top + 0.5}] 5]
+set y [expr {$y + 0.6}]
+set entries {
+    xretp_1 4.32 2 casc_p pbias vdd
+    xretn_1 4.32 2 casc_n pbias vdd
+    xretn_2 4.32 2 casc_n pbias vdd
+    xretp_2 4.32 2 casc_p pbias vdd
+    xpdiode 2 2 pbias pbias vdd
+    xrepsrc_1 2 2 vcm pbias vdd
+    xrepsrc_2 2 2 vcm pbias vdd
+}
+set moves {xpdiode.D above_sinks}
+foreach {inst w l drain gate source} $entries {
+    dict set moves $inst.S above_sinks
+    dict set moves $inst.G above_sinks
+}
+set sources 22
+set top [row pmos $y $sources $entries above_tails above_tails $moves]
+set ry [lay::rail $last [expr {$sources - 1.0}] $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_sinks
 
 # PAIRS AND CASCODES
 # Every pair is common-centroid (ABBA) with half-width fingers, and the row ends in shorted
 # dummies so that no pair finger sits at an edge. The second stage and the cascodes come
 # first and send their drains up, so mid_p, mid_n, zp and zn stay in the channel under
-# their loads.
-set y [lay::channel above_tails [expr {$top + 0.5}] 16]
+# their loads. Only the gates of the second pair go up with them; the cascode and input
+# gates go down, so no stub runs beside a drain stub of mid_p or mid_n.
+set y [lay::channel above_tails [expr {$top + 0.5}] 10]
 set y [expr {$y + 0.6}]
 set entries {xdummy_l 4 0.2 vss vss vss}
 set moves {}
@@ -59,18 +83,22 @@ foreach a {p n n p} b {1 1 2 2} {
     set source [expr {$a eq "p" ? "casc_n" : "casc_p"}]
     lappend entries xcas1${a}_$b 3 0.13 $drain cbias $source
     dict set moves xcas1${a}_$b.D above_pairs
+    dict set moves xcas1${a}_$b.G above_tails
 }
 foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_n" : "casc_p"}]
     set gate [expr {$a eq "p" ? "dp" : "dn"}]
     lappend entries xin1${a}_$b 4 0.2 $drain $gate tail1
+    dict set moves xin1${a}_$b.G above_tails
 }
 foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_p" : "casc_n"}]
     set gate [expr {$a eq "p" ? "filt_p" : "filt_n"}]
     lappend entries xtrim${a}_$b 6 0.13 $drain $gate tail_trim
+    dict set moves xtrim${a}_$b.G above_tails
 }
 lappend entries xrep 2.7 0.2 vcm vcm rep_src xdummy_r 4 0.2 vss vss vss
+foreach inst {xdummy_l xrep xdummy_r} { dict set moves $inst.G above_tails }
 set top [row nmos $y 2 $entries above_tails above_pairs $moves]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss above_tails
@@ -81,10 +109,24 @@ lay::point 1.3 $ry metal1 vss above_tails
 # face up and both ends down. Every extra pair of heads adds 140 ohm, so each piece is a
 # little short of its share of the schematic's length (the extraction must stay within 1%
 # of it).
-set y [lay::channel above_pairs [expr {$top + 0.5}] 20]
+set y [lay::channel above_pairs [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
-set x 3
 set top $y
+
+# The first filter segments stand here, beside the outputs, so zp and zn need no spine up
+# to the filter rows. Their rings are the filter's wells.
+set x 3
+foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
+    set bb [lay::mos $inst pmos 0.15 1 $x $y]
+    lay::pin $inst D $out above_pairs
+    lay::pin $inst G rep_src above_res
+    lay::pin $inst S filt_${side}1 above_res
+    set ry [lay::rail $inst [expr {$x - 0.5}] [expr {[lindex $bb 2] + 0.8}]]
+    lay::point [expr {[lindex $bb 2] + 0.4}] $ry metal1 filt_$side above_res
+    set x [expr {[lindex $bb 2] + 2.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+
 set resistors {
     xload2p_a 13.715 load2p vdd
     xload2n_a 13.715 load2n vdd
@@ -134,32 +176,17 @@ lay::pin xcvcm C2 vss above_pairs
 lay::pin xcvcm C1 vcm above_pairs
 set top [expr {max($top, [lindex $bb 3])}]
 
-# PMOS SOURCES
-set y [lay::channel above_res [expr {$top + 0.5}] 16]
-set y [expr {$y + 0.6}]
-set entries {
-    xretp_1 4.32 2 casc_p pbias vdd
-    xretn_1 4.32 2 casc_n pbias vdd
-    xretn_2 4.32 2 casc_n pbias vdd
-    xretp_2 4.32 2 casc_p pbias vdd
-    xpdiode 2 2 pbias pbias vdd
-    xrepsrc_1 2 2 vcm pbias vdd
-    xrepsrc_2 2 2 vcm pbias vdd
-}
-set top [row pmos $y 2 $entries above_res above_sources]
-set ry [lay::rail $last 1.0 $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_res
-
 # OFFSET LOOP FILTER
-# Each side in its own row, its wells tied to its own end of the filter.
-set below above_sources
+# Each side in its own row, its wells tied to its own end of the filter. The first segment
+# of each stands in the resistor row.
+set below above_res
 foreach side {p n} out {zp zn} {
     set y [lay::channel $below [expr {$top + 0.5}] 10]
     set y [expr {$y + 0.6}]
     set entries {}
-    set from $out
-    set index 0
-    foreach l {1 2 4 8 16 32 37} {
+    set from filt_${side}1
+    set index 1
+    foreach l {2 4 8 16 32 37} {
         incr index
         set to [expr {$index == 7 ? "filt_$side" : "filt_${side}$index"}]
         lappend entries xfilt${side}$index 0.15 $l $from rep_src $to

@@ -368,7 +368,9 @@ proc lay::finish {ports} {
             }
             incr index $count
         }
-        puts "channel $name uses $index of [lindex $chan($name) 1] tracks"
+        set order {}
+        foreach key [array names track $name,*] { lappend order [list [lindex [split $key ,] 1] $track($key)] }
+        puts "channel $name uses $index of [lindex $chan($name) 1] tracks: [lsort -real -index 1 $order]"
         if {$index > [lindex $chan($name) 1]} {
             error "channel $name needs $index tracks"
         }
