@@ -4,6 +4,11 @@ lay::start auccfd_postamp
 # nets that load the two stages take the tracks nearest their pins
 set lay::critical {mid_p mid_n zp zn}
 set lay::gap 1
+# The first stage's outputs take the tracks next to the pairs and the second stage's the ones
+# above them. Every stub of one pair then crosses both tracks of the other, so the coupling
+# from mid_p to zn, which the second pair's gain multiplies, matches the coupling from mid_p
+# to zp, which cancels it.
+set lay::order {mid_p mid_n zn zp}
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
 # leave downwards for drain and source and upwards for the gate, unless moves names a pin

@@ -1,6 +1,7 @@
 namespace eval lay {
     variable critical {}
     variable gap 0
+    variable order {}
     variable pins {}
     variable chan
     variable cellname
@@ -268,6 +269,16 @@ proc lay::finish {ports} {
         # A net reached from both sides takes a track of its own, above every such net whose
         # stub from below would otherwise run alongside its stub from above.
         set both [lindex $groups 1]
+        # nets named in order come first, in that order, nearest the row below
+        set preferred {}
+        foreach net $::lay::order {
+            if {[lsearch $both $net] >= 0} { lappend preferred $net }
+        }
+        foreach net $both {
+            if {[lsearch $preferred $net] < 0} { lappend preferred $net }
+        }
+        set both $preferred
+        lset groups 1 $both
         if {[llength $both] > 1} {
             set under {}
             foreach p $pins {
