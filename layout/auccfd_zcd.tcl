@@ -150,7 +150,7 @@ set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
 
 # LOGIC, NMOS
-set y [lay::channel above_plogic [expr {$top + 0.5}] 13]
+set y [lay::channel above_plogic [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
 set top [row nmos $y [expr {$logic + 0.7}] {
     xsn1 1 0.13 seenb arm sx
@@ -163,14 +163,14 @@ set top [row nmos $y [expr {$logic + 0.7}] {
     xhn3 1.5 0.13 hz seen vss
     xhn2 1.5 0.13 hx trigb hz
     xtgn 0.5 0.13 trig trigb vss
-} above_plogic above_nlogic]
+} above_plogic above_plogic]
 set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
 lay::point [expr {$logic - 0.7}] $ry metal1 vss above_plogic
 
 # THRESHOLD DIVIDER
 # The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
 # extra heads, as above.
-set y [lay::channel above_nlogic [expr {$top + 0.5}] 10]
+set y [lay::channel above_nlogic [expr {$top + 0.5}] 4]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
