@@ -109,8 +109,9 @@ set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss above_tails
 
 # RESISTORS AND SMALL CAPACITORS
-# Loads in two series halves, interdigitated p, n, p, n, over the devices they load, then
-# the neutralising pair, the bias resistors in four pieces and the vcm capacitor. The joints
+# The first filter segments, the second-stage loads, the neutralising pair and the
+# first-stage loads over the devices they load, then the bias resistors in four pieces and
+# the vcm capacitor. Loads are two series halves, interdigitated p, n, p, n. The joints
 # face up and both ends down. Every extra pair of heads adds 140 ohm, so each piece is a
 # little short of its share of the schematic's length (the extraction must stay within 1%
 # of it).
@@ -132,24 +133,20 @@ foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
     set top [expr {max($top, [lindex $bb 3])}]
 }
 
-set resistors {
-    xload2p_a 13.715 load2p vdd
-    xload2n_a 13.715 load2n vdd
+# output pieces first in each load, nearest the pins they share a track with
+foreach {inst l upper lower} {
     xload2p_b 13.715 load2p zn
     xload2n_b 13.715 load2n zp
-    xload1p_a 22.66 load1p vdd
-    xload1n_a 22.66 load1n vdd
-    xload1p_b 22.66 load1p mid_p
-    xload1n_b 22.66 load1n mid_n
-}
-foreach {inst l upper lower} $resistors {
+    xload2p_a 13.715 load2p vdd
+    xload2n_a 13.715 load2n vdd
+} {
     set bb [lay::res $inst 0.5 $l $x $y]
     lay::pin $inst R1 $upper above_res
     lay::pin $inst R2 $lower above_pairs
     set x [expr {$x + 3.5}]
     set top [expr {max($top, [lindex $bb 3])}]
 }
-set x [expr {$x + 1.0}]
+set x [expr {$x - 2.5}]
 foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
     set x [expr {$x + $size / 2.0 + 0.6}]
     set bb [lay::cap $inst $size $x $y down]
@@ -158,6 +155,19 @@ foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
     set x [expr {$x + $size / 2.0 + 3.0}]
     set top [expr {max($top, [lindex $bb 3])}]
 }
+foreach {inst l upper lower} {
+    xload1p_b 22.66 load1p mid_p
+    xload1n_b 22.66 load1n mid_n
+    xload1p_a 22.66 load1p vdd
+    xload1n_a 22.66 load1n vdd
+} {
+    set bb [lay::res $inst 0.5 $l $x $y]
+    lay::pin $inst R1 $upper above_res
+    lay::pin $inst R2 $lower above_pairs
+    set x [expr {$x + 3.5}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+set x [expr {$x + 1.0}]
 set resistors {
     xcres_a 19.275 cres1 vdd
     xcres_b 19.275 cres1 cres2
