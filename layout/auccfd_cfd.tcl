@@ -17,7 +17,7 @@ set top -0.5
 set count 0
 foreach {side row} $segments {
     incr count
-    set y [lay::channel $below [expr {$top + 0.5}] 11]
+    set y [lay::channel $below [expr {$top + 0.5}] 6]
     set y [expr {$y + 0.6}]
     set x 2
     set top $y
@@ -112,7 +112,7 @@ foreach {inst chain net under} {xbiasn10 biasn9 dn xtop2 xbiasp10 biasp9 dp xcou
 
 # CAPACITORS
 # Both plates of every unit are wired from below.
-set y [lay::channel above_ladder [expr {$top + 0.5}] 14]
+set y [lay::channel above_ladder [expr {$top + 0.5}] 10]
 set y [expr {$y + 0.5}]
 foreach {inst size tnet bnet} $caps {
     lay::cap $inst $size $centre($inst) $y down
