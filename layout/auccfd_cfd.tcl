@@ -68,33 +68,28 @@ foreach {inst size tnet bnet} $caps {
     set x [expr {$x + $size / 2.0 + 2.6}]
 }
 
-# DELAY-CODE SWITCHES
-# under the trim units they switch
-set y [lay::channel $below [expr {$top + 0.5}] 7]
-set y [expr {$y + 0.6}]
-set x [expr {$centre(xtrim3a) - 2.0}]
-set first $x
-set top $y
-foreach {inst w drain gate} {xsw3a 1 sw3a dly0 xsw3b 2 sw3b dly1 xsw4b 2 sw4b dly1 xsw4a 1 sw4a dly0} {
-    set bb [lay::mos $inst nmos $w 0.13 $x $y]
-    lay::pin $inst D $drain $below
-    lay::pin $inst S vss $below
-    lay::pin $inst G $gate above_switches
-    set x [expr {[lindex $bb 2] + 2.0}]
-    set top [expr {max($top, [lindex $bb 3])}]
-}
-set ry [lay::rail xsw3a [expr {$first - 0.5}] $x]
-lay::point [expr {$x - 0.4}] $ry metal1 vss $below
-
 # LADDER RESISTORS
 # Alternate ends face up, so lad2, lad4 and pa stay in the channel under the capacitors.
-set y [lay::channel above_switches [expr {$top + 0.5}] 7]
+set y [lay::channel $below [expr {$top + 0.5}] 8]
 set y [expr {$y + 0.6}]
 set top $y
 foreach {inst l upper lower under} {xr1 15.41 pa lad1 xc1 xr2 7.63 lad2 lad1 xc2 xr3 5.68 lad2 lad3 xc3 xr4 3.74 lad4 lad3 xc4} {
     set bb [lay::res $inst 0.5 $l [expr {$centre($under) - 0.5}] $y]
     lay::pin $inst R1 $upper above_ladder
-    lay::pin $inst R2 $lower above_switches
+    lay::pin $inst R2 $lower $below
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+
+# delay-code switches, each under the first trim unit it switches, so sw3a to sw4b stay in
+# the channel under the capacitors
+foreach {inst w drain gate under} {xsw3a 1 sw3a dly0 xtrim3a xsw3b 2 sw3b dly1 xtrim3b xsw4a 1 sw4a dly0 xtrim4a xsw4b 2 sw4b dly1 xtrim4b} {
+    set xleft [expr {$centre($under) - 1.2}]
+    set bb [lay::mos $inst nmos $w 0.13 $xleft $y]
+    lay::pin $inst D $drain above_ladder
+    lay::pin $inst S vss above_ladder
+    lay::pin $inst G $gate $below
+    set ry [lay::rail $inst [expr {$xleft - 0.5}] [expr {[lindex $bb 2] + 0.5}]]
+    lay::point [expr {[lindex $bb 2] + 0.1}] $ry metal1 vss $below
     set top [expr {max($top, [lindex $bb 3])}]
 }
 
@@ -102,17 +97,17 @@ foreach {inst l upper lower under} {xr1 15.41 pa lad1 xc1 xr2 7.63 lad2 lad1 xc2
 foreach {inst chain net under} {xbiasn10 biasn9 dn xtop2 xbiasp10 biasp9 dp xcoupa} {
     set xleft [expr {$centre($under) - 1.5}]
     set bb [lay::mos $inst pmos 0.15 1 $xleft $y]
-    lay::pin $inst D $chain above_switches
+    lay::pin $inst D $chain $below
     lay::pin $inst S $net above_ladder
     lay::pin $inst G vss above_ladder
     set ry [lay::rail $inst [expr {$xleft - 0.5}] [expr {[lindex $bb 2] + 0.5}]]
-    lay::point [expr {[lindex $bb 2] + 0.1}] $ry metal1 vdd above_switches
+    lay::point [expr {[lindex $bb 2] + 0.1}] $ry metal1 vdd $below
     set top [expr {max($top, [lindex $bb 3])}]
 }
 
 # CAPACITORS
 # Both plates of every unit are wired from below.
-set y [lay::channel above_ladder [expr {$top + 0.5}] 10]
+set y [lay::channel above_ladder [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.5}]
 foreach {inst size tnet bnet} $caps {
     lay::cap $inst $size $centre($inst) $y down
