@@ -1,4 +1,3 @@
-"""Generated doc/core-layout.png: the three drawn cells of the core side by side."""
 import os
 import sys
 

@@ -6,13 +6,15 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn by 
 
 | cell | width (um) | height (um) | area in signoff (um2) |
 |---|---|---|---|
-| auccfd_cfd | 185.8 | 106.4 | 19768 |
-| auccfd_postamp | 199.7 | 145.6 | 29085 |
-| auccfd_zcd | 145.6 | 156.1 | 22719 |
+| auccfd_cfd | 185.4 | 75.4 | 13982 |
+| auccfd_postamp | 199.7 | 122.4 | 24452 |
+| auccfd_zcd | 121.5 | 104.1 | 12645 |
 
 ## Placement and wiring
 
-Devices stand in rows, each in its own guard ring, and the rings of a row are joined by a Metal1 rail along their bottom edges. Between the rows run channels of Metal4 tracks at 0.8 um pitch. A pin is lifted to Metal3 on a Via2 and runs straight up or down to its net's track. Nets that use several channels are joined by Metal3 spines, each at the free column nearest the middle of its pins. Tracks whose spans do not overlap share a height, and an empty track separates the nets of the row below from those of the row above. The scripts name, for every pin, the channel it goes to; the procedures check that no two stubs of different nets run side by side, since such a short is no DRC error.
+Devices stand in rows, each in its own guard ring, and the rings of a row are joined by a Metal1 rail along their bottom edges. Between the rows run channels of Metal4 tracks at 0.8 um pitch. A pin is lifted to Metal3 on a Via2 and runs straight up or down to its net's track. Nets that use several channels are joined by Metal3 spines, each at the free column nearest the middle of its pins. Tracks whose spans do not overlap share a height. The scripts name, for every pin, the channel it goes to, and the procedures check that no two stubs of different nets run side by side, since such a short is no DRC error.
+
+Nets reached only from the row below take the bottom tracks of a channel, nets reached only from the row above the top ones, and nets reached from both sides the tracks in between. Every channel is as wide as its tracks, since the stubs cross whatever is left over. A script can name critical nets, which take the tracks nearest their pins, keep an empty track beside them (`lay::gap`) and, among the nets reached from both sides, come in a given order (`lay::order`).
 
 Drains and sources leave from 0.4 um outside their contact, clear of the gate's stub, so a pin may leave either way when a net must stay in one channel. MIM units have a Metal5 tab from the bottom plate and a TopMetal1 strap from the top plate, each ending in a Metal4 landing outside the plate, because Via4 must keep 0.81 um from the MIM and TopVia1 1.17 um from its contacts.
 
@@ -20,15 +22,15 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Filter
 
-- Bottom to top: four rows of input-bias pseudo-resistors (each chain split after its third segment), the delay-code switches, the ladder resistors and one row of capacitors.
-- The fraction divider is four equal 7.5 um units in one common-centroid row (coupling, top, bottom, coupling), so the fraction is a ratio of units. The six trim capacitors are equal 2.66 um units.
-- The ladder capacitors keep their four sizes. No unit of at least 2 um (the generator's smallest) divides 17, 34, 30 and 47 fF within 2%, and a smaller one would leave its TopMetal1 under the 1.64 um minimum width.
-- Each ladder resistor sits under the capacitors of its node, with alternate ends up, so lad2, lad4 and pa stay in the channel under the capacitors.
+- Bottom to top: four rows of input-bias pseudo-resistors (each chain split after its third segment), the ladder row and one row of capacitors.
+- The fraction divider is five equal 4.75 um units (34 fF) in one common-centroid row (top, bottom, top, bottom, top), so f = 0.6 is a ratio of units. The two 85 fF coupling units stand together next to the lad4 group. The six trim capacitors are equal 2.66 um units.
+- The ladder capacitors keep their four sizes (3.33, 4.74, 2.3 and 4 um). No unit of at least 2 um (the generator's smallest) divides them within 2%, and a smaller one would leave its TopMetal1 under the 1.64 um minimum width.
+- The ladder row holds the ladder resistors, each under the capacitors of its node with alternate ends up, the delay-code switches under their trim units and the last bias segment of each input chain under the units on dp and dn.
 
 ## Post-amplifier
 
-- Bottom to top: tails and bias sinks, the pairs and cascodes, the resistors with the neutralising and vcm capacitors, the PMOS sources, one row per side of the loop filter and the four filter capacitor units.
-- The second stage and the cascodes send their drains up, and the loads stand right over them, so mid_p, mid_n, zp and zn stay in one channel.
+- Bottom to top: tails and bias sinks, the PMOS sources, the pairs and cascodes, the resistors with the first filter segments and the neutralising and vcm capacitors, one row per side of the loop filter and the four filter capacitor units.
+- The second stage and the cascodes send their drains up, and the loads stand right over them, so mid_p, mid_n, zp and zn stay in one channel. Only the second pair's gates share that channel, and mid_p and mid_n take the tracks next to the pairs with zn and zp above them.
 - The first and second stage pairs, the cascodes and the offset-correction pair are each common-centroid (ABBA) with half-width fingers. Shorted dummies close the row at both ends.
 - Every finger has the schematic's width; the mirror ratios hold only at equal finger widths.
 - The loads are two series halves each, interdigitated p, n, p, n, with the joint up and both ends down. The bias resistors are four pieces each.
@@ -36,8 +38,8 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Discriminator
 
-- One row holds the signal path: the first-stage loads (72 um, four 17.85 um pieces each), the signal and threshold pairs as two common-centroid quads of half-width fingers between shorted dummies, the second stage, its loads, the converter pair, the mirror and the output stage. on, op, an, ap, o1 and dd then never leave the channel under it.
-- Above it stand the mux and logic PMOS, the logic NMOS and the threshold divider, whose 120k resistor is ten pieces.
+- One row holds the signal path: the first-stage loads (72 um, four 17.85 um pieces each), the signal pair inside the threshold pair between shorted dummies, the second stage, its loads (24 um, two pieces each), the converter pair, the two mirror branches interleaved and the first buffer. on, op, an, ap, da, db, mn and cmp then never leave the channel under it.
+- Above it stand the logic PMOS and NMOS, over the buffer so that trigb stays short, and the threshold divider, whose 120k resistor is ten pieces.
 - Resistor bodies sit in n-wells on vdd, as in the schematic.
 
 ## Resistors in pieces
@@ -46,20 +48,35 @@ A resistor split into pieces has extra heads, 70 ohm each. The pieces are shorte
 
 ## Results
 
-DRC and LVS are clean on all three cells, and the planted tail-finger fault moves the gain to 29.8 to 34.1, outside its row at every corner. The rows on each block alone, from signoff run on the core configuration:
+DRC and LVS are clean on all three cells, and the planted tail-finger fault is caught (signoff run on the core configuration). The rows on each block alone, from the same run, and the schematic from the same benches with --schematic:
 
 | row | tt | ss_cold | ss_hot | ff_hot | limits |
 |---|---|---|---|---|---|
-| cfd_crossing (ns) | 3.97 | 3.56 | 4.42 | 4.43 | 3.0 to 4.5 |
-| postamp_gain | 25.48 | 25.69 | 24.26 | 26.21 | 22 to 29 |
-| zcd_delay (ps) | no hit | no hit | no hit | no hit | at most 1700 |
+| cfd_crossing (ns) | 3.88 | 3.50 | 4.29 | 4.29 | 3.0 to 4.5 |
+| schematic | 3.43 | 3.08 | 3.80 | 3.81 | |
+| postamp_gain | 25.26 | 25.46 | 24.18 | 26.00 | 22 to 29 |
+| schematic | 25.61 | 25.77 | 24.37 | 26.40 | |
+| zcd_delay (ps) | no hit | 2013 | no hit | no hit | at most 1700 |
+| schematic | 1254 | 1470 | 1474 | 1080 | |
 
-The schematic gives 3.07 to 3.84 ns, 24.4 to 26.4 and 1390 to 1520 ps.
+The threshold-pair fault, applied in a copy of the project and built with make layout, moves the zcd_block threshold at tt to -36.4 mV, against 43.3 mV without it. Without the fault the zcd_block run still fails as a whole, because the extracted discriminator finds no hit on the bench's small charge, so signoff does not measure the zcd_threshold row there.
 
-In the pixel at tt, the walk bench (no mismatch samples) gave 36.9 ps of walk on the schematics. With the extracted filter and post-amplifier and the schematic discriminator it gave 18.3 ps, the hit at 7.11 ns against 5.75 ns and the crossing at 5.73 ns against 4.38 ns. With the extracted discriminator too, no charge gives a hit. The jitter bench on the extracted core gave 149.7 ps against 119.9 ps on the schematics, with the filter's slope at 1.89 mV/ns against 2.90 mV/ns, because the crossing comes 1.3 ns later on the falling part of the pulse. The wiring capacitance that moves the filter's crossing and stops the discriminator is described in the notes "Filter crossing after extraction" and "Discriminator after extraction".
+The postamp_block bench at tt gives 170 MHz of bandwidth on the extraction against 243 MHz on the schematic (131 MHz in the first pass).
+
+In the pixel, with the extracted core in place of the three schematics:
+
+| bench | extracted core | schematics | limit |
+|---|---|---|---|
+| jitter at tt (ps) | 123.6 | 117.2 | at most 150 |
+| jitter at ss_hot (ps) | 164.7 | 147.5 | at most 150 |
+| walk at tt, no mismatch samples (ps) | 248.0 | 141.2 | at most 800 |
+| crossing at 2 fC, walk at tt (ns) | 5.39 | 4.37 | |
+
+The jitter bench puts the crossing at 5.39 ns at tt against 4.37 ns on the schematics, and the filter's slope there at 2.06 against 3.02 mV/ns. Of that 1 ns, about 0.45 ns is the filter's ladder wiring and most of the rest the post-amplifier's delay (1426 against 1035 ps in postamp_block). The notes "Filter crossing after extraction", "Post-amplifier after extraction" and "Discriminator after extraction" give the steps and what is left.
 
 ## What was hard
 
 - The generator's Metal2 on short contacts is under the minimum area, and a gate contact at one end only brings pSD too close to the gate. Every device therefore has contacts at both gate ends and gets Metal2 patches at its pins; short narrow devices get their drain Via1 from the script.
 - Long spines and tracks put 100 fF or more on single nets and coupled the post-amplifier's outputs back to its first stage. Placing spines beside their pins and sharing tracks cut that to a few femtofarads on most nets.
-- The discriminator's mirror nodes tolerate less than 10 fF, which this style of wiring cannot reach.
+- Channels sized for the worst case left every stub of the row above 5 to 10 um long, which was most of the wiring on the discriminator's nodes.
+- The discriminator's nodes tolerate a few femtofarads each, and the lumped loads of the final layout stop the schematic too.

@@ -11,13 +11,31 @@ The planted layout fault of the core configuration repeats the first slip on xta
 
 ## Bandwidth
 
-The gain holds, but the wiring on mid_p, mid_n, zp and zn halves the bandwidth. The postamp_block bench at tt gives:
+The gain holds, but the first pass lost half the bandwidth to the wiring on mid_p, mid_n, zp and zn. The postamp_block bench at tt gives:
 
-| figure | schematic | first extraction | now |
-|---|---|---|---|
-| bw1_mhz | 328.7 | 148.5 | 168.8 |
-| bw2_mhz | 365.7 | 220.0 | 243.6 |
-| bw_mhz | 242.6 | 117.2 | 130.8 |
-| delay_ps_2f | 1035 | 1819 | 1647 |
+| figure | schematic | first extraction | first pass | now |
+|---|---|---|---|---|
+| bw1_mhz | 328.7 | 148.5 | 168.8 | 223.8 |
+| bw2_mhz | 365.7 | 220.0 | 243.6 | 284.6 |
+| bw_mhz | 242.6 | 117.2 | 130.8 | 170.1 |
+| delay_ps_2f | 1035 | 1819 | 1647 | 1426 |
 
-The first extraction already had the spines beside their pins. Sending the drains of the cascodes and of the second pair up, into the channel under their loads, and moving the neutralising pair into the resistor row brought mid_p to 19 fF and zn to 22 fF. What is left is spread over a dozen neighbours (vss 5.9 fF on zn, mid_n 3.3 fF, cbias 2.9 fF on mid_p, and so on). A track pitch of 1.2 um instead of 0.8 um made it worse (bw_mhz 119.6), since the stubs grow with the channels. Each stage still needs 300 MHz; that takes a denser layout of the pairs and loads (shared diffusion, no ring per finger), and the filter's crossing in the pixel is 0.6 to 0.8 ns later until then.
+The wiring on the high-impedance nodes, from the extraction of the core configuration:
+
+| net | first pass (fF) | now (fF) |
+|---|---|---|
+| mid_p | 19.2 | 11.6 |
+| mid_n | 18.4 | 12.8 |
+| casc_p | 35.5 | 28.1 |
+| casc_n | 36.4 | 27.7 |
+| zp | 17.5 | 9.9 |
+| zn | 22.3 | 10.5 |
+
+The steps, each with postamp_block at tt on its extraction:
+
+1. The PMOS sources moved from above the resistors to under the pairs, so casc_p and casc_n no longer run up through the resistor row. The first filter segments stand in the resistor row beside the loads, so zp and zn need no spine up to the filter rows. The gates of the cascodes, the input pair, the trim pair and the dummies leave downwards, which empties the load channel of all but the two stages' outputs, and every channel is now as wide as its tracks. bw_mhz 151.2.
+2. Sending the second pair's gates down as well, with mid_p and mid_n spined through the pair row, gave 145.6, so it was dropped.
+3. Dropping single coupling capacitors from the step 1 extraction showed where the loss is. Without mid_p to zn and mid_n to zp it gave 207.8, and without mid_p to zp and mid_n to zn only 133.6. The first kind is multiplied by the second stage's gain, the second kind works like the neutralising pair. With mid_p and mid_n on the tracks next to the pairs and zn and zp above them, every stub of one pair crosses both tracks of the other, so the two kinds nearly match. bw_mhz 168.2.
+4. The second-stage loads, the neutralising pair and the first-stage loads now stand over the pairs they load, output pieces first. bw_mhz 170.1.
+
+With the wiring of the six nets removed from the final extraction, the bench gives 254 MHz, so these nets hold all of the remaining loss. About 4 to 5 fF on each is to vss, and 1.5 to 2 fF is to the cascode source or bias that shares the fingers. The next step is shared diffusion in the pairs instead of a ring for every finger.

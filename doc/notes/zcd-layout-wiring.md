@@ -1,23 +1,31 @@
 # Discriminator after extraction
 
-The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at any corner. The schematic fires after 1340 to 1480 ps (1390 to 1520 ps since its first-stage loads grew to 72 um). Its DC transfer is unchanged by the layout: a DC sweep at tt gave the same on - op within 0.5 mV at 0, 50 and 105 mV of input.
+The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at tt, ss_hot and ff_hot, and fires after 2013 ps at ss_cold. The schematic fires after 1254 ps at tt, 1470 ps at ss_cold, 1474 ps at ss_hot and 1080 ps at ff_hot (core_zcd with --schematic). In the pixel the extracted core does fire for every charge from 2 to 20 fC (see "Core layout").
 
-The cause is the wiring capacitance on the high-impedance nodes of the signal path. The schematic alone, with capacitors to ground added in the core_zcd bench at tt, gave:
+The first pass drew the common-source converter and stopped there, with 10 to 18 fF on its inner nodes. The converter is now the push-pull mirror pair, and the layout was redrawn for it. Each attempt below was judged with core_zcd at tt on its own extraction, with the wiring in fF on the nets of the signal path.
 
-| added to on, op, an, ap, o1, dd | delay |
+| attempt | on | op | an | ap | da | db | mn | cmp | trigb | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1. first pass's wiring, quads of half-width fingers | 16.6 | 18.0 | 12.4 | 11.8 | 9.2 | 9.4 | 12.7 | 12.8 | 35.3 | no hit, on - op reaches -40 mV against -83 mV |
+| 2. as 1, an empty track beside each of these nets | 13.2 | 13.8 | 9.3 | 8.9 | 7.8 | 7.7 | 10.6 | 11.1 | | no hit |
+| 3. tracks of the row above at the top of their channel, channels sized to their tracks | 9.2 | 9.8 | 6.0 | 8.3 | 5.8 | 4.7 | 5.2 | 5.3 | 33.6 | no hit, cmp peaks at 0.70 V |
+| 4. as 3, logic over the buffer | 9.2 | 9.7 | 6.1 | 8.3 | 5.8 | 4.7 | 5.3 | 5.3 | 12.3 | no hit |
+| 5. as 4, whole input devices | 7.4 | 7.7 | 6.0 | 8.3 | 5.8 | 4.7 | 5.2 | 5.3 | 11.6 | no hit, on - op reaches -65 mV |
+| 6. as 5, converter pair by its loads, mirror branches interleaved | 7.4 | 7.7 | 6.1 | 5.4 | 6.5 | 5.2 | 5.7 | 5.3 | 13.0 | no hit, cmp peaks at 0.69 V |
+
+Attempt 3 did most of the work. The tracks of nets reached from the row above used to sit right over the tracks of the row below, in the middle of a channel sized for the worst case, so every pin of the signal path had a 10 um stub. Attempt 5 gives up the common-centroid quads of the input pairs. The threshold pair now stands outside the signal pair (thr1, sig1, sig2, thr2), which halves the drains on on and op.
+
+## What the schematic tolerates
+
+Capacitors to ground in the core_zcd bench at tt, on the schematic, at the values of attempt 6:
+
+| added | delay |
 |---|---|
-| 5 fF each | 1453 ps |
-| 10 fF each | no hit |
-| 15 fF on on and op only | 1505 ps |
-| 15 fF on an and ap only | 1547 ps |
-| 15 fF on o1 and dd only | no hit |
+| nothing | 1254 ps |
+| signal path only (on 7.4, op 7.7, an 6.1, ap 5.4, da 6.5, db 5.2, mn 5.7, cmp 5.3 fF) | 1089 ps |
+| logic only (trigb 13, trig 11, seen 13, seenb 10 fF) | 1330 ps |
+| both | no hit |
+| 13 fF on cmp alone | no hit |
+| 13 fF on mn alone | 1311 ps |
 
-The mirror nodes o1 and dd carry 0.5 um PMOS that share the converter's 8 uA tail, and a few femtofarads there decide the return. Three layouts were tried, each with the core_zcd bench at tt on its extraction.
-
-1. Rows by function (tails, pairs, logic, resistors), every net in shared channels. on had 39 fF, cmp 29 fF with 11 fF of it to on. No hit; the first stage reached -34 mV against -77 mV in the schematic.
-2. The signal path in one row with its loads, the mirror and the converter pair, logic rows above, loads in four pieces beside the pairs. on 22 fF, o1 13 fF, dd 12 fF. No hit.
-3. As 2, with the converter pair beside the mirror and the signal-path nets on the tracks nearest their pins. on 17.8 fF, op 18.5 fF, o1 10.5 fF, dd 10.1 fF, cmp 12.9 fF. No hit.
-
-The first-stage loads have since grown from 48 to 72 um for offset, which puts 37.5k on on and op and makes them slower still; the extraction of that version fails the same way.
-
-What is left on o1 and dd is spread out: 3.8 and 4.0 fF to vdd, and 1.5 to 1.8 fF each to dd or o1, cmp and ap or an. The discriminator needs more current in its converter stage or a larger mirror, so that 10 to 20 fF of wiring costs a fraction of its delay. Its schematic is being resized for offset, and that change is the place for it; the layout follows the netlist.
+So the lumped loads of the final layout stop the schematic too, and the layout is near what its wiring style can give. A few femtofarads on each node are in the devices' own contacts and guard rings. The logic nets each cross a row, and halving their wiring in the extraction makes it fire at tt (1224 ps), 30% less does not. cmp reaches only 0.7 V in the 0.3 ns of underdrive, just above the buffer's threshold, so the margin has to come from the circuit, for example a larger first buffer or more current in the converter.
