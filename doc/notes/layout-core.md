@@ -32,7 +32,7 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 - Bottom to top: tails and bias sinks, the PMOS sources, the pairs and cascodes, the resistors with the first filter segments and the neutralising and vcm capacitors, one row per side of the loop filter and the four filter capacitor units.
 - The second stage and the cascodes send their drains up, and the loads stand right over them, so mid_p, mid_n, zp and zn stay in one channel. Only the second pair's gates share that channel, and mid_p and mid_n take the tracks next to the pairs with zn and zp above them.
 - The first and second stage pairs, the cascodes and the offset-correction pair are each common-centroid (ABBA) with half-width fingers. Shorted dummies close the row at both ends.
-- Every finger has the schematic's width; the mirror ratios hold only at equal finger widths.
+- Every finger has the schematic's width, because the mirror ratios hold only at equal finger widths.
 - The loads are two series halves each, interdigitated p, n, p, n, with the joint up and both ends down. The bias resistors are four pieces each.
 - Each filter row sits in its own wells, tied by the row's rail to its own end of the filter.
 
@@ -44,11 +44,11 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Resistors in pieces
 
-A resistor split into pieces has extra heads, 70 ohm each. The pieces are shortened to make up for most of it, but LVS compares the merged length within 1%, so the shortening stops there. The first split of xcres into four pieces was 1.06% short and failed LVS; the pieces are now 19.275 um (0.77% short, 112 ohm high on 40 kohm).
+A resistor split into pieces has extra heads, 70 ohm each. The pieces are shortened to make up for most of it, but LVS compares the merged length within 1%, so the shortening stops there. The first split of xcres into four pieces was 1.06% short and failed LVS, and the pieces are now 19.275 um (0.77% short, 112 ohm high on 40 kohm).
 
 ## Results
 
-DRC and LVS are clean on all three cells, and the planted tail-finger fault is caught (signoff run on the core configuration). The rows on each block alone, from the same run, and the schematic from the same benches with --schematic:
+DRC and LVS are clean on all three cells, and the planted tail-finger fault moves the gain to 29.7 to 33.8, outside its row (signoff run on the core configuration). The rows on each block alone, from the same run, and the schematic from the same benches with --schematic:
 
 | row | tt | ss_cold | ss_hot | ff_hot | limits |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The threshold-pair fault, applied in a copy of the project and built with make l
 
 The postamp_block bench at tt gives 170 MHz of bandwidth on the extraction against 243 MHz on the schematic (131 MHz in the first pass).
 
-In the pixel, with the extracted core in place of the three schematics:
+In the pixel, with the extracted core in place of the three schematics, from signoff sim on the pixel configuration (jitter at tt and ss_hot, walk at tt with --samples 0) and the same runs with --schematic:
 
 | bench | extracted core | schematics | limit |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The jitter bench puts the crossing at 5.39 ns at tt against 4.37 ns on the schem
 
 ## What was hard
 
-- The generator's Metal2 on short contacts is under the minimum area, and a gate contact at one end only brings pSD too close to the gate. Every device therefore has contacts at both gate ends and gets Metal2 patches at its pins; short narrow devices get their drain Via1 from the script.
+- The generator's Metal2 on short contacts is under the minimum area, and a gate contact at one end only brings pSD too close to the gate. Every device therefore has contacts at both gate ends and gets Metal2 patches at its pins, and short narrow devices get their drain Via1 from the script.
 - Long spines and tracks put 100 fF or more on single nets and coupled the post-amplifier's outputs back to its first stage. Placing spines beside their pins and sharing tracks cut that to a few femtofarads on most nets.
 - Channels sized for the worst case left every stub of the row above 5 to 10 um long, which was most of the wiring on the discriminator's nodes.
 - The discriminator's nodes tolerate a few femtofarads each, and the lumped loads of the final layout stop the schematic too.
