@@ -1,6 +1,6 @@
 # Discriminator after extraction
 
-The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at tt, ss_hot and ff_hot, and fires after 2013 ps at ss_cold. The schematic fires after 1254 ps at tt, 1470 ps at ss_cold, 1474 ps at ss_hot and 1080 ps at ff_hot (core_zcd with --schematic). In the pixel the extracted core does fire for every charge from 2 to 20 fC (see "Core layout").
+The extracted discriminator does not fire on the 2 fC shape of the core_zcd bench (105 mV of underdrive held for 0.3 ns, returning at 0.1 V/ns) at tt, ss_hot and ff_hot, and fires after 2013 ps at ss_cold. The schematic fires after 1254 ps at tt, 1470 ps at ss_cold, 1474 ps at ss_hot and 1080 ps at ff_hot (core_zcd with --schematic). In the pixel, the walk bench at tt on the extracted core gives a hit for every charge from 2 to 20 fC (see "Core layout").
 
 The first pass drew the common-source converter and stopped there, with 10 to 18 fF on its inner nodes. The converter is now the push-pull mirror pair, and the layout was redrawn for it. Each attempt below was judged with core_zcd at tt on its own extraction, with the wiring in fF on the nets of the signal path.
 
@@ -28,4 +28,4 @@ Capacitors to ground in the core_zcd bench at tt, on the schematic, at the value
 | 13 fF on cmp alone | no hit |
 | 13 fF on mn alone | 1311 ps |
 
-So the lumped loads of the final layout stop the schematic too, and the layout is near what its wiring style can give. A few femtofarads on each node are in the devices' own contacts and guard rings. The logic nets each cross a row, and halving their wiring in the extraction makes it fire at tt (1224 ps), 30% less does not. cmp reaches only 0.7 V in the 0.3 ns of underdrive, just above the buffer's threshold, so the margin has to come from the circuit, for example a larger first buffer or more current in the converter.
+So the lumped loads of the final layout stop the schematic too. Scaling the wiring of trigb, trig, seen and seenb in the extraction by one half makes it fire at tt (1224 ps), by 0.7 does not. On the extraction cmp peaks at 0.69 V at tt, against 1.10 V on the schematic, so the margin has to come from the circuit, for example a larger first buffer or more current in the converter.
