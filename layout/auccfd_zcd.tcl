@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
-set lay::critical {da db mn cmp on op an ap}
+set lay::critical {dd o1 cmp on op an ap trigb hitb hit}
 set lay::gap 1
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
@@ -42,13 +42,14 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # INPUT PAIRS AND LOADS
 # One row holds the signal path: the first loads, the signal pair nested in the threshold
-# pair between shorted dummies, the second stage, its loads, the converter pair and the
-# mirrors. Whole devices, with on and op each on one side, keep the first stage's nodes to
-# two drains each; split into common-centroid quads they stopped the 2 fC return. The stages pass on, op, an, ap, da, db, mn and
-# cmp through the channel below, so none of them leaves it. Each load is series pieces,
-# interdigitated p, n, with the joints alternating up and down and both ends down. Every
-# extra pair of heads adds 140 ohm, so the pieces are a little short of their share of the
-# schematic's 72 and 24 um (the extraction must stay within 1% of it).
+# pair between shorted dummies, the second stage, its loads and the converter. The nesting
+# keeps both pairs common-centroid on whole devices, with on and op each at two drains.
+# Split into quads of half-width fingers, the pairs put twice the drains and a longer track
+# on on and op. The stages pass on, op, an, ap, dd, o1 and cmp through the channel below,
+# so none of them leaves it. Each load is series pieces, interdigitated p, n, with the
+# joints alternating up and down and both ends down. Every extra pair of heads adds 140 ohm,
+# so the pieces are a little short of their share of the schematic's 72 and 24 um (the
+# extraction must stay within 1% of it).
 proc loads {p n l count x y} {
     set start $x
     for {set index 1} {$index <= $count} {incr index} {
@@ -71,7 +72,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 12]
+set y [lay::channel above_tails [expr {$top + 0.5}] 15]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.85 4 2 $y]
 set top $restop
@@ -93,84 +94,75 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
 set x [loads ap an 11.9 2 [expr {$rowend + 1.0}] $y]
 
-# converter pair first, by its loads, then the two mirror branches interleaved, so an and ap
-# stay short and da, db, mn and cmp each span a few devices
+# converter pair first, by its loads, then the diode, the mirror and the output device, so an
+# and ap stay short and dd and o1 each span two or three devices
 set x [expr {$x + 2.0}]
 set start $x
 set top [expr {max($top, [row nmos $y $x {
-    xcmp2 1 0.13 db an tcmp
-    xcmp1 1 0.13 da ap tcmp
+    xcmp2 1 0.13 dd an tcmp
+    xcmp1 1 0.13 o1 ap tcmp
 } above_tails above_tails])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
-set x [expr {$rowend + 1.5}]
-set start $x
-set top [expr {max($top, [row pmos $y $x {
-    xdb 1.5 0.26 vdd db db
-    xda 1.5 0.26 vdd da da
-    xmub 1.5 0.26 mn db vdd
-    xmua 1.5 0.26 cmp da vdd
-    xbfp 1 0.13 trigb cmp vdd
-} above_tails above_tails])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_tails
+# A group of MOS in the signal row after the last, on its own rail, with every pin in the
+# channel below.
+proc group {type supply entries} {
+    set start [expr {$::rowend + 1.5}]
+    set ::top [expr {max($::top, [row $type $::y $start $entries above_tails above_tails])}]
+    set ry [lay::rail $::last $start $::rowend]
+    lay::point [expr {$::rowend - 0.4}] $ry metal1 $supply above_tails
+}
 
-set x [expr {$rowend + 1.5}]
-set start $x
-set top [expr {max($top, [row nmos $y $x {
+group pmos vdd {
+    xld 1 0.13 dd dd vdd
+    xlo 1 0.13 o1 dd vdd
+    xcs 2 0.13 cmp o1 vdd
+}
+
+# BUFFERS AND LOGIC
+# The logic stands in the signal row after the output device, with the sink and both buffer
+# devices on cmp next to it and the hit gate right after the buffer. Over the signal row
+# trigb had a 30 um spine and the hit path 10 to 12 fF on each node.
+group nmos vss {
+    xsk_1 4.8 1 cmp nb_disc vss
+    xsk_2 4.8 1 cmp nb_disc vss
     xbfn 0.5 0.13 trigb cmp vss
-    xmns 0.75 0.26 cmp mn vss
-    xmnd 0.75 0.26 vss mn mn
-} above_tails above_tails])}]
-set ry [lay::rail $last $start $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
-
-# MUX AND LOGIC, PMOS
-# The logic stands over the converter, its trigb and trig gates at the right end over the
-# buffer, so trigb reaches them on a short spine.
-set logic [expr {[lindex $lay::bbox(xbfp) 2] - 40.0}]
-set y [lay::channel above_pairs [expr {$top + 0.5}] 11]
-set y [expr {$y + 0.6}]
-set top [row pmos $y $logic {
+    xtgn 0.5 0.13 trig trigb vss
+}
+group pmos vdd {
+    xbfp 1 0.13 trigb cmp vdd
+    xtgp 1 0.13 trig trigb vdd
+    xmuxx 0.5 0.13 gb trigb xret
+    xmuxy 0.5 0.13 gb trig yref
+    xhp3 2 0.13 hy trigb vdd
+    xhp4 2 0.13 hy seen vdd
+    xhp2 2 0.13 hitb hit hy
+    xhp1 1 0.13 hitb arm vdd
+    xhop 2 0.13 hit hitb vdd
+}
+group nmos vss {
+    xhn2 1.5 0.13 hx trigb hz
+    xhn3 1.5 0.13 hz seen vss
+    xhn1 1.5 0.13 hitb arm hx
+    xhn4 1 0.13 hx hit vss
+    xhon 1 0.13 hit hitb vss
+    xsin 0.5 0.13 seen seenb vss
+    xsn3 1 0.13 sx seen vss
+    xsn2 1 0.13 sx trig vss
+    xsn1 1 0.13 seenb arm sx
+}
+group pmos vdd {
     xsp1 1 0.13 seenb arm vdd
     xsp2 2 0.13 seenb trig sy
     xsp3 2 0.13 sy seen vdd
     xsip 1 0.13 seen seenb vdd
-    xhp1 1 0.13 hitb arm vdd
-    xhp2 2 0.13 hitb hit hy
-    xhop 2 0.13 hit hitb vdd
-    xhp4 2 0.13 hy seen vdd
-    xhp3 2 0.13 hy trigb vdd
-    xmuxy 0.5 0.13 gb trig yref
-    xmuxx 0.5 0.13 gb trigb xret
-    xtgp 1 0.13 trig trigb vdd
-} above_pairs above_plogic]
-set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
-lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
-
-# LOGIC, NMOS
-set y [lay::channel above_plogic [expr {$top + 0.5}] 12]
-set y [expr {$y + 0.6}]
-set top [row nmos $y [expr {$logic + 0.7}] {
-    xsn1 1 0.13 seenb arm sx
-    xsn2 1 0.13 sx trig vss
-    xsn3 1 0.13 sx seen vss
-    xsin 0.5 0.13 seen seenb vss
-    xhn1 1.5 0.13 hitb arm hx
-    xhn4 1 0.13 hx hit vss
-    xhon 1 0.13 hit hitb vss
-    xhn3 1.5 0.13 hz seen vss
-    xhn2 1.5 0.13 hx trigb hz
-    xtgn 0.5 0.13 trig trigb vss
-} above_plogic above_plogic]
-set ry [lay::rail $last [expr {$logic - 1.0}] $rowend]
-lay::point [expr {$logic - 0.7}] $ry metal1 vss above_plogic
+}
 
 # THRESHOLD DIVIDER
 # The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
 # extra heads, as above.
-set y [lay::channel above_nlogic [expr {$top + 0.5}] 4]
+set y [lay::channel above_pairs [expr {$top + 0.5}] 9]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
@@ -185,13 +177,13 @@ lappend divider xrret 4.88 xref xret xrthr 19.52 xret yref
 foreach {inst l upper lower} $divider {
     set bb [lay::res $inst 0.5 $l $x $y 1]
     lay::pin $inst R1 $upper above_div
-    lay::pin $inst R2 $lower above_nlogic
+    lay::pin $inst R2 $lower above_pairs
     set x [expr {[lindex $bb 2] + 1.0}]
     set top [expr {max($top, [lindex $bb 3])}]
     set last $inst
 }
 set ry [lay::rail $last 1.0 $x]
-lay::point [expr {$x - 0.4}] $ry metal1 vdd above_nlogic
+lay::point [expr {$x - 0.4}] $ry metal1 vdd above_pairs
 lay::channel above_div [expr {$top + 0.5}] 3
 
 lay::finish {zp zn arm hit vdd vss nb_disc}
