@@ -4,6 +4,7 @@ lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
 set lay::critical {dd o1 cmp on op an ap trigb hitb hit}
 set lay::gap 1
+set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
 # leave downwards for drain and source and upwards for the gate, unless moves names a pin
@@ -34,8 +35,7 @@ set top [row nmos $y 2 {
     xtthr 4.8 1 tthr nb_disc vss
     xtamp_1 4.8 1 tamp nb_disc vss
     xtamp_2 4.8 1 tamp nb_disc vss
-    xtcmp_1 4.8 1 tcmp nb_disc vss
-    xtcmp_2 4.8 1 tcmp nb_disc vss
+    xtcmp 9.6 1 tcmp nb_disc vss
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
@@ -125,8 +125,7 @@ group pmos vdd {
 # devices on cmp next to it and the hit gate right after the buffer. Over the signal row
 # trigb had a 30 um spine and the hit path 10 to 12 fF on each node.
 group nmos vss {
-    xsk_1 4.8 1 cmp nb_disc vss
-    xsk_2 4.8 1 cmp nb_disc vss
+    xsk 9.6 1 cmp nb_disc vss
     xbfn 0.5 0.13 trigb cmp vss
     xtgn 0.5 0.13 trig trigb vss
 }

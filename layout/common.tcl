@@ -6,6 +6,7 @@ namespace eval lay {
     variable chan
     variable cellname
     variable right 0
+    variable bare {}
 }
 
 proc lay::g {v} {
@@ -95,8 +96,9 @@ proc lay::mos {inst type w l xleft ybottom} {
     if {$l >= 1} { lappend options polycov 50 viagate 50 }
     # Short and narrow, the generator's drain Metal2 comes within 0.21 um of the gate's, so
     # Via1 on the drains is drawn here instead.
+    # Devices named in bare get the same, to keep the Metal2 strips off a sensitive drain.
     set drain diffusion
-    if {$w < 1 && $l < 1} {
+    if {($w < 1 && $l < 1) || [lsearch $::lay::bare $inst] >= 0} {
         lappend options viasrc 0 viadrn 0
         set drain diffusion_via
     }
