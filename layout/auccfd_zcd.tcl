@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
-set lay::critical {dd o1 cmp on op an ap trigb hitb hit}
+set lay::critical {dd o1 cmp on op an ap trigb hitb hit trig}
 set lay::gap 1
 set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
@@ -72,7 +72,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 15]
+set y [lay::channel above_tails [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.85 4 2 $y]
 set top $restop
@@ -146,22 +146,37 @@ group nmos vss {
     xhn1 1.5 0.13 hitb arm hx
     xhn4 1 0.13 hx hit vss
     xhon 1 0.13 hit hitb vss
-    xsin 0.5 0.13 seen seenb vss
-    xsn3 1 0.13 sx seen vss
-    xsn2 1 0.13 sx trig vss
-    xsn1 1 0.13 seenb arm sx
 }
-group pmos vdd {
+
+# SEEN LATCH
+# The seen gate stands over the buffers with its pins in the channel above, so trig reaches
+# it on a short spine instead of a track along the whole logic.
+set upper [expr {$y + 6.0}]
+set x [expr {[lindex $lay::bbox(xtgn) 0] - 2.0}]
+set start $x
+set top [expr {max($top, [row pmos $upper $x {
+    xsip 1 0.13 seen seenb vdd
     xsp1 1 0.13 seenb arm vdd
     xsp2 2 0.13 seenb trig sy
     xsp3 2 0.13 sy seen vdd
-    xsip 1 0.13 seen seenb vdd
-}
+} above_pairs above_pairs])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
+set x [expr {$rowend + 0.5}]
+set start $x
+set top [expr {max($top, [row nmos $upper $x {
+    xsn3 1 0.13 sx seen vss
+    xsn2 1 0.13 sx trig vss
+    xsn1 1 0.13 seenb arm sx
+    xsin 0.5 0.13 seen seenb vss
+} above_pairs above_pairs])}]
+set ry [lay::rail $last $start $rowend]
+lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_pairs
 
 # THRESHOLD DIVIDER
 # The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
 # extra heads, as above.
-set y [lay::channel above_pairs [expr {$top + 0.5}] 9]
+set y [lay::channel above_pairs [expr {$top + 0.5}] 14]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
