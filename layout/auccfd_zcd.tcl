@@ -4,6 +4,7 @@ lay::start auccfd_zcd
 # nets of the signal path take the tracks nearest their pins
 set lay::critical {dd o1 cmp on op an ap trigb hitb hit trig}
 set lay::gap 1
+# drains and sources without the generator's Metal2 strips
 set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
 # Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
@@ -26,7 +27,7 @@ proc row {type y x entries below above {moves {}}} {
     return $top
 }
 
-# TAILS AND SINKS
+# TAILS
 set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
 set top [row nmos $y 2 {
@@ -121,9 +122,11 @@ group pmos vdd {
 }
 
 # BUFFERS AND LOGIC
-# The logic stands in the signal row after the output device, with the sink and both buffer
-# devices on cmp next to it and the hit gate right after the buffer. Over the signal row
-# trigb had a 30 um spine and the hit path 10 to 12 fF on each node.
+# The hit gate stands in the signal row after the output device, with the sink and both
+# buffer devices on cmp next to it. In rows over the signal row, trigb had a 30 um spine and
+# the hit path 10 to 12 fF on each node. The sink is one finger like xtcmp, so it copies the
+# tail current at the same geometry; with two fingers on the tail and one on the sink the
+# extraction lost its hit at ss_cold.
 group nmos vss {
     xsk 9.6 1 cmp nb_disc vss
     xbfn 0.5 0.13 trigb cmp vss
