@@ -8,7 +8,7 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn by 
 |---|---|---|---|
 | auccfd_cfd | 185.4 | 75.4 | 13982 |
 | auccfd_postamp | 199.7 | 122.4 | 24452 |
-| auccfd_zcd | 121.5 | 104.1 | 12645 |
+| auccfd_zcd | 166.0 | 89.0 | 14768 |
 
 ## Placement and wiring
 
@@ -38,8 +38,9 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 
 ## Discriminator
 
-- One row holds the signal path: the first-stage loads (72 um, four 17.85 um pieces each), the signal pair inside the threshold pair between shorted dummies, the second stage, its loads (24 um, two pieces each), the converter pair, the two mirror branches interleaved and the first buffer. on, op, an, ap, da, db, mn and cmp then never leave the channel under it.
-- Above it stand the logic PMOS and NMOS, over the buffer so that trigb stays short, and the threshold divider, whose 120k resistor is ten pieces.
+- One row holds the signal path: the first-stage loads (72 um, four 17.85 um pieces each), the signal pair inside the threshold pair between shorted dummies, the second stage, its loads (24 um, two pieces each), the converter pair, the diode and mirror, the output device, the sink, both buffers and the hit gate. on, op, an, ap, o1, dd, cmp, trigb, hitb and hit then never leave the channel under it.
+- The seen gate stands over the buffers with its pins in the channel above, and the threshold divider, whose 120k resistor is ten pieces, stands on top.
+- The sink and the converter tail are single 9.6 um fingers of the same geometry.
 - Resistor bodies sit in n-wells on vdd, as in the schematic.
 
 ## Resistors in pieces
@@ -56,10 +57,10 @@ DRC and LVS are clean on all three cells, and the planted tail-finger fault move
 | schematic | 3.43 | 3.08 | 3.80 | 3.81 | |
 | postamp_gain | 25.26 | 25.46 | 24.18 | 26.00 | 22 to 29 |
 | schematic | 25.61 | 25.77 | 24.37 | 26.40 | |
-| zcd_delay (ps) | no hit | 2013 | no hit | no hit | at most 1700 |
-| schematic | 1254 | 1470 | 1474 | 1080 | |
+| zcd_delay (ps) | 1615 | 1597 | 1653 | 1584 | at most 1700 |
+| schematic | 1253 | 1366 | 1375 | 1193 | |
 
-The threshold-pair fault, applied in a copy of the project and built with make layout, moves the zcd_block threshold at tt to -36.4 mV, against 43.3 mV without it. Without the fault the zcd_block run still fails as a whole, because the extracted discriminator finds no hit on the bench's small charge, so signoff does not measure the zcd_threshold row there.
+The threshold-pair fault, applied in a copy of the project and built with make layout, moves the zcd_block threshold at tt to -39.6 mV on the extraction, against 40.0 mV without it (signoff sim of zcd_block at tt with --samples 0). Without the fault the same run gives a return point of 9.0 mV and a first hit at 84.5 mV of underdrive, against 67.8 mV on the schematic.
 
 The postamp_block bench at tt gives 170 MHz of bandwidth on the extraction against 243 MHz on the schematic (131 MHz in the first pass).
 
@@ -67,16 +68,16 @@ In the pixel, with the extracted core in place of the three schematics, from sig
 
 | bench | extracted core | schematics | limit |
 |---|---|---|---|
-| jitter at tt (ps) | 123.6 | 117.2 | at most 150 |
-| jitter at ss_hot (ps) | 164.7 | 147.5 | at most 150 |
-| walk at tt, no mismatch samples (ps) | 248.0 | 141.2 | at most 800 |
-| crossing at 2 fC, walk at tt (ns) | 5.39 | 4.37 | |
+| jitter at tt (ps) | 123.0 | 111.0 | at most 150 |
+| jitter at ss_hot (ps) | 157.5 | 139.6 | at most 150 |
+| walk at tt, no mismatch samples (ps) | 141.8 | 57.3 | at most 800 |
+| crossing at 2 fC, walk at tt (ns) | 5.40 | 4.36 | |
 
-The jitter bench puts the crossing at 5.39 ns at tt against 4.37 ns on the schematics, and the filter's slope there at 2.06 against 3.02 mV/ns. Of that 1 ns, about 0.45 ns is the filter's ladder wiring and most of the rest the post-amplifier's delay (1426 against 1035 ps in postamp_block). The notes "Filter crossing after extraction", "Post-amplifier after extraction" and "Discriminator after extraction" give the steps and what is left.
+The jitter bench puts the crossing at 5.39 ns at tt against 4.35 ns on the schematics, and the filter's slope there at 1.99 against 2.69 mV/ns. Of that 1 ns, about 0.45 ns is the filter's ladder wiring and most of the rest the post-amplifier's delay (1426 against 1035 ps in postamp_block). The notes "Filter crossing after extraction", "Post-amplifier after extraction" and "Discriminator after extraction" give the steps and what is left.
 
 ## What was hard
 
 - The generator's Metal2 on short contacts is under the minimum area, and a gate contact at one end only brings pSD too close to the gate. Every device therefore has contacts at both gate ends and gets Metal2 patches at its pins, and short narrow devices get their drain Via1 from the script.
 - Long spines and tracks put 100 fF or more on single nets and coupled the post-amplifier's outputs back to its first stage. Placing spines beside their pins and sharing tracks cut that to a few femtofarads on most nets.
 - Channels sized for the worst case left every stub of the row above 5 to 10 um long, which was most of the wiring on the discriminator's nodes.
-- The discriminator's nodes tolerate a few femtofarads each, and the lumped loads of the final layout stop the schematic too.
+- The discriminator's nodes tolerate a few femtofarads each. At ss_hot the extracted cell fired only once the seen gate left the long track of the logic, and it keeps 47 ps to its limit.
