@@ -88,7 +88,16 @@ With the extracted core in place of the three schematics (signoff sim on the pix
 
 Every charge of the walk bench gives a hit, with the trim search settling at code 16. On the extraction of attempt 3 the same walk run stopped in the trim search, because arm was already high before the strobe at codes 8, 4 and 2, with hit and arm both high in the operating point. The runs on attempts 6 and 7 completed. The jitter at ss_hot misses its limit on the extracted core. The filter's slope at the crossing is 1.67 mV/ns there against 2.46 on the schematics, while the noise at the discriminator's input is 9.6 against 11.5 mV, which points at the filter and the post-amplifier more than at the discriminator.
 
-In zcd_block at tt on the extraction the threshold is 40.0 mV and the return point 9.0 mV, but the first hit needs 84.5 mV of underdrive, against 67.8 mV on the schematic. That is close to the 2 fC underdrive that the margin bench reads on the schematics (85.5 mV at tt in the first cut), so the walk at the other corners and over the mismatch samples still has to be run on the extracted core.
+In zcd_block at tt on the extraction the threshold is 40.0 mV and the return point 9.0 mV, but the first hit needs 84.5 mV of underdrive, against 67.8 mV on the schematic. That is close to the 2 fC underdrive that the margin bench reads on the schematics (85.5 mV at tt in the first cut). The walk bench on the extracted core, without mismatch samples, still gives a hit for every charge at ss_cold and ss_hot:
+
+| corner | walk (ps) | trim code | hit at 2 fC (ns) | hit at 20 fC (ns) |
+|---|---|---|---|---|
+| tt | 141.8 | 16 | 7.26 | 7.13 |
+| ss_cold | 208.7 | 18 | 6.95 | 6.74 |
+| ss_hot | 271.2 | 16 | 8.33 | 8.07 |
+| ff_hot | stops in the trim search | | | |
+
+At ff_hot the run stops in the trim search with arm high before the strobe at codes 8, 4, 2 and 1. The same run with --schematic, and with only the discriminator as a schematic, stops in the same way at the same codes, so the cause is outside the discriminator. The walk over the mismatch samples has not been run on the extracted core.
 
 ## Earlier passes
 
