@@ -20,26 +20,36 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-All figures below come from the CI run of commit fd184b8 on 2026-12-20 (`signoff run signoff/auccfd.toml`, from `.ci/run` on a clean clone), on schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk over five mismatch samples at each.
+The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from `signoff run signoff/auccfd.toml` on commit 0e8042a, which has the circuits and benches of the last CI run (see below). "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk and the arming lead over five mismatch samples at each.
 
-| row | figure | worst | where | limit | status |
-|---|---|---|---|---|---|
-| function_tt, function | function.ok | 1 | every corner | at least 1 | met |
-| trim | function.trim_ok | 1 | every corner | at least 1 | met |
-| walk | walk.walk_ps | 1099 ps; 2 runs without a hit | ss_hot sample 3 | at most 800 ps | pending |
-| jitter | jitter.jitter_ps | 151.8 ps (119.7 at tt) | ss_hot | at most 150 ps | pending |
-| enc | enc.enc_e | 333 e- (296 at tt) | ff_hot | at most 250 e- | pending |
-| leak_walk | leakwalk.leak_walk_ps | 2.5 ps | ff_hot | at most 200 ps | met |
-| preamp_pm | pm.pm_deg | 96.2 deg | ss_hot | at least 55 deg | met |
-| offset_loop_pm | loops.offset_pm_deg | 84.2 deg | ss_cold | at least 60 deg | met |
-| servo_pm | loops.servo_pm_deg | 83.9 deg (0 to 700 nA) | ss_cold | at least 60 deg | met |
-| power | power.power_uw | 515 uW | tt | at most 650 uW | met |
-| zcd_noise_margin (our own row) | margin.margin_sigma | 2.70 sigma | ss_cold | at least 4 | pending |
-| arm_sigma, model_match, logic and flow rows | | not built | | | pending |
+| row | figure | view | worst | where | limit | status |
+|---|---|---|---|---|---|---|
+| function_tt, function | function.ok | extracted core | 0: a 2 fC charge 1.5 us after 20 fC at 700 nA hits 1.35 to 2.19 ns late | every corner | at least 1 | pending |
+| trim | function.trim_ok | extracted core | 1 | every corner | at least 1 | met |
+| walk | walk.walk_ps | extracted core | 759 ps (52 ps at best) | ss_hot sample 5 | at most 800 ps | met |
+| jitter | jitter.jitter_ps | extracted core | 160 ps (123 at tt, 105 at ss_cold, 157 at ss_hot) | ff_hot | at most 150 ps | pending |
+| enc | enc.enc_e | schematic | 322 e- (289 at tt) | ff_hot | at most 250 e- | pending |
+| leak_walk | leakwalk.leak_walk_ps | extracted core | 4.7 ps | ff_hot | at most 200 ps | met |
+| preamp_pm | pm.pm_deg | schematic | 96.9 deg | ss_hot | at least 55 deg | met |
+| offset_loop_pm | loops.offset_pm_deg | schematic | 85.2 deg | ss_cold | at least 60 deg | met |
+| servo_pm | loops.servo_pm_deg | schematic | 84.1 deg (0 to 700 nA) | ss_cold | at least 60 deg | met |
+| power | power.power_uw | extracted core | 563 uW | tt | at most 650 uW | met |
+| zcd_noise_margin (our own row) | margin.margin_sigma | extracted core | 4.29 sigma | ss_cold | at least 4 | met |
+| arm_lead (our own row) | walk.arm_lead_2fc_ns | extracted core | 0.68 ns | ff_hot sample 1 | at least 0.5 ns | met |
+| powerup (our own row) | powerup.ok | extracted core | 1 | every corner | at least 1 | met |
+| zcd_threshold (our own row) | zcd_block.threshold_mv | extracted | 36.7 to 44.5 mV | ss_cold, ff_hot | 30 to 55 mV | met |
+| zcd_offset (our own row) | zcd_block.return_mv, sigma of five samples | extracted | 1.96 mV | ss_hot | at most 10 mV | met |
+| arm_sigma, model_match, logic and flow rows | | | not built | | | pending |
 
-Without mismatch the walk at tt is 33 ps, with the 2 fC zero crossing at 4.47 ns, 3.7 mV of underdrive at the filter output and arming 1.10 ns ahead of the crossing (`make sim BENCH=walk CORNER=tt SAMPLES=0`, run on the same sources as that CI run). At tt the function bench trims to code 11 at 700 nA, and its hit comes 5.75 ns after a 2.4 fC charge starts and 5.81 ns after a 20 fC one.
+`signoff/auccfd_core.toml` holds the drawn core alone: zero DRC errors and an LVS match for all three cells, one row on each block on its own extracted netlist (the filter's 2 fC crossing, the post-amplifier's gain, the discriminator's delay), and a planted layout fault. It ends SIGNOFF PASS in the same run. The discriminator's extracted delay is 1584 to 1653 ps against 1193 to 1375 ps on the schematic (limit 1700 ps), so its margin is small at ss_hot.
 
-The walk and jitter rows ask for the extracted core, which is not drawn yet, so they are judged on the schematic and that stands in `signoff/pending`. Every row that is not met, and every part not built yet, is listed there with its reason and best figure; `signoff run` prints that list.
+![Layout of the drawn core](doc/core-layout.png)
+
+The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
+
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. The planted circuit fault (the discriminator's threshold resistor drawn at the wrong length, `tests/faults/`) is caught by the `zcd_threshold` row, and the planted layout fault (a post-amplifier tail drawn with the wrong finger width) by the core's gain row.
+
+The block benches also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. Two rows missed there and are listed as pending: the filter's 2 fC crossing at 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain of 17.8 at ss and 70 C with low-resistance passives.
 
 ## Use
 
@@ -47,25 +57,27 @@ Two commands do all the set-up on a fresh machine (Python packages, the trim log
 
 ```
 make function     # the whole pixel with its trim logic at tt; prints trim_code, hit_2p4fc_ns, hit_20fc_ns, ok
-make test         # pytest, then signoff run on every configuration in signoff/
+make test         # pytest, the core layout, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
+`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. `make layout` draws the core with Magic in batch from `layout/` into `build/layout/`, `make plot` makes the layout picture, and `make crossed` runs the block benches at the crossed corners and rewrites `doc/crossed-corners.md`. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
 
-The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where this first cut stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
+The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
 
-The whole CI (`.ci/run` on a clean clone, commit fd184b8) took 11 minutes 7 seconds of wall time on 8 cores, 77 CPU minutes in all. On 2 cores it needs about 40 minutes.
+On commit 0e8042a, `signoff run signoff/auccfd.toml` alone took 27 minutes 50 seconds of wall time on 8 cores and 199 CPU minutes, over the 30 minutes that CI aims at; the extracted core and the power-up bench (two 400 us transients a corner) made it longer than the first cut's 11 minutes. On 2 cores it would need about 100 minutes.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the pixel top level with its estimated wire loads |
+| `cells/` | one SPICE subcircuit a block, and the pixel top level with the estimated wire loads of the blocks not drawn |
+| `layout/` | the Magic Tcl scripts that draw the core from the kit's device generators, and the scripts that fix up and plot its GDS |
+| `corners/` | the crossed-corner configuration run by `make crossed` |
 | `rtl/` | the trim search and its d_cosim wrapper |
 | `benches/` | the row benches of `signoff/auccfd.toml`, their shared includes, and block benches under `blocks/` |
 | `auccfd_measure/` | crossing times, slope, walk, jitter, ENC, phase margin and power from the benches' data files |
 | `tests/` | pytest of the measurement code and of both trim searches; `tests/cases/` holds the stand-in circuits |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `signoff/` | the locked limits, the pixel's and the core's configurations and the pending list |
 | `doc/` | the design review table and a note on each design failure met on the way |
 
 ## Conventions
