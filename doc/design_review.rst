@@ -90,7 +90,7 @@ The landed first cut was read as netlists, benches and CI waveforms by a reviewe
    * - The servo's overshoot after a large charge blinds the pixel to the next small one
      - tt, 700 nA: 20 fC, then 2 fC 1.5 us later. ``pa`` sat 5.2 mV above its baseline and the second 2 fC hit came 1.40 ns later than a lone one.
      - Blocks function at 700 nA
-     - The servo integrator holds while ``arm`` is high and about 200 ns after, by steering its 10 nA tail to a dump; ``arm`` comes in through 24 fF with a 15 nA bleed from ``ib_fb``, so a hold never outlasts about 1 us (the operating point and power-up never see a stuck hold). ``pa`` is now within 0.33 to 0.77 mV of its baseline after 1.5 us. Open: the filter outputs keep about 1 mV of charge from the pulse in their pseudo-resistor chains, 66 mV at the discriminator, and the second hit still comes 1.30 ns late at tt.
+     - The servo integrator holds while ``arm`` is high and about 200 ns after, by steering its 10 nA tail to a dump; ``arm`` comes in through 24 fF with a 15 nA bleed from ``ib_fb``, so a hold never outlasts about 1 us (the operating point and power-up never see a stuck hold). ``pa`` is now within 0.33 to 0.77 mV of its baseline after 1.5 us. Open: the filter outputs keep about 1 mV of charge from the pulse in their pseudo-resistor chains, 66 mV at the discriminator, and the second hit still comes 1.35 to 2.19 ns late over the corners with the extracted core (1.55 ns at tt).
      - ``function`` (2 fC alone and 1.5 us after 20 fC, ``recovery_shift_ps``, at most 800 ps, in ``function.ok``) at every corner; ``csa_block`` prints ``residue_mv``. Listed as pending.
    * - The benches' trim search can reuse a stale verdict
      - A trial whose measure failed read the previous trial's verdict from the const plot, and one whose transient stopped early still returned the maximum of the part that ran (an aborted trial at code 8 read 1.2 V, and the search ended at 7 against 12).
@@ -100,13 +100,13 @@ The landed first cut was read as netlists, benches and CI waveforms by a reviewe
    * - The arming trim range does not hold the comparator's offset
      - Over the 20 CI walk runs the 1 fC code spread from 0 to 27 (nominal 7 to 10 at tt, 3 at ff_hot); two samples sat at code 0 and one 2 fC charge never armed.
      - Blocks walk
-     - Cascoded DAC units (their drift with corner set most of the nominal spread), the signal input resting nine units below the follower, an 18k reference resistor (LSB about 0.16 fC), a larger input pair and hysteresis as a charge step. Nominal codes 13 to 18 over the corners.
+     - Cascoded DAC units (their drift with corner set most of the nominal spread), the signal input resting nine units below the follower, an 18k reference resistor (LSB about 0.16 fC), a larger input pair and hysteresis as a charge step. Nominal codes 13 to 18 over the corners; the lowest arming lead over the 20 walk runs is 0.68 ns (run of commit 0e8042a). The offset itself is not shown to be smaller over five samples.
      - ``walk`` prints ``trim_code`` and ``arm_lead_2fc_ns``; project row ``arm_lead`` (at least 0.5 ns, five samples, every corner); ``arm_block`` prints the offset.
    * - The discriminator's offset and delay set the walk under mismatch
      - ss_hot sample 3: the 2 fC hit 0.44 ns after its crossing and the larger ones 1.4 ns after (1099 ps of walk); ss_cold sample 3 lost its 2 fC hit.
      - Blocks walk
      - First-stage loads raised to 37.5k (gain about 4.5), so the later stages' offsets count less; second stage and converter at 16 uA with a wider mirror, so the chain fires with 10 fF of wiring on each inner node. A push-pull converter that took 20 fF broke the pixel's operating point and was not kept.
-     - ``zcd_block`` prints threshold and return point over the samples; project rows ``zcd_threshold`` and ``zcd_offset``; ``walk`` at every corner over five samples.
+     - ``zcd_block`` prints threshold and return point over the samples; project rows ``zcd_threshold`` and ``zcd_offset`` (1.5 to 2.0 mV rms on the extracted cell); ``walk`` at every corner over five samples, 52 to 759 ps with every charge hitting (run of commit 0e8042a).
    * - ENC misses at every corner, with the reset as the largest term
      - 263 to 333 e- over the corners; the PMOS reset alone is 1.36 kT/Cf with the kit's noise coefficient.
      - Blocks enc
