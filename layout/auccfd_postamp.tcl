@@ -10,26 +10,6 @@ set lay::gap 1
 # to zp, which cancels it.
 set lay::order {mid_p mid_n zn zp}
 
-# Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
-# leave downwards for drain and source and upwards for the gate, unless moves names a pin
-# (inst.D, inst.G, inst.S) and its channel.
-proc row {type y x entries below above {moves {}}} {
-    set top $y
-    foreach {inst w l drain gate source} $entries {
-        set bb [lay::mos $inst $type $w $l $x $y]
-        foreach term {D G S} net [list $drain $gate $source] {
-            set channel [expr {$term eq "G" ? $above : $below}]
-            if {[dict exists $moves $inst.$term]} { set channel [dict get $moves $inst.$term] }
-            lay::pin $inst $term $net $channel
-        }
-        set x [expr {[lindex $bb 2] + 1.0}]
-        set top [expr {max($top, [lindex $bb 3])}]
-        set ::last $inst
-    }
-    set ::rowend $x
-    return $top
-}
-
 # TAILS AND BIAS SINKS
 set y [lay::channel below_tails 0 5]
 set y [expr {$y + 0.6}]
@@ -40,7 +20,7 @@ for {set index 1} {$index <= 12} {incr index} { lappend entries xtail1_$index 2 
 for {set index 1} {$index <= 24} {incr index} { lappend entries xtail2_$index 1.865 1 tail2 nb_amp vss }
 for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
-set top [row nmos $y 2 $entries below_tails above_sinks]
+set top [lay::row nmos $y 2 $entries below_tails above_sinks]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
 
@@ -63,7 +43,7 @@ foreach {inst w l drain gate source} $entries {
     dict set moves $inst.G above_sinks
 }
 set sources 22
-set top [row pmos $y $sources $entries above_tails above_tails $moves]
+set top [lay::row pmos $y $sources $entries above_tails above_tails $moves]
 set ry [lay::rail $last [expr {$sources - 1.0}] $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_sinks
 
@@ -104,7 +84,7 @@ foreach a {p n n p} b {1 1 2 2} {
 }
 lappend entries xrep 2.7 0.2 vcm vcm rep_src xdummy_r 4 0.2 vss vss vss
 foreach inst {xdummy_l xrep xdummy_r} { dict set moves $inst.G above_tails }
-set top [row nmos $y 2 $entries above_tails above_pairs $moves]
+set top [lay::row nmos $y 2 $entries above_tails above_pairs $moves]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss above_tails
 
@@ -207,7 +187,7 @@ foreach side {p n} out {zp zn} {
         lappend entries xfilt${side}$index 0.15 $l $from rep_src $to
         set from $to
     }
-    set top [row pmos $y 2 $entries $below filter_$side]
+    set top [lay::row pmos $y 2 $entries $below filter_$side]
     set ry [lay::rail $last 1.0 $rowend]
     lay::point [expr {$rowend - 0.4}] $ry metal1 filt_$side $below
     set below filter_$side

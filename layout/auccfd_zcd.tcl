@@ -7,30 +7,10 @@ set lay::gap 1
 # drains and sources without the generator's Metal2 strips
 set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
-# Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
-# leave downwards for drain and source and upwards for the gate, unless moves names a pin
-# (inst.D, inst.G, inst.S) and its channel.
-proc row {type y x entries below above {moves {}}} {
-    set top $y
-    foreach {inst w l drain gate source} $entries {
-        set bb [lay::mos $inst $type $w $l $x $y]
-        foreach term {D G S} net [list $drain $gate $source] {
-            set channel [expr {$term eq "G" ? $above : $below}]
-            if {[dict exists $moves $inst.$term]} { set channel [dict get $moves $inst.$term] }
-            lay::pin $inst $term $net $channel
-        }
-        set x [expr {[lindex $bb 2] + 1.0}]
-        set top [expr {max($top, [lindex $bb 3])}]
-        set ::last $inst
-    }
-    set ::rowend $x
-    return $top
-}
-
 # TAILS
 set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
-set top [row nmos $y 2 {
+set top [lay::row nmos $y 2 {
     xtref 2 1 yref nb_disc vss
     xtsig 4.8 1 tsig nb_disc vss
     xtthr 4.8 1 tthr nb_disc vss
@@ -80,7 +60,7 @@ set top $restop
 
 set x [expr {$x + 1.0}]
 set start $x
-set top [expr {max($top, [row nmos $y $x {
+set top [expr {max($top, [lay::row nmos $y $x {
     xdummy_l 1.5 0.25 vss vss vss
     xthr1 3 0.25 on gb tthr
     xsig1 3 0.25 on zp tsig
@@ -99,7 +79,7 @@ set x [loads ap an 11.9 2 [expr {$rowend + 1.0}] $y]
 # and ap stay short and dd and o1 each span two or three devices
 set x [expr {$x + 2.0}]
 set start $x
-set top [expr {max($top, [row nmos $y $x {
+set top [expr {max($top, [lay::row nmos $y $x {
     xcmp2 1 0.13 dd an tcmp
     xcmp1 1 0.13 o1 ap tcmp
 } above_tails above_tails])}]
@@ -110,7 +90,7 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 # channel below.
 proc group {type supply entries} {
     set start [expr {$::rowend + 1.5}]
-    set ::top [expr {max($::top, [row $type $::y $start $entries above_tails above_tails])}]
+    set ::top [expr {max($::top, [lay::row $type $::y $start $entries above_tails above_tails])}]
     set ry [lay::rail $::last $start $::rowend]
     lay::point [expr {$::rowend - 0.4}] $ry metal1 $supply above_tails
 }
@@ -157,7 +137,7 @@ group nmos vss {
 set upper [expr {$y + 6.0}]
 set x [expr {[lindex $lay::bbox(xtgn) 0] - 2.0}]
 set start $x
-set top [expr {max($top, [row pmos $upper $x {
+set top [expr {max($top, [lay::row pmos $upper $x {
     xsip 1 0.13 seen seenb vdd
     xsp1 1 0.13 seenb arm vdd
     xsp2 2 0.13 seenb trig sy
@@ -167,7 +147,7 @@ set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_pairs
 set x [expr {$rowend + 0.5}]
 set start $x
-set top [expr {max($top, [row nmos $upper $x {
+set top [expr {max($top, [lay::row nmos $upper $x {
     xsn3 1 0.13 sx seen vss
     xsn2 1 0.13 sx trig vss
     xsn1 1 0.13 seenb arm sx

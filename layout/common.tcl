@@ -514,3 +514,23 @@ proc lay::write {dir} {
     select top cell
     gds write $dir/$cellname.gds
 }
+
+# Places MOS fingers left to right from x; each entry is inst w l drain gate source. Pins
+# leave downwards for drain and source and upwards for the gate, unless moves names a pin
+# (inst.D, inst.G, inst.S) and its channel.
+proc lay::row {type y x entries below above {moves {}}} {
+    set top $y
+    foreach {inst w l drain gate source} $entries {
+        set bb [lay::mos $inst $type $w $l $x $y]
+        foreach term {D G S} net [list $drain $gate $source] {
+            set channel [expr {$term eq "G" ? $above : $below}]
+            if {[dict exists $moves $inst.$term]} { set channel [dict get $moves $inst.$term] }
+            lay::pin $inst $term $net $channel
+        }
+        set x [expr {[lindex $bb 2] + 1.0}]
+        set top [expr {max($top, [lindex $bb 3])}]
+        set ::last $inst
+    }
+    set ::rowend $x
+    return $top
+}
