@@ -21,7 +21,7 @@ A threshold that is a number of units always carries these factors, so the code 
 
 ## Results
 
-The walk bench, trim search included, gave the codes below with the final cell. The lead is the zero crossing minus the rise of arm at 2 fC.
+The walk bench, trim search included, gave the codes below with the final cell. The arming lead is the zero crossing minus the rise of arm at 2 fC.
 
 | corner | code, no mismatch | codes, samples 1 to 5 | lead, no mismatch | lowest lead, samples | block current |
 |---|---|---|---|---|---|
