@@ -60,7 +60,7 @@ DRC and LVS are clean on all three cells, and the planted tail-finger fault move
 | zcd_delay (ps) | 1615 | 1597 | 1653 | 1584 | at most 1700 |
 | schematic | 1253 | 1366 | 1375 | 1193 | |
 
-The threshold-pair fault, applied in a copy of the project and built with make layout, moves the zcd_block threshold at tt to -39.6 mV on the extraction, against 40.0 mV without it (signoff sim of zcd_block at tt with --samples 0). Without the fault the same run gives a return point of 9.0 mV and a first hit at 84.5 mV of underdrive, against 67.8 mV on the schematic.
+A threshold-pair fault tried while drawing (the pair's gates swapped in schematic and layout), applied in a copy of the project and built with make layout, moved the zcd_block threshold at tt to -39.6 mV on the extraction, against 40.0 mV without it (signoff sim of zcd_block at tt with --samples 0). The planted circuit fault is now the threshold resistor at the wrong length, whose zcd_block run completes at every corner. Without a fault the same run gives a return point of 9.0 mV and a first hit at 84.5 mV of underdrive, against 67.8 mV on the schematic.
 
 The postamp_block bench at tt gives 170 MHz of bandwidth on the extraction against 243 MHz on the schematic (131 MHz in the first pass).
 
