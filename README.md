@@ -20,7 +20,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from `signoff run signoff/auccfd.toml` on commit 0e8042a, which has the circuits and benches of the last CI run (see below). "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk and the arming lead over five mismatch samples at each.
+The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from the CI run of commit abb9bd0 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`); a run of commit 0e8042a with the same circuits and benches gave the same table. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk and the arming lead over five mismatch samples at each.
 
 | row | figure | view | worst | where | limit | status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
 
-On commit 0e8042a, `signoff run signoff/auccfd.toml` alone took 27 minutes 50 seconds of wall time on 8 cores and 199 CPU minutes, over the 30 minutes that CI aims at; the extracted core and the power-up bench (two 400 us transients a corner) made it longer than the first cut's 11 minutes. On 2 cores it would need about 100 minutes.
+The whole CI (`.ci/run` on a clean clone of commit abb9bd0, with no HOME set) took 24 minutes 14 seconds of wall time on 8 cores and 176 CPU minutes, within the 30 minutes it aims at but with little to spare; the extracted core and the power-up bench (two 400 us transients a corner) made it longer than the first cut's 11 minutes. On 2 cores it would need about 90 minutes.
 
 ## Layout of the repository
 
