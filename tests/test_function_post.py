@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from records import write_wrdata
 
 from auccfd_measure import post
 from auccfd_measure.wave import MeasureError
@@ -46,10 +47,7 @@ def record(path, code=11, done_at=2.7e-6 + 2e-9, fires_above=True, quiet_below=T
         pa -= np.where(t > start, depth * np.clip((t - start) / 3e-9, 0, 1) * np.exp(-(t - start) / 100e-9), 0)
     columns = {"time": t, "v(hit)": hit, "v(arm)": arm, "v(done)": done, **{f"v({k})": v for k, v in bits.items()},
                "v(xpix.pa)": pa, "v(strobe)": strobe}
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[n] for n in names]), fmt="%.9e")
+    write_wrdata(path, columns)
 
 
 @pytest.fixture

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from records import write_wrdata
 
 from auccfd_measure import post
 from auccfd_measure.wave import MeasureError
@@ -30,11 +31,7 @@ def pixel_record(path, hit_at, cross_at, arm_at, underdrive):
         "v(xpix.dp)": 0.65 + filtered / 2,
         "v(xpix.dn)": 0.65 - filtered / 2,
     }
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.9e")
+    write_wrdata(path, columns)
 
 
 def trim_record(path, known=13, bad_row=None, bad_value=None):

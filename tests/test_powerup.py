@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from records import write_wrdata
 
 from auccfd_measure import post
 from auccfd_measure.wave import MeasureError, settling_time
@@ -22,10 +23,7 @@ def record(path, pa_tau=10e-6, zcd_tau=5e-6, hits=(START + 6e-9,), drift=0.0, wi
     columns = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(hit)": hit, "v(arm)": hit,
                "v(xpix.pa)": pa, "v(xpix.zp)": 0.85 + zcd / 2, "v(xpix.zn)": 0.85 - zcd / 2,
                "v(xpix.dp)": np.full_like(t, 0.65), "v(xpix.dn)": np.full_like(t, 0.65)}
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[n] for n in names]), fmt="%.9e")
+    write_wrdata(path, columns)
 
 
 @pytest.fixture
