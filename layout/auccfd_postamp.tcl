@@ -113,18 +113,24 @@ foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
     set top [expr {max($top, [lindex $bb 3])}]
 }
 
+# Places load pieces left to right from x at y; each entry is inst l upper lower.
+proc load_pieces {entries} {
+    upvar x x y y top top
+    foreach {inst l upper lower} $entries {
+        set bb [lay::res $inst 0.5 $l $x $y]
+        lay::pin $inst R1 $upper above_res
+        lay::pin $inst R2 $lower above_pairs
+        set x [expr {$x + 3.5}]
+        set top [expr {max($top, [lindex $bb 3])}]
+    }
+}
+
 # output pieces first in each load, nearest the pins they share a track with
-foreach {inst l upper lower} {
+load_pieces {
     xload2p_b 13.715 load2p zn
     xload2n_b 13.715 load2n zp
     xload2p_a 13.715 load2p vdd
     xload2n_a 13.715 load2n vdd
-} {
-    set bb [lay::res $inst 0.5 $l $x $y]
-    lay::pin $inst R1 $upper above_res
-    lay::pin $inst R2 $lower above_pairs
-    set x [expr {$x + 3.5}]
-    set top [expr {max($top, [lindex $bb 3])}]
 }
 set x [expr {$x - 2.5}]
 foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
@@ -135,17 +141,11 @@ foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
     set x [expr {$x + $size / 2.0 + 3.0}]
     set top [expr {max($top, [lindex $bb 3])}]
 }
-foreach {inst l upper lower} {
+load_pieces {
     xload1p_b 22.66 load1p mid_p
     xload1n_b 22.66 load1n mid_n
     xload1p_a 22.66 load1p vdd
     xload1n_a 22.66 load1n vdd
-} {
-    set bb [lay::res $inst 0.5 $l $x $y]
-    lay::pin $inst R1 $upper above_res
-    lay::pin $inst R2 $lower above_pairs
-    set x [expr {$x + 3.5}]
-    set top [expr {max($top, [lindex $bb 3])}]
 }
 set x [expr {$x + 1.0}]
 set resistors {
