@@ -140,7 +140,7 @@ def walk(folder):
 FUNCTION_STROBES = 7                  # five trim decisions, then two checks
 TRIM_DECISIONS = 5
 QUIET = (3.9e-6, 4.5e-6)
-CHARGES = ((2.4e-15, 4.5e-6, 5.0e-6), (2e-15, 5.0e-6, 5.5e-6), (20e-15, 5.5e-6, 7.0e-6), (2e-15, 7.0e-6, 7.6e-6))
+CHARGES = ((2.4e-15, 4.5e-6, 6.0e-6), (2e-15, 6.0e-6, 7.5e-6), (20e-15, 7.5e-6, 9.0e-6), (2e-15, 9.0e-6, 9.6e-6))
 SMALL, ALONE, LARGE, AFTER_LARGE = range(4)
 LINEARITY = 0.03
 RECOVERY = 800e-12                    # the walk limit

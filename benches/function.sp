@@ -4,10 +4,11 @@ function: the whole pixel with its trim logic, from an operating point holding 7
 .include benches/harness.inc
 
 * FURTHER CHARGES
-* 2 fC alone, 20 fC, then 2 fC again 1.5 us after the 20 fC, while its baseline recovers
-isignal2 0 in pwl(0 0 5.0u 0 {5.0u + 10p} {2 * 2f / 3n} {5.0u + 3n} 0)
-isignal20 0 in pwl(0 0 5.5u 0 {5.5u + 10p} {2 * 20f / 3n} {5.5u + 3n} 0)
-isignal2late 0 in pwl(0 0 7.0u 0 {7.0u + 10p} {2 * 2f / 3n} {7.0u + 3n} 0)
+* 2 fC alone, 1.5 us after the 2.4 fC, then 20 fC, then 2 fC again 1.5 us after the 20 fC,
+* while its baseline recovers
+isignal2 0 in pwl(0 0 6.0u 0 {6.0u + 10p} {2 * 2f / 3n} {6.0u + 3n} 0)
+isignal20 0 in pwl(0 0 7.5u 0 {7.5u + 10p} {2 * 20f / 3n} {7.5u + 3n} 0)
+isignal2late 0 in pwl(0 0 9.0u 0 {9.0u + 10p} {2 * 2f / 3n} {9.0u + 3n} 0)
 
 * PINS
 * five trim strobes, then 1 fC plus one LSB and 1 fC minus two LSB
@@ -51,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(arm) v(done) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) v(xpix.pa) v(strobe)
-tran 1n 7.6u
+tran 1n 9.6u
 wrdata function.txt v(hit) v(arm) v(done) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) v(xpix.pa) v(strobe)
 .endc
 .end

@@ -11,7 +11,7 @@ rthr1 thr1 0 1k
 rthr0 thr0 0 1k
 xinject in vcal strobe vdd 0 auccfd_inject
 xcfd pa dp dn vcm dly1 dly0 vdd 0 auccfd_cfd
-xpostamp dp dn zp zn vcm vdd 0 ib_amp auccfd_postamp
+xpostamp dp dn zp zn vcm vdd 0 ib_amp arm auccfd_postamp
 xzcd zp zn arm hit vdd 0 ib_disc auccfd_zcd
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias

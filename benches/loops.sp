@@ -22,7 +22,7 @@ vdrivep drivep vcm2 dc 0 ac {vdiff / 2}
 vdriven driven vcm2 dc 0 ac {-vdiff / 2}
 rdrivep drivep dp2 1k
 rdriven driven dn2 1k
-xpostamp2 dp2 dn2 zp2 zn2 vcm2 vdd 0 ib_amp auccfd_postamp
+xpostamp2 dp2 dn2 zp2 zn2 vcm2 vdd 0 ib_amp arm2 auccfd_postamp
 xzcd2 zp2 zn2 arm2 hit2 vdd 0 ib_disc auccfd_zcd
 rarm2 arm2 0 1meg
 

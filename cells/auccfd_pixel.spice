@@ -6,7 +6,7 @@ xbias ib_pa ib_amp ib_disc vdd vss auccfd_bias
 xinject in vcal strobe vdd vss auccfd_inject
 xcsa in pa vdd vss ib_pa ib_fb arm auccfd_csa
 xcfd pa dp dn vcm dly1 dly0 vdd vss auccfd_cfd
-xpostamp dp dn zp zn vcm vdd vss ib_amp auccfd_postamp
+xpostamp dp dn zp zn vcm vdd vss ib_amp arm auccfd_postamp
 xzcd zp zn arm hit vdd vss ib_disc auccfd_zcd
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd vss ib_disc auccfd_arm
 

@@ -1,4 +1,4 @@
-.subckt auccfd_postamp dp dn zp zn vcm vdd vss nb_amp
+.subckt auccfd_postamp dp dn zp zn vcm vdd vss nb_amp arm
 
 * FIRST STAGE
 * 15 uA a side at 1.9 uA/um, gm near 0.3 mS. Short and narrow to keep the gate leakage
@@ -90,5 +90,30 @@ xrep vcm vcm rep_src vss sg13_lv_nmos w=2.7u l=0.2u ng=1 as=0.918p ad=0.918p ps=
 xreph rep_src vss vss rppd w=0.5u l=87.4u b=0
 * 100 fF keeps vcm quiet for the filter's input bias
 xcvcm vcm vss cap_cmim w=8u l=8u
+
+* SETTLING WINDOW
+* A 20 fC charge leaves about 1 mV on dp - dn and moves the loop filter by about 1.3 mV, and the
+* slow loop would keep both for microseconds. For some 0.7 us after arm falls, a switch across
+* each filter chain makes the loop fast enough to take both out before a charge 1.5 us later.
+* The original pixel's second prototype closes switches across its loop filter resistors after
+* each pulse for the same reason. Gates of 0.5 um keep the small devices within the drawn rows' rules. The window opens only after arm falls, so the loop is slow
+* while a pulse is timed, and it is shut at the operating point, where arm is low.
+xarmip armb arm vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xarmin armb arm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* late follows arm up and runs down after it through a long, narrow copy of the reference
+* diode into 100 fF: windows of 0.61 to 0.78 us over the corners
+xcharge late armb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrain late nb_amp vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclate late vss cap_cmim w=8u l=8u
+* settle_b = not (late and not arm), low in the window
+xnandp1 settle_b late vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandp2 settle_b armb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn1 settle_b late nandm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnandn2 nandm armb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* On, the switches let the loop settle in about 100 ns.
+* Each switch sits in its chain's well, so it adds no junction to vdd at filt_p or filt_n.
+* Off, its gate is 0.4 V above both ends.
+xsetp zp settle_b filt_p filt_p sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsetn zn settle_b filt_n filt_n sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends auccfd_postamp

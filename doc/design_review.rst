@@ -90,8 +90,8 @@ The landed first cut was read as netlists, benches and CI waveforms by a reviewe
    * - The servo's overshoot after a large charge blinds the pixel to the next small one
      - tt, 700 nA: 20 fC, then 2 fC 1.5 us later. ``pa`` sat 5.2 mV above its baseline and the second 2 fC hit came 1.40 ns later than a lone one.
      - Blocks function at 700 nA
-     - The servo integrator holds while ``arm`` is high and about 200 ns after, by steering its 10 nA tail to a dump; ``arm`` comes in through 24 fF with a 15 nA bleed from ``ib_fb``, so a hold never outlasts about 1 us (the operating point and power-up never see a stuck hold). ``pa`` is now within 0.33 to 0.77 mV of its baseline after 1.5 us. Open: the filter outputs keep about 1 mV of charge from the pulse in their pseudo-resistor chains, 66 mV at the discriminator, and the second hit still comes 1.35 to 2.19 ns late over the corners with the extracted core (1.55 ns at tt).
-     - ``function`` (2 fC alone and 1.5 us after 20 fC, ``recovery_shift_ps``, at most 800 ps, in ``function.ok``) at every corner; ``csa_block`` prints ``residue_mv``. Listed as pending.
+     - The servo integrator holds while ``arm`` is high and about 200 ns after, by steering its 10 nA tail to a dump; ``arm`` comes in through 24 fF with a 15 nA bleed from ``ib_fb``, so a hold never outlasts about 1 us (the operating point and power-up never see a stuck hold). ``pa`` is now within 0.33 to 0.77 mV of its baseline after 1.5 us. That left the filter outputs with about 1 mV from the pulse in their pseudo-resistor chains and the offset loop's filter 1.3 mV off, and the second hit 1.35 to 2.19 ns late with the extracted core. The post-amplifier now takes ``arm``: for 0.61 to 0.78 us after it falls, a switch across each filter chain lets the offset loop settle in about 100 ns and take both out (doc/notes/cfd-recovery-after-large-charge.md). The lone 2 fC charge of the bench now comes 1.5 us after the 2.4 fC one, not 0.5 us, so that it is isolated.
+     - ``function`` (2 fC alone and 1.5 us after 20 fC, ``recovery_shift_ps``, at most 800 ps, in ``function.ok``) at every corner with the extracted core; ``csa_block`` prints ``residue_mv``.
    * - The benches' trim search can reuse a stale verdict
      - A trial whose measure failed read the previous trial's verdict from the const plot, and one whose transient stopped early still returned the maximum of the part that ran (an aborted trial at code 8 read 1.2 V, and the search ended at 7 against 12).
      - Wrong trim with a passing walk

@@ -20,13 +20,26 @@ for {set index 1} {$index <= 12} {incr index} { lappend entries xtail1_$index 2 
 for {set index 1} {$index <= 24} {incr index} { lappend entries xtail2_$index 1.865 1 tail2 nb_amp vss }
 for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
-set top [lay::row nmos $y 2 $entries below_tails above_sinks]
+# the settling window's NMOS, every pin in the channel above, where its PMOS meet them
+set window {
+    xarmin 0.5 0.5 armb arm vss
+    xdrain 0.3 8 late nb_amp vss
+    xnandn1 0.5 0.5 settle_b late nandm
+    xnandn2 0.5 0.5 nandm armb vss
+}
+set moves {}
+foreach {inst w l drain gate source} $window {
+    lappend entries $inst $w $l $drain $gate $source
+    dict set moves $inst.D above_sinks
+    dict set moves $inst.S above_sinks
+}
+set top [lay::row nmos $y 2 $entries below_tails above_sinks $moves]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
 
 # PMOS SOURCES
 # Right under the pairs, so casc_p and casc_n stay in the channel between them.
-set y [lay::channel above_sinks [expr {$top + 0.5}] 5]
+set y [lay::channel above_sinks [expr {$top + 0.5}] 10]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
@@ -36,8 +49,13 @@ set entries {
     xpdiode 2 2 pbias pbias vdd
     xrepsrc_1 2 2 vcm pbias vdd
     xrepsrc_2 2 2 vcm pbias vdd
+    xarmip 1 0.5 armb arm vdd
+    xcharge 1 0.5 late armb vdd
+    xnandp1 1 0.5 settle_b late vdd
+    xnandp2 1 0.5 settle_b armb vdd
 }
-set moves {xpdiode.D above_sinks}
+set moves {xpdiode.D above_sinks xarmip.D above_sinks xcharge.D above_sinks xnandp1.D above_sinks
+    xnandp2.D above_sinks}
 foreach {inst w l drain gate source} $entries {
     dict set moves $inst.S above_sinks
     dict set moves $inst.G above_sinks
@@ -53,7 +71,7 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vdd above_sinks
 # first and send their drains up, so mid_p, mid_n, zp and zn stay in the channel under
 # their loads. Only the gates of the second pair go up with them; the cascode and input
 # gates go down, so no stub runs beside a drain stub of mid_p or mid_n.
-set y [lay::channel above_tails [expr {$top + 0.5}] 10]
+set y [lay::channel above_tails [expr {$top + 0.5}] 11]
 set y [expr {$y + 0.6}]
 set entries {xdummy_l 4 0.2 vss vss vss}
 set moves {}
@@ -95,7 +113,7 @@ lay::point 1.3 $ry metal1 vss above_tails
 # face up and both ends down. Every extra pair of heads adds 140 ohm, so each piece is a
 # little short of its share of the schematic's length (the extraction must stay within 1%
 # of it).
-set y [lay::channel above_pairs [expr {$top + 0.5}] 12]
+set y [lay::channel above_pairs [expr {$top + 0.5}] 14]
 set y [expr {$y + 0.6}]
 set top $y
 
@@ -107,6 +125,20 @@ foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
     lay::pin $inst D $out above_pairs
     lay::pin $inst G rep_src above_res
     lay::pin $inst S filt_${side}1 above_res
+    set ry [lay::rail $inst [expr {$x - 0.5}] [expr {[lindex $bb 2] + 0.8}]]
+    lay::point [expr {[lindex $bb 2] + 0.4}] $ry metal1 filt_$side above_res
+    set x [expr {[lindex $bb 2] + 2.0}]
+    set top [expr {max($top, [lindex $bb 3])}]
+}
+# The settling switches stand beside them, each in a well tied to its own end of the filter.
+# Their gates are wired from below, so settle_b runs in no channel with filt_p or filt_n: a
+# track beside one of them coupled 1.8 fF more into filt_n than into filt_p, and its 1.2 V
+# edge at the end of the window left 0.4 mV on the filter.
+foreach inst {xsetp xsetn} out {zp zn} side {p n} {
+    set bb [lay::mos $inst pmos 0.15 2 $x $y]
+    lay::pin $inst D $out above_pairs
+    lay::pin $inst G settle_b above_pairs
+    lay::pin $inst S filt_$side above_res
     set ry [lay::rail $inst [expr {$x - 0.5}] [expr {[lindex $bb 2] + 0.8}]]
     lay::point [expr {[lindex $bb 2] + 0.4}] $ry metal1 filt_$side above_res
     set x [expr {[lindex $bb 2] + 2.0}]
@@ -170,6 +202,12 @@ set bb [lay::cap xcvcm 8 $x $y down]
 lay::pin xcvcm C2 vss above_pairs
 lay::pin xcvcm C1 vcm above_pairs
 set top [expr {max($top, [lindex $bb 3])}]
+# the settling window's timing capacitor
+set x [expr {$x + 8 / 2.0 + 0.6 + 8 / 2.0 + 3.0}]
+set bb [lay::cap xclate 8 $x $y down]
+lay::pin xclate C2 vss above_pairs
+lay::pin xclate C1 late above_pairs
+set top [expr {max($top, [lindex $bb 3])}]
 
 # OFFSET LOOP FILTER
 # Each side in its own row, its wells tied to its own end of the filter. The first segment
@@ -206,6 +244,6 @@ foreach inst {xcfilt1 xcfilt2 xcfilt3 xcfilt4} {
     set x [expr {$x + 16.3 / 2.0 + 3.0}]
 }
 
-lay::finish {dp dn zp zn vcm vdd vss nb_amp}
+lay::finish {dp dn zp zn vcm vdd vss nb_amp arm}
 lay::write $::env(LAYOUT_DIR)
 quit -noprompt

@@ -13,14 +13,14 @@ def pulse(t, start, stop, rise=0.2e-9):
     return VDD * np.clip((t - start) / rise, 0, 1) * np.clip((stop - t) / rise, 0, 1)
 
 
-CHARGE_STARTS = (4.5e-6, 5.0e-6, 5.5e-6, 7.0e-6)
-HITS = ((4.5e-6 + 5.7e-9, 110e-9), (5.0e-6 + 5.75e-9, 100e-9), (5.5e-6 + 5.8e-9, 360e-9),
-        (7.0e-6 + 5.9e-9, 100e-9))
+CHARGE_STARTS = (4.5e-6, 6.0e-6, 7.5e-6, 9.0e-6)
+HITS = ((4.5e-6 + 5.7e-9, 110e-9), (6.0e-6 + 5.75e-9, 100e-9), (7.5e-6 + 5.8e-9, 360e-9),
+        (9.0e-6 + 5.9e-9, 100e-9))
 
 
 def record(path, code=11, done_at=2.7e-6 + 2e-9, fires_above=True, quiet_below=True,
            quiet_hit=False, hits=HITS, extra_hit=None, gains=(11.0e-3, 11.1e-3)):
-    t = np.unique(np.concatenate([np.arange(0, 7.6e-6, 1e-9),
+    t = np.unique(np.concatenate([np.arange(0, 9.6e-6, 1e-9),
                                   *[np.arange(s - 2e-9, s + 30e-9, 0.05e-9) for s in CHARGE_STARTS],
                                   *[np.arange(s - 2e-9, s + 2e-9, 0.05e-9) for s in STROBES]]))
     strobe = sum(pulse(t, s, s + 200e-9) for s in STROBES)
@@ -40,8 +40,8 @@ def record(path, code=11, done_at=2.7e-6 + 2e-9, fires_above=True, quiet_below=T
     if extra_hit is not None:
         hit += pulse(t, extra_hit, extra_hit + 5e-9)
     pa = np.full_like(t, 0.73)
-    charges = ((4.5e-6, 2.4e-15, gains[0]), (5.0e-6, 2e-15, gains[0]), (5.5e-6, 20e-15, gains[1]),
-               (7.0e-6, 2e-15, gains[0]))
+    charges = ((4.5e-6, 2.4e-15, gains[0]), (6.0e-6, 2e-15, gains[0]), (7.5e-6, 20e-15, gains[1]),
+               (9.0e-6, 2e-15, gains[0]))
     for start, charge, gain in charges:
         depth = gain / 1e-15 * charge
         pa -= np.where(t > start, depth * np.clip((t - start) / 3e-9, 0, 1) * np.exp(-(t - start) / 100e-9), 0)
@@ -106,7 +106,7 @@ def test_small_charge_after_a_large_one_is_timed_against_the_lone_one(folder):
 
 @pytest.mark.parametrize("late", [1.0e-9, -1.0e-9])
 def test_small_charge_moved_by_a_large_one_fails_in_both_directions(folder, late):
-    hits = HITS[:3] + ((HITS[1][0] + 2.0e-6 + late, 100e-9),)
+    hits = HITS[:3] + ((HITS[1][0] + 3.0e-6 + late, 100e-9),)
     record(folder / "function.txt", hits=hits)
     values = post.function(folder)
     assert values["recovery_shift_ps"] == pytest.approx(late * 1e12, abs=5)
@@ -114,7 +114,7 @@ def test_small_charge_moved_by_a_large_one_fails_in_both_directions(folder, late
 
 
 def test_chatter_after_a_large_charge_fails(folder):
-    record(folder / "function.txt", extra_hit=7.0e-6 + 300e-9)
+    record(folder / "function.txt", extra_hit=9.0e-6 + 300e-9)
     assert post.function(folder)["ok"] == 0
 
 

@@ -34,7 +34,7 @@ rdly0 dly0src dly0 1k
 
 * DEVICES UNDER TEST
 xcfd pa dp dn vcm dly1 dly0 vdd 0 auccfd_cfd
-xamp dp dn zp zn vcm vdd 0 ib_amp auccfd_postamp
+xamp dp dn zp zn vcm vdd 0 ib_amp 0 auccfd_postamp
 * zero-crossing discriminator input, 30 fF
 xloadp zp 0 cap_cmim w=4.4u l=4.4u
 xloadn zn 0 cap_cmim w=4.4u l=4.4u

@@ -19,7 +19,7 @@ rsrcp dpsrc dp 1k
 rsrcn dnsrc dn 1k
 
 * DEVICE UNDER TEST
-xamp dp dn zp zn vcm vdd 0 ib_amp auccfd_postamp
+xamp dp dn zp zn vcm vdd 0 ib_amp 0 auccfd_postamp
 * zero-crossing discriminator input, 30 fF
 xloadp zp 0 cap_cmim w=4.4u l=4.4u
 xloadn zn 0 cap_cmim w=4.4u l=4.4u

@@ -1,6 +1,6 @@
 # auccfd
 
-auccfd is the constant-fraction timing front end of one pixel of a hybrid silicon pixel readout chip, on IHP SG13G2 sg13_lv devices at a single 1.2 V supply. It turns the hole current of a 300 um by 300 um pixel on 200 um of silicon into one hit edge whose time does not depend on the charge. A charge-sensitive preamplifier feeds an rppd and cap_cmim CFD filter, a two-stage post-amplifier with an offset loop and a zero-crossing discriminator with non-symmetrical hysteresis. An arming discriminator with a 5-bit trim DAC gates the hit, and a SystemVerilog binary search trims its threshold to 1 fC on injected test charges.
+auccfd is the constant-fraction timing front end of one pixel of a hybrid silicon pixel readout chip, on IHP SG13G2 sg13_lv devices at a single 1.2 V supply. It turns the hole current of a 300 um by 300 um pixel on 200 um of silicon into one hit edge whose time does not depend on the charge. A charge-sensitive preamplifier feeds an rppd and cap_cmim CFD filter, a two-stage post-amplifier with an offset loop, which settles fast for a short window after each hit, and a zero-crossing discriminator with non-symmetrical hysteresis. An arming discriminator with a 5-bit trim DAC gates the hit, and a SystemVerilog binary search trims its threshold to 1 fC on injected test charges.
 
 ```
         vcal  strobe                                    dly[1:0]
@@ -9,9 +9,9 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
           |                                            +-------+  dp  +---------+  zp  +-----+
  in ------+-------------------> [csa] ---- pa -------->|  cfd  |=====>| postamp |=====>| zcd |----> hit
  sensor 200 fF                   |  ^                  +-------+  dn  +---------+  zn  +-----+
- 0..700 nA leakage               |  | leakage servo                  offset loop          ^
-                                 |                                                         | arm
-                                 +------------------> [arm] -------------------------------+
+ 0..700 nA leakage               |  | leakage servo              offset loop ^            ^
+                                 |                                           |             | arm
+                                 +------------------> [arm] -----------------+-------------+
                                                         ^ thr[4:0]                         |
                                                         |                                  v
                                          strobe ---> [trim] <--------------------------- arm
@@ -24,7 +24,7 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn in 
 
 | row | figure | view | worst | where | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | function.ok | extracted core | 0: a 2 fC charge 1.5 us after 20 fC at 700 nA hits 1.35 to 2.19 ns late | every corner | at least 1 | pending |
+| function_tt, function | function.ok | extracted core | 1: a 2 fC charge 1.5 us after 20 fC at 700 nA hits within -197 to 107 ps of a lone one (RUNREF) | every corner | at least 1 | met |
 | trim | function.trim_ok | extracted core | 1 | every corner | at least 1 | met |
 | walk | walk.walk_ps | extracted core | 759 ps (52 ps at best) | ss_hot sample 5 | at most 800 ps | met |
 | jitter | jitter.jitter_ps | extracted core | 160 ps (123 at tt, 105 at ss_cold, 157 at ss_hot) | ff_hot | at most 150 ps | pending |

@@ -35,6 +35,7 @@ Ports are labelled on their Metal4 tracks in the top cell, in the schematic's or
 - Every finger has the schematic's width, because the mirror ratios hold only at equal finger widths.
 - The loads are two series halves each, interdigitated p, n, p, n, with the joint up and both ends down. The bias resistors are four pieces each.
 - Each filter row sits in its own wells, tied by the row's rail to its own end of the filter.
+- The settling window's logic shares the rows of the tails and the PMOS sources, its pins all in the channel between them. Its two switches stand beside the first filter segments in wells tied to their own ends of the filter, and their gates are wired from the channel below, where no filter net runs (a `settle_b` track beside `filt_n` in the channel above left 0.4 mV on the filter at the end of each window).
 
 ## Discriminator
 
