@@ -8,6 +8,8 @@
 * measure failed is recorded as invalid, and the post fails on it. A code whose threshold
 * lies below the resting input keeps arm high before the strobe; that counts as fired, and
 * the post fails only if the final code is such a code.
+* A trial decides on the peak of a pulse some nanoseconds wide, so it runs with 100 ps steps;
+* at 20 ps it took three times as long and gave the same verdicts.
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -45,7 +47,7 @@ dowhile applied eq 0
     let arm_before = -1
     let t_end = -1
     reset
-    tran 20p 60n
+    tran 100p 60n
     meas tran arm_peak max v(arm) from=21n to=60n
     meas tran arm_before max v(arm) from=10n to=19.5n
     let t_end = time[length(time) - 1]
