@@ -7,9 +7,9 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl lint layout plot test signoff function sim crossed clean
+.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean
 
-all: rtl
+all: rtl model
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -28,7 +28,26 @@ $(TRIM_LIBRARY): $(TRIM_SOURCES)
 	test -f build/trim/.so || (tail -20 build/trim/vlnggen.log; exit 1)
 	mv build/trim/.so $@
 
-rtl: $(TRIM_LIBRARY)
+# the model's yield search decides on eight strobes a bit
+TRIM8_LIBRARY := build/trim8/auccfd_trim.so
+
+$(TRIM8_LIBRARY): $(TRIM_SOURCES)
+	rm -rf build/trim8 && mkdir -p build/trim8
+	cd build/trim8 && ngspice -b $(VLNGGEN) -- --top-module auccfd_trim_cosim -GK=8 \
+		$(addprefix $(CURDIR)/,$(TRIM_SOURCES)) > vlnggen.log 2>&1
+	test -f build/trim8/.so || (tail -20 build/trim8/vlnggen.log; exit 1)
+	mv build/trim8/.so $@
+
+rtl: $(TRIM_LIBRARY) $(TRIM8_LIBRARY)
+
+# BEHAVIOURAL MODEL
+MODEL_LIBRARY := build/model/auccfd_pixel.osdi
+
+$(MODEL_LIBRARY): models/auccfd_pixel.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+
+model: $(MODEL_LIBRARY)
 
 # CORE LAYOUT
 # Magic writes rppd without EXTBlock, so each GDS gets it from a script afterwards.
@@ -55,7 +74,7 @@ lint:
 	verilator --lint-only -Wall --top-module auccfd_trim_cosim $(TRIM_SOURCES)
 
 # TESTS AND SIGN-OFF
-test: deps rtl lint layout
+test: deps rtl model lint layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
