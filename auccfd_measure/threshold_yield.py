@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from .model import OSDI, ROOT, code_sources, ngspice, transistor_header
+from .model import CHARGE, DRIFT, OSDI, ROOT, TQ, code_sources, fit_preamplifier, ngspice, transistor_header
 from .wave import MeasureError, column, first_crossing
 
 TRIM_LIBRARY = ROOT / "build" / "trim8" / "auccfd_trim.so"
@@ -23,7 +23,7 @@ def preamplifier_deck():
     """Charge gain and input noise at pa of this sample's preamplifier with its loads."""
     return ("yield: preamplifier gain and noise\n" + transistor_header() + f"""
 csensor in 0 200f
-isignal 0 in dc 0 ac 1
+isignal 0 in dc 0 ac 1 pwl(0 0 {TQ} 0 {TQ + 10e-12} {2 * CHARGE / DRIFT} {TQ + DRIFT} 0)
 xcsa in pa vdd 0 ib_pa ib_fb arm auccfd_csa
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xcfd pa dp dn vcm dly1 dly0 vdd 0 auccfd_cfd
@@ -39,12 +39,11 @@ carm arm 0 23f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1meg 1meg
-let charge_gain = mag(v(pa)) * 2 * pi * 1e6
-wrdata preamp_ac.txt charge_gain
 noise v(pa) isignal dec 20 10k 10g
 setplot noise1
 wrdata preamp_noise.txt onoise_spectrum
+tran 10p 40n
+wrdata preamp_tran.txt v(pa)
 .endc
 .end
 """)
@@ -54,7 +53,7 @@ def arm_deck(baseline):
     """Static arming thresholds of this sample at the codes that give its offset and steps."""
     runs = []
     for code in CODES:
-        bits = " ".join(f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5))
+        bits = "\n".join(f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5))
         runs.append(f"""{bits}
 reset
 tran 1n 820n
@@ -138,8 +137,11 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # PREAMPLIFIER
-    tables = ngspice(folder, "preamp", preamplifier_deck(), tables=("preamp_ac", "preamp_noise"))
-    gain = float(column(tables["preamp_ac"], "charge_gain")[0]) * 1e-15          # V/fC
+    tables = ngspice(folder, "preamp", preamplifier_deck(), tables=("preamp_tran", "preamp_noise"))
+    pulse = tables["preamp_tran"]
+    preamp = fit_preamplifier(column(pulse, "time"), column(pulse, "v(pa)"))
+    gain = preamp["gain"]
+    baseline = preamp["baseline"]
     spectrum = tables["preamp_noise"]
     frequency = column(spectrum, "frequency")
     density = column(spectrum, "onoise_spectrum")
@@ -148,7 +150,6 @@ def main():
         raise MeasureError(f"preamplifier: gain {gain:.3g} V/fC, noise {noise_fc:.3g} fC")
 
     # ARMING THRESHOLDS
-    baseline = vdd - 0.45
     runs = ngspice(folder, "arm", arm_deck(baseline), tables=[f"arm_{code}" for code in CODES])
     thresholds = {}
     for code in CODES:
@@ -160,7 +161,8 @@ def main():
     steps = [thresholds[17] - thresholds[16], thresholds[18] - thresholds[16], thresholds[20] - thresholds[16],
              thresholds[24] - thresholds[16], thresholds[31] - thresholds[15]]
     offset = thresholds[16] - steps[4]
-    parameters = {"gain": gain, "baseline": baseline, "arm_offset_fc": offset}
+    parameters = {key: preamp[key] for key in ("gain", "baseline", "tau_rise1", "tau_rise2", "tau_reset")}
+    parameters["arm_offset_fc"] = offset
     parameters.update({f"arm_step{bit}": step for bit, step in enumerate(steps)})
 
     # MODEL TRIM
