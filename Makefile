@@ -73,6 +73,14 @@ function: deps rtl
 sim: deps rtl
 	signoff sim signoff/auccfd.toml $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
+# TRIM LOGIC BENCH AND RESET TEST
+# The same command as the logic bench of signoff/auccfd.toml, failing here on any failure
+# or unknown bit as well.
+.PHONY: logic
+
+logic:
+	$(PYTHON) -m auccfd_measure.logic --strict
+
 # CROSSED CORNERS
 # Outside CI. The table is written to doc/ whatever the verdict, so failures are recorded too.
 crossed: deps rtl
