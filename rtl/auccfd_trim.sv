@@ -14,6 +14,7 @@ module auccfd_trim #(
   logic          phase;               // catch flip-flop in use this strobe
   logic          caught_even;
   logic          caught_odd;
+  logic          resting;             // arm already high when the strobe rose
   logic [1:0]    clear;
   logic [2:0]    bit_index;
   logic [CW-1:0] trials;
@@ -25,20 +26,31 @@ module auccfd_trim #(
   // Two catch flip-flops take turns. The one sampled at a falling strobe edge is
   // cleared only after the phase register has moved on, so the sample can't race
   // its own clear; the other one was released a whole strobe period earlier.
+  // A strobe fires when arm is high at any time while the strobe is high. The catch
+  // flip-flop in use is released while the strobe is still low, so it sets only on
+  // an arm edge in the high time, and then holds until its clear; an arm pulse in the
+  // low time (chatter, a hit between strobes) does not count. A code whose threshold
+  // lies below the resting input holds arm high with no edge in the strobe, so arm is
+  // also sampled at the rising strobe edge.
   assign clear[0] = phase | trim_start;
   assign clear[1] = ~phase | trim_start;
 
   always_ff @(posedge arm or posedge clear[0]) begin
     if (clear[0]) caught_even <= 1'b0;
-    else          caught_even <= 1'b1;
+    else          caught_even <= caught_even | strobe;
   end
 
   always_ff @(posedge arm or posedge clear[1]) begin
     if (clear[1]) caught_odd <= 1'b0;
-    else          caught_odd <= 1'b1;
+    else          caught_odd <= caught_odd | strobe;
   end
 
-  assign hit_now     = phase ? caught_odd : caught_even;
+  always_ff @(posedge strobe or posedge trim_start) begin
+    if (trim_start) resting <= 1'b0;
+    else            resting <= arm;
+  end
+
+  assign hit_now     = resting | (phase ? caught_odd : caught_even);
   assign fired_total = {1'b0, fired} + {{CW{1'b0}}, hit_now};
 
   // SEARCH
