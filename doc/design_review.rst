@@ -112,3 +112,8 @@ The landed first cut was read as netlists, benches and CI waveforms by a reviewe
      - Blocks enc
      - Open after three attempts (bias-line filters, more input current, an NMOS reset with its gate coupled to ``pa``), each recorded in ``doc/notes/csa-reset-noise.md``.
      - ``enc`` row at every corner; listed as pending with its figure.
+   * - The trim logic counts arm edges outside the strobe and misses a resting arm
+     - With every strobe silent and one stray arm pulse in the low part of each strobe period, the search ended at code 15 (K = 1) or 31 (K = 3 and 8) in place of 0. A code whose threshold lies below the resting input holds arm high with no edge inside the strobe; at K = 8 the search then ended at 0 where the answer was 15. In the function bench at ff_hot, arm rose 216 ns after the code moved to 8, while the strobe was low.
+     - Wrong trim code
+     - A catch flip-flop sets only while the strobe is high and holds until its clear, and a flip-flop on the rising strobe edge samples a resting arm. The function bench trims to 15 at ff_hot and 16 at tt with the fix, as before.
+     - ``logic`` bench (Verilator, 2745 checks, rows ``logic_bench`` and ``logic_reset``) with stray-edge and resting-arm cases; planted fault ``trim_tie_drops_bit`` for the K/2 tie.
