@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean
+.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300
 
 all: rtl model
 
@@ -48,6 +48,16 @@ $(MODEL_LIBRARY): models/auccfd_pixel.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
 
 model: $(MODEL_LIBRARY)
+
+# MODEL RECORDS
+# Longer runs of the fitted model, committed under doc/results with the commit that made them.
+walkcurve:
+	signoff sim signoff/auccfd.toml model --corner tt --out build/signoff/walkcurve
+	$(PYTHON) -m auccfd_measure.walkcurve build/signoff/walkcurve/spec/model/tt doc/results/model_walk_tt.csv
+
+yield300:
+	signoff sim signoff/auccfd.toml yield --corner tt --samples 300 --out build/signoff/yield300
+	$(PYTHON) -m auccfd_measure.yieldrecord build/signoff/yield300/spec/yield doc/results/yield_tt_300.csv
 
 # CORE LAYOUT
 # Magic writes rppd without EXTBlock, so each GDS gets it from a script afterwards.

@@ -38,7 +38,7 @@ def ngspice(folder, name, text, tables=None):
     if tables is not None:
         return {table: read_wrdata(folder / f"{table}.txt") for table in tables}
     table = read_wrdata(folder / f"{name}.txt")
-    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1).replace("n", "e-9"))
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1).replace("n", "e-9").replace("u", "e-6"))
     if column(table, "time")[-1] < 0.999 * stop:
         raise MeasureError(f"{name}: the transient stopped at {column(table, 'time')[-1]:.4g} s")
     return table
@@ -131,12 +131,12 @@ chit hit 0 23f
 def arm_deck(code, baseline, name):
     """Arming discriminator alone on a slow ramp of pa, for its static threshold."""
     return (f"model: arming threshold, code {code}\n" + transistor_header() + f"""
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 820n {baseline - 0.06})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 2.02u {baseline - 0.25})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {code_sources(code)}
 carm arm 0 23f
-""" + control(["v(pa)", "v(arm)"], "820n", step="1n").replace("{name}", name))
+""" + control(["v(pa)", "v(arm)"], "2.02u", step="1n").replace("{name}", name))
 
 
 # FITS
@@ -239,7 +239,7 @@ def arm_threshold(table, baseline, gain):
 
 # MODEL
 
-def model_deck(parameters, charge, code, name):
+def model_deck(parameters, charge, code, name, stop="40n", step="10p"):
     values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return f"""model: behavioural pixel at {charge * 1e15:.3g} fC
 .param vdd={os.environ.get("SIGNOFF_VDD", "1.2")}
@@ -255,7 +255,7 @@ pre_osdi {OSDI}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 40n
+tran {step} {stop}
 wrdata {name}.txt v(pa) v(dif) v(zd) v(arm) v(hit)
 .endc
 .end
@@ -323,6 +323,8 @@ def main():
         differences.append(difference)
         if charge == CHARGE:
             small = {"output_base": output_base, "hit": hit_time(table), "grid": g}
+        else:
+            large_hit = hit_time(table)
     filt = fit_filter(small["grid"], drives[0], differences[0])
     amp = fit_amplifier(*runs)
 
@@ -341,28 +343,55 @@ def main():
     }
     parameters.update({f"arm_step{bit}": lsb * 2 ** bit for bit in range(5)})
 
-    # Discriminator delay from the core alone: armed at the pulse's start, as in the core's own run, the
-    # model must time the small pulse as the transistors' core does. The model's hit moves
-    # linearly with the lag, so two trial runs set it. The arming delay is set the same way, so
-    # that the model arms when the whole pixel does at 2.4 fC.
-    trials = []
-    for delay in (0.5e-9, 1.5e-9):
-        held = dict(parameters, zcd_delay=delay, arm_delay=10e-12, arm_offset_fc=0.2)
+    # DISCRIMINATOR AND ARMING DELAYS
+    # Armed at the pulse's start, as in the core's own runs, the model must time the 2.4 and the
+    # 20 fC pulse as the transistors' core does. The comparator's input width sets how much
+    # sooner the steeper pulse fires, and the lag after it the delay at 2.4 fC. The hit moves
+    # linearly with the lag, so for each width two runs set the lag; the width is then taken
+    # where the 20 fC error changes sign. The arming delay is set from the pixel's arming edge.
+    def held_hits(delay, width):
+        held = dict(parameters, zcd_delay=delay, zcd_width=width, arm_delay=10e-12, arm_offset_fc=0.2)
         held.update({f"arm_step{bit}": 0.0 for bit in range(5)})
-        table = ngspice(folder, "model_held", model_deck(held, CHARGE, pixel_code, "model_held"))
-        core_hit = hit_time(table)
-        trial = dict(parameters, zcd_delay=delay, arm_delay=delay)
+        hits = []
+        for charge in (CHARGE, LARGE):
+            table = ngspice(folder, "model_held", model_deck(held, charge, pixel_code, "model_held"))
+            hits.append(hit_time(table))
+        return hits
+
+    def lag_for(width):
+        low, high = held_hits(0.5e-9, width), held_hits(1.5e-9, width)
+        per_second = (high[0] - low[0]) / 1e-9
+        if per_second <= 0:
+            raise MeasureError("zcd_delay: the model's hit does not move with it")
+        delay = 0.5e-9 + (small["hit"] - low[0]) / per_second
+        large = low[1] + (delay - 0.5e-9) * (high[1] - low[1]) / 1e-9
+        return delay, large - large_hit
+
+    widths = (1e-3, 5e-3, 15e-3, 40e-3)
+    solutions = [lag_for(width) for width in widths]
+    errors = np.array([error for _, error in solutions])
+    change = np.nonzero(np.sign(errors[:-1]) != np.sign(errors[1:]))[0]
+    if change.size:
+        k = int(change[0])
+        width = float(np.interp(0.0, sorted([errors[k], errors[k + 1]]),
+                                [widths[k], widths[k + 1]] if errors[k] < errors[k + 1] else [widths[k + 1], widths[k]]))
+    else:
+        width = widths[int(np.argmin(np.abs(errors)))]
+    parameters["zcd_width"] = width
+    parameters["zcd_delay"], residual = lag_for(width)
+    if not 0 < parameters["zcd_delay"] < 20e-9:
+        raise MeasureError(f"zcd_delay fitted to {parameters['zcd_delay']:.3g} s")
+
+    arms = []
+    for delay in (0.5e-9, 1.5e-9):
+        trial = dict(parameters, arm_delay=delay)
         table = ngspice(folder, "model_trial", model_deck(trial, CHARGE, pixel_code, "model_trial"))
-        arm_time = first_crossing(column(table, "time"), column(table, "v(arm)"), vdd / 2, "rise", after=TQ) - TQ
-        trials.append((delay, core_hit, arm_time))
-    for key, index, target in (("zcd_delay", 1, small["hit"]), ("arm_delay", 2, reference_arm)):
-        (d0, *r0), (d1, *r1) = trials
-        slope = (r1[index - 1] - r0[index - 1]) / (d1 - d0)
-        if slope <= 0:
-            raise MeasureError(f"{key}: the model's edge does not move with it")
-        parameters[key] = d0 + (target - r0[index - 1]) / slope
-        if not 0 < parameters[key] < 20e-9:
-            raise MeasureError(f"{key} fitted to {parameters[key]:.3g} s")
+        arms.append(first_crossing(column(table, "time"), column(table, "v(arm)"), vdd / 2, "rise", after=TQ) - TQ)
+    if arms[1] <= arms[0]:
+        raise MeasureError("arm_delay: the model's arming edge does not move with it")
+    parameters["arm_delay"] = 0.5e-9 + (reference_arm - arms[0]) * 1e-9 / (arms[1] - arms[0])
+    if not 0 < parameters["arm_delay"] < 20e-9:
+        raise MeasureError(f"arm_delay fitted to {parameters['arm_delay']:.3g} s")
 
     table = ngspice(folder, "model", model_deck(parameters, CHARGE, pixel_code, "model"))
     model_hit = hit_time(table)
@@ -373,6 +402,8 @@ def main():
     print(f"model_hit_ns = {model_hit * 1e9:.6g}")
     print(f"transistor_hit_ns = {reference * 1e9:.6g}")
     print(f"core_hit_ns = {small['hit'] * 1e9:.6g}")
+    print(f"core_walk_ps = {(small['hit'] - large_hit) * 1e12:.6g}")
+    print(f"model_core_walk_error_ps = {residual * 1e12:.6g}")
     print(f"trim_code = {pixel_code}")
     for key, value in {**preamp, **filt, **amp}.items():
         if key.startswith("fit_"):
@@ -383,6 +414,7 @@ def main():
              "amp_tau2": ("amp_tau2_ns", 1e9), "amp_limit": ("amp_limit_mv", 1e3),
              "amp_out_offset": ("amp_out_offset_mv", 1e3), "zcd_fire": ("zcd_fire_mv", 1e3),
              "zcd_return": ("zcd_return_mv", 1e3), "zcd_delay": ("zcd_delay_ns", 1e9),
+             "zcd_width": ("zcd_width_mv", 1e3),
              "arm_delay": ("arm_delay_ns", 1e9), "baseline": ("pa_baseline_mv", 1e3),
              "arm_step0": ("arm_lsb_fc", 1.0)}
     for key, value in parameters.items():

@@ -56,13 +56,13 @@ def arm_deck(baseline):
         bits = "\n".join(f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5))
         runs.append(f"""{bits}
 reset
-tran 1n 820n
+tran 1n 2.02u
 wrdata arm_{code}.txt v(pa) v(arm)
 destroy all""")
     sources = "\n".join(f"vthr{bit} thr{bit} 0 {{vdd * b{bit}}}" for bit in range(5))
     return ("yield: arming thresholds\n" + transistor_header() + f"""
 .param b4=1 b3=0 b2=0 b1=0 b0=0
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 820n {baseline - 0.06})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 2.02u {baseline - 0.25})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {sources}

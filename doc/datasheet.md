@@ -1,0 +1,113 @@
+# auccfd datasheet
+
+auccfd is the constant-fraction timing front end of one pixel of a hybrid silicon pixel readout chip, on IHP SG13G2 sg13_lv devices at a single 1.2 V supply. The sensor is a 300 um by 300 um pixel on 200 um of silicon with 200 fF at the input, a 3 ns triangular hole current (1 MIP = 2.4 fC) and 0 to 700 nA of leakage. The pixel gives one hit edge at the zero crossing of its constant-fraction signal, armed by a leading-edge discriminator whose threshold an on-pixel binary search trims to 1 fC.
+
+## How it works
+
+```
+        vcal  strobe                                    dly[1:0]
+          |     |                                          |
+       [inject] 10 fF                                      v
+          |                                            +-------+  dp  +---------+  zp  +-----+
+ in ------+-------------------> [csa] ---- pa -------->|  cfd  |=====>| postamp |=====>| zcd |----> hit
+ sensor 200 fF                   |  ^                  +-------+  dn  +---------+  zn  +-----+
+ 0..700 nA leakage               |  | leakage servo              offset loop ^            ^
+                                 |                                           |             | arm
+                                 +------------------> [arm] -----------------+-------------+
+                                                        ^ thr[4:0]                         |
+                                                        |                                  v
+                                         strobe ---> [trim] <--------------------------- arm
+                                     trim_start ---> (SystemVerilog) ---> thr[4:0], done
+```
+
+- The preamplifier (`auccfd_csa`) is a cascoded PMOS common-source stage with 80 fF of MIM feedback and a PMOS continuous reset. A slow servo sinks the sensor leakage at the input, so the reset carries only the signal. The servo's integrator holds while `arm` is high and for about 200 ns after, so a large charge does not move the baseline. Its output `pa` falls by about 11 mV per fC.
+- The CFD filter (`auccfd_cfd`) forms a delayed copy of `pa` on `dp` through an rppd and MIM ladder, and a copy attenuated to 0.6 on `dn` through a divider of MIM units. Both outputs are AC-coupled and held at `vcm` by subthreshold pseudo-resistors. `dly[1:0]` adds MIM units to the last two ladder nodes.
+- The post-amplifier (`auccfd_postamp`) has two resistively loaded NMOS stages with a gain of about 25. A slow offset loop, through pseudo-resistors and 1.6 pF, steers a correction pair at the first stage's cascode sources. For 0.6 to 0.8 us after `arm` falls, a switch across each loop filter chain lets the loop settle in about 100 ns, which takes out what a large charge leaves on the filter outputs and in the loop.
+- The zero-crossing discriminator (`auccfd_zcd`) fires when `zp - zn` exceeds 37 to 45 mV (the underdrive) and returns at the zero crossing, which sets `hit` if `arm` is high. Its threshold is a tap of a resistor divider that the comparator switches, so the hysteresis is not symmetrical.
+- The arming discriminator (`auccfd_arm`) compares `pa`, AC-coupled, with a reference that a 5-bit current-steering DAC moves by about 0.16 fC a code. `hit` falls with `arm`, so its width is the time over threshold.
+- The trim logic (`auccfd_trim`, SystemVerilog) runs a binary search on the test strobe. Each strobe injects 1 fC through 10 fF, and a bit is kept if `arm` fired on at least half of its K strobes (K = 1 in the transistor runs, 8 in the product and in the model's yield run).
+
+## Ports
+
+| pin | direction | level | meaning |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | the only supply |
+| in | analog in | vdd - 0.45 to 0.55 V | sensor and bump |
+| vcal | analog in | 0 to 0.4 V | injection step, 10 fF x vcal |
+| ib_pa, ib_amp, ib_disc | bias in | 10 uA each | preamplifier, post-amplifier, discriminators |
+| ib_fb | bias in | 0.1 uA | reset transistor gate bias |
+| ib_dac | bias in | 0.1 uA | DAC unit |
+| dly[1:0] | digital in | CMOS | CFD delay code |
+| strobe | digital in | CMOS | injects on its rising edge; clocks the trim |
+| trim_start | digital in | CMOS | resets and starts the trim |
+| hit | digital out | CMOS | rises at the zero crossing if armed, falls with arming |
+| thr[4:0] | digital out | CMOS | threshold code |
+| done | digital out | CMOS | trim finished |
+
+## Results
+
+RESULTS_TABLE
+
+## Delay code
+
+The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, commit DELAY_COMMIT). The pulse at `pa` is the bench's stand-in for the preamplifier. Code 2 is the datasheet code, used by every other bench.
+
+| dly[1:0] | dp - dn crossing at 2.4 fC | zp - zn crossing at 2 fC | dp - dn slope at 2.4 fC |
+|---|---|---|---|
+| 0 | 3.34 ns | 4.83 ns | 4.67 mV/ns |
+| 1 | 3.59 ns | 5.13 ns | 4.27 mV/ns |
+| 2 (datasheet) | 3.84 ns | 5.41 ns | 3.86 mV/ns |
+| 3 | 4.08 ns | 5.67 ns | 3.51 mV/ns |
+
+## Power
+
+Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml power_split --corner tt`, commit DELAY_COMMIT). Each bench bias current is counted with the block whose diode takes it (`ib_disc` with the bias block). The total equals the `power` row.
+
+| block | power |
+|---|---|
+| preamplifier with its servo | 255.4 uW |
+| post-amplifier | 162.6 uW |
+| arming discriminator and DAC | 66.9 uW |
+| zero-crossing discriminator | 66.2 uW |
+| bias | 12.0 uW |
+| filter and injection | below 0.1 uW |
+| total | 563.2 uW |
+
+## Curves
+
+The hit time against charge, from the Verilog-A model fitted at tt (`make walkcurve`), with the transistor points of the five mismatch samples at tt from the walk bench of the CI run.
+
+![Hit time against charge](hit-time.png)
+
+Walk from the earliest hit and jitter against charge. The jitter is the transistors' noise at the discriminator input from the jitter bench at 2.4 fC, divided by the model's slope of `zp - zn` at each charge.
+
+![Walk and jitter against charge](walk-jitter.png)
+
+Time over threshold: the model's hit width against charge, with the function bench's widths at 2.4 and 20 fC.
+
+![Time over threshold](time-over-threshold.png)
+
+The arming threshold before trim (code 16) and after the model's K = 8 trim, over 300 mismatch samples at tt (`make yield300`).
+
+![Threshold spread](threshold-spread.png)
+
+The drawn core (`make plot`): the CFD filter, the post-amplifier and the zero-crossing discriminator.
+
+![Core layout](core-layout.png)
+
+The plots are made by `python3 -m auccfd_measure.datasheet_plots` from the CSV files in doc/results, each of which names the command and commit that made it.
+
+## Changes from the original pixel
+
+The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail beside the core ("Integrated Front-End Electronics for High Precision Timing Measurements with Radiation Detectors", sections 4.1.1 and 4.2.1, and chapter 5).
+
+- **Single 1.2 V supply.** The 2.5 V rail is gone, so every stage runs on sg13_lv devices. The preamplifier is a cascoded common source whose output swings down from about vdd - 0.45 V and stays linear to 20 fC at 1.08 V.
+- **Leakage servo beside the continuous reset.** The reset transistor carries only the signal, and a slow servo sinks up to 700 nA at the input. The servo holds while `arm` is high, so large charges do not move the baseline.
+- **Filter.** A ladder of rppd and MIM with falling resistors and rising capacitors towards the output, with the fraction of 0.6 made from MIM units so that it is a ratio. The delay code switches MIM units onto the last two nodes.
+- **Post-amplifier.** The offset loop's correction pair sits at the first stage's cascode sources, because a PMOS pair into the loads has no headroom at 1.08 V. The settling window after each hit is the original second prototype's reset of its loop filter, driven by `arm` in place of the TDC's dead-time signal.
+- **Discriminator.** The non-symmetrical hysteresis is kept. The hit latch takes the zero crossing only after the underdrive was seen while armed.
+- **Arming DAC and on-pixel trim.** A 5-bit current-steering DAC with cascoded units sets the arming threshold, and the SystemVerilog search trims it to 1 fC on injected charge. The original pixel equalised its discriminators with a 3-bit DAC.
+
+## Not met or not built
+
+NOT_MET
