@@ -108,5 +108,11 @@ crossed: deps rtl
 	$(PYTHON) -m auccfd_measure.record build/signoff/crossed/spec/table.md build/crossed.log \
 		"make crossed" > doc/crossed-corners.md
 
+# TRIM LOGIC FLOW
+# The stock OpenROAD flow in build/flow, which prints the slack, violations and derate
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
