@@ -11,7 +11,7 @@ The trim logic (rtl/auccfd_trim.sv, built with K = 8) goes through the stock Ope
 
 The bench exits non-zero when a step of the flow or the DRC fails, when a report is missing or holds a line it can't read, when the timer no longer times preset and clear arcs, when no path runs through the catch flip-flops' clear arcs, or when the netlist does not have the four-bit counters of K = 8. The timing is that of the routed design with parasitics extracted by OpenRCX.
 
-A run takes about 2.5 minutes of wall time and 3 minutes of CPU time on two cores, most of it in detailed routing. The die is 94.3 um square with a 58.6 by 56.7 um core for 20 flip-flops, 72 logic cells, 28 clock buffers and inverters and 11 buffers from the repair steps, seven of them at ports.
+A run takes about 2.5 minutes of wall time and 3 minutes of CPU time on two cores, of which detailed routing takes about 40 s. The die is 94.3 um square with a 58.6 by 56.7 um core for 20 flip-flops, 72 logic cells, 28 clock buffers and inverters and 11 buffers from the repair steps, seven of them at ports.
 
 ## Constraints
 
