@@ -4,10 +4,16 @@ current_design auccfd_trim
 # The search runs on the falling strobe edge, timed here at the shortest strobe period and high time.
 create_clock -name strobe -period 500 -waveform {0 100} [get_ports strobe]
 
-# In a search, arm rises within 40 ns of the strobe's rising edge, the window in which the benches
-# read a trial as fired. Outside a search the catch flip-flops are not read, so arm is timed as a
-# clock related to strobe.
+# In a search, arm rises 1 to 40 ns after the strobe's rising edge. The earliest arm edge of the
+# function bench came 2.3 ns after the strobe (ff_hot, schematic), and 40 ns closes the window in
+# which the benches read a trial as fired. Outside a search the catch flip-flops are not read, so
+# arm is timed as a clock related to strobe, at its latest edge.
 create_clock -name arm -period 500 -waveform {40 60} [get_ports arm]
+
+# The earliest arm edge binds where strobe is data to the catch flip-flops and arm is data to the
+# resting sample, so those checks lose the 39 ns of the window.
+set_clock_uncertainty -setup 39 -from [get_clocks strobe] -to [get_clocks arm]
+set_clock_uncertainty -hold 39 -from [get_clocks arm] -to [get_clocks strobe]
 
 # CLEAR ARCS
 # The catch flip-flop read at a falling strobe edge is cleared by the phase register that moves on

@@ -15,7 +15,7 @@ set handle [open $corner_report a]
 puts $handle "enabled [sta::preset_clr_arcs_enabled]"
 close $handle
 
-# Synthesis names the catch registers after caught_even and caught_odd, and ties their D high.
+# Synthesis names the catch registers after caught_even and caught_odd.
 set catch_cells [get_cells *caught_*]
 set clear_pins [get_pins -of_objects $catch_cells -filter "name == RESET_B"]
 set catch_outputs [get_pins -of_objects $catch_cells -filter "name == Q"]
@@ -38,8 +38,8 @@ foreach corner $::env(CORNERS) {
   }
 
   corner_section $corner_report "$corner hold through the catch clear arcs"
-  report_checks -path_delay min -through $clear_pins -through $catch_outputs -scenes $corner \
-    -format full_clock_expanded -digits 4 >> $corner_report
+  report_checks -path_delay min -through $clear_pins -through $catch_outputs -path_group strobe \
+    -scenes $corner -format full_clock_expanded -digits 4 >> $corner_report
   corner_section $corner_report "$corner removal at the catch flip-flops"
   report_checks -path_delay min -to $clear_pins -scenes $corner \
     -format full_clock_expanded -digits 4 >> $corner_report
