@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300
+.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300 results datasheet-plots
 
 all: rtl model
 
@@ -54,6 +54,14 @@ model: $(MODEL_LIBRARY)
 walkcurve:
 	signoff sim signoff/auccfd.toml model --corner tt --out build/signoff/walkcurve
 	$(PYTHON) -m auccfd_measure.walkcurve build/signoff/walkcurve/spec/model/tt doc/results/model_walk_tt.csv
+
+# the transistor figures that the datasheet plots take from a sign-off run (RUN=its folder)
+RUN ?= build/signoff/auccfd
+results:
+	$(PYTHON) -m auccfd_measure.ci_record $(RUN) doc/results
+
+datasheet-plots:
+	$(PYTHON) -m auccfd_measure.datasheet_plots
 
 yield300:
 	signoff sim signoff/auccfd.toml yield --corner tt --samples 300 --out build/signoff/yield300

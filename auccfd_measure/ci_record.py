@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from .walkcurve import commit
-from .wave import MeasureError
+from .wave import MeasureError, run_main
 
 WALK_CHARGES = (2, 3, 5, 10, 20)
 ROWS = (("jitter", "jitter_ps"), ("jitter", "slope_zcd_mv_per_ns"), ("function", "width_2p4fc_ns"),
@@ -37,7 +37,10 @@ def main(argv):
             values = figures(log)
             sample = log.parent.name.rsplit("_", 1)[1]
             for charge in WALK_CHARGES:
-                handle.write(f"{sample},{charge},{values[f'hit_{charge}fc_ns']:.4f}\n")
+                name = f"hit_{charge}fc_ns"
+                if name not in values:
+                    raise MeasureError(f"{log}: no {name}")
+                handle.write(f"{sample},{charge},{values[name]:.4f}\n")
 
     with open(out / "rows_tt.csv", "w") as handle:
         handle.write(stamp + "bench,figure,value\n")
@@ -50,8 +53,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except (MeasureError, KeyError) as error:
-        print(f"ci_record: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("ci_record", main, sys.argv)

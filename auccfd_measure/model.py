@@ -1,13 +1,12 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize, signal
 
-from .wave import MeasureError, column, crossings, first_crossing, read_wrdata
+from .wave import MeasureError, column, crossings, first_crossing, read_wrdata, run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "auccfd_pixel.osdi"
@@ -367,7 +366,7 @@ def main():
         large = low[1] + (delay - 0.5e-9) * (high[1] - low[1]) / 1e-9
         return delay, large - large_hit
 
-    widths = (1e-3, 5e-3, 15e-3, 40e-3)
+    widths = (2e-3, 40e-3, 70e-3, 100e-3, 150e-3)
     solutions = [lag_for(width) for width in widths]
     errors = np.array([error for _, error in solutions])
     change = np.nonzero(np.sign(errors[:-1]) != np.sign(errors[1:]))[0]
@@ -426,8 +425,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("model", main)

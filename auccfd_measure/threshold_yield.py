@@ -1,12 +1,11 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import integrate
 
 from .model import CHARGE, DRIFT, OSDI, ROOT, TQ, code_sources, fit_preamplifier, ngspice, transistor_header
-from .wave import MeasureError, column, first_crossing
+from .wave import MeasureError, column, first_crossing, run_main
 
 TRIM_LIBRARY = ROOT / "build" / "trim8" / "auccfd_trim.so"
 STROBES_PER_BIT = 8
@@ -185,8 +184,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"yield: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("yield", main)

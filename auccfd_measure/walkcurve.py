@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .model import TQ, model_deck, ngspice
-from .wave import MeasureError, column, first_crossing
+from .wave import MeasureError, column, first_crossing, run_main
 
 CHARGES_FC = (1, 1.2, 1.5, 2, 2.4, 3, 4, 5, 7, 10, 15, 20, 30, 50, 70, 100)
 
@@ -73,8 +73,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasureError as error:
-        print(f"walkcurve: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("walkcurve", main, sys.argv)

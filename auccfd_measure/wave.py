@@ -1,8 +1,19 @@
+import sys
+
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def run_main(name, main, *args):
+    """Entry point of a bench script: a measure error exits 1 with its reason."""
+    try:
+        sys.exit(main(*args))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # READING

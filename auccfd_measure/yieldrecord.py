@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from .walkcurve import commit
-from .wave import MeasureError
+from .wave import MeasureError, run_main
 
 FIGURES = ("untrimmed_fc", "trimmed_fc", "trim_code")
 
@@ -39,8 +39,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except MeasureError as error:
-        print(f"yieldrecord: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("yieldrecord", main, sys.argv)
