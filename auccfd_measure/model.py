@@ -130,12 +130,12 @@ chit hit 0 23f
 def arm_deck(code, baseline, name):
     """Arming discriminator alone on a slow ramp of pa, for its static threshold."""
     return (f"model: arming threshold, code {code}\n" + transistor_header() + f"""
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 2.02u {baseline - 0.25})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.25})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {code_sources(code)}
 carm arm 0 23f
-""" + control(["v(pa)", "v(arm)"], "2.02u", step="1n").replace("{name}", name))
+""" + control(["v(pa)", "v(arm)"], "1.22u", step="5n").replace("{name}", name))
 
 
 # FITS
@@ -229,10 +229,14 @@ def levels(table):
 
 
 def arm_threshold(table, baseline, gain):
+    """Static threshold in fC: pa first rises 50 mV, which releases a code that rests fired,
+    then falls through the threshold; a code still fired at the top lies below -4 fC."""
     t = column(table, "time")
     arm = column(table, "v(arm)")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    fire = first_crossing(t, arm, vdd / 2, "rise", after=20e-9)
+    if float(np.interp(220e-9, t, arm)) > vdd / 2:
+        raise MeasureError("arming still fired 50 mV above the resting pa")
+    fire = first_crossing(t, arm, vdd / 2, "rise", after=220e-9)
     return (baseline - float(np.interp(fire, t, column(table, "v(pa)")))) / gain
 
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from .model import CHARGE, DRIFT, OSDI, ROOT, TQ, code_sources, fit_preamplifier, ngspice, transistor_header
-from .wave import MeasureError, column, first_crossing, run_main
+from .model import (CHARGE, DRIFT, OSDI, ROOT, TQ, arm_threshold, code_sources, fit_preamplifier, ngspice,
+                    transistor_header)
+from .wave import MeasureError, column, run_main
 
 TRIM_LIBRARY = ROOT / "build" / "trim8" / "auccfd_trim.so"
 STROBES_PER_BIT = 8
@@ -41,7 +42,7 @@ set wr_vecnames
 noise v(pa) isignal dec 20 10k 10g
 setplot noise1
 wrdata preamp_noise.txt onoise_spectrum
-tran 10p 40n
+tran 20p 40n
 wrdata preamp_tran.txt v(pa)
 .endc
 .end
@@ -55,13 +56,13 @@ def arm_deck(baseline):
         bits = "\n".join(f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5))
         runs.append(f"""{bits}
 reset
-tran 1n 2.02u
+tran 5n 1.22u
 wrdata arm_{code}.txt v(pa) v(arm)
 destroy all""")
     sources = "\n".join(f"vthr{bit} thr{bit} 0 {{vdd * b{bit}}}" for bit in range(5))
     return ("yield: arming thresholds\n" + transistor_header() + f"""
 .param b4=1 b3=0 b2=0 b1=0 b0=0
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 2.02u {baseline - 0.25})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.25})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {sources}
@@ -152,11 +153,7 @@ def main():
     runs = ngspice(folder, "arm", arm_deck(baseline), tables=[f"arm_{code}" for code in CODES])
     thresholds = {}
     for code in CODES:
-        run = runs[f"arm_{code}"]
-        t = column(run, "time")
-        start = float(column(run, "v(pa)")[0])
-        fire = first_crossing(t, column(run, "v(arm)"), vdd / 2, "rise", after=20e-9)
-        thresholds[code] = (start - float(np.interp(fire, t, column(run, "v(pa)")))) / gain
+        thresholds[code] = arm_threshold(runs[f"arm_{code}"], baseline, gain)
     steps = [thresholds[17] - thresholds[16], thresholds[18] - thresholds[16], thresholds[20] - thresholds[16],
              thresholds[24] - thresholds[16], thresholds[31] - thresholds[15]]
     offset = thresholds[16] - steps[4]

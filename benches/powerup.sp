@@ -57,8 +57,8 @@ foreach leak 0 700
   alterparam ileak = $&leak_amps
   reset
   save v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
-  * 100 ns steps between events: the settling figures and the hit time came out as with 20 ns
-  tran 1n 400.1u 0 100n
+  * 50 ns steps between events: the settling figures and the hit time came out as with 20 ns
+  tran 1n 400.1u 0 50n
   wrdata powerup_{$leak}na.txt v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
   destroy all
 end
