@@ -12,7 +12,7 @@ TRIM_LIBRARY = ROOT / "build" / "trim8" / "auccfd_trim.so"
 STROBES_PER_BIT = 8
 PERIOD = 500e-9
 START = 500e-9
-NOISE_STEP = 1e-9
+NOISE_STEP = 2e-9
 # codes whose thresholds give the offset and each bit's step; 15 and 31 differ by the top bit
 CODES = (15, 16, 17, 18, 20, 24, 31)
 
@@ -121,7 +121,7 @@ pre_osdi {OSDI}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:.6g}
+tran 2n {stop:.6g}
 wrdata trim.txt v(done) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) v(arm)
 .endc
 .end

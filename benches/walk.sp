@@ -19,7 +19,7 @@ foreach q 2 3 5 10 20
   alterparam charge = $&q_coulomb
   reset
   save v(hit) v(arm) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn) v(xpix.pa)
-  tran 10p 30n
+  tran 10p 24n
   wrdata walk_q{$q}.txt v(hit) v(arm) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn) v(xpix.pa)
   destroy all
 end

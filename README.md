@@ -60,9 +60,9 @@ make function     # the whole pixel with its trim logic at tt; prints trim_code,
 make test         # pytest, the core layout, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. `make layout` draws the core with Magic in batch from `layout/` into `build/layout/`, `make plot` makes the layout picture, and `make crossed` runs the block benches at the crossed corners and rewrites `doc/crossed-corners.md`. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
+`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. `make layout` draws the core with Magic in batch from `layout/` into `build/layout/`, `make plot` makes the layout picture, and `make crossed` runs the block benches at the crossed corners and rewrites `doc/crossed-corners.md`. `make model` compiles the Verilog-A model, `make logic` runs the trim logic's testbench and reset test, and `make flow` takes the trim logic through the OpenROAD flow. The longer model runs are make targets whose results are committed under `doc/results/`: `make walkcurve` (the fitted model from 1 to 100 fC at tt) and `make yield300` (the threshold before and after trim over 300 mismatch samples at tt). `make results RUN=...` records the transistor figures that the datasheet plots take from a sign-off run, and `make datasheet-plots` draws them. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
 
-The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script) and Python 3 with NumPy, SciPy and pytest.
+The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
 The whole CI (`.ci/run` on a clean clone of commit abb9bd0, with no HOME set) took 24 minutes 14 seconds of wall time on 8 cores and 176 CPU minutes, within the 30 minutes it aims at but with little to spare; the extracted core and the power-up bench (two 400 us transients a corner) made it longer than the first cut's 11 minutes. On 2 cores it would need about 90 minutes.
 
@@ -72,13 +72,16 @@ The whole CI (`.ci/run` on a clean clone of commit abb9bd0, with no HOME set) to
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the pixel top level with the estimated wire loads of the blocks not drawn |
 | `layout/` | the Magic Tcl scripts that draw the core from the kit's device generators, and the scripts that fix up and plot its GDS |
+| `models/` | the behavioural Verilog-A model of the pixel, compiled by OpenVAF |
 | `corners/` | the crossed-corner configuration run by `make crossed` |
 | `rtl/` | the trim search and its d_cosim wrapper |
+| `verif/` | the trim logic's self-checking testbench, its arming model and the Icarus reset test |
+| `flow/` | the OpenROAD flow of the trim logic: configuration, constraints, report and the script that runs it |
 | `benches/` | the row benches of `signoff/auccfd.toml`, their shared includes, and block benches under `blocks/` |
-| `auccfd_measure/` | crossing times, slope, walk, jitter, ENC, phase margin and power from the benches' data files |
-| `tests/` | pytest of the measurement code and of both trim searches; `tests/cases/` holds the stand-in circuits |
+| `auccfd_measure/` | crossing times, slope, walk, jitter, ENC, phase margin and power from the benches' data files; the model's fit and yield benches; the logic and flow benches; the record and plot scripts |
+| `tests/` | pytest of the measurement code, the fits and both trim searches; `tests/cases/` holds the stand-in circuits and report excerpts, `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the pixel's and the core's configurations and the pending list |
-| `doc/` | the design review table and a note on each design failure met on the way |
+| `doc/` | the datasheet, the design review table, a note on each design failure met on the way, and under `results/` the recorded model and transistor figures that the datasheet's plots read |
 
 ## Conventions
 
