@@ -130,7 +130,7 @@ chit hit 0 23f
 def arm_deck(code, baseline, name):
     """Arming discriminator alone on a slow ramp of pa, for its static threshold."""
     return (f"model: arming threshold, code {code}\n" + transistor_header() + f"""
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.25})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.45})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {code_sources(code)}

@@ -13,8 +13,9 @@ STROBES_PER_BIT = 8
 PERIOD = 500e-9
 START = 500e-9
 NOISE_STEP = 2e-9
-# codes whose thresholds give the offset and each bit's step; 15 and 31 differ by the top bit
-CODES = (15, 16, 17, 18, 20, 24, 31)
+# codes whose thresholds give each bit's step against 16; 15 holds the four lower bits, which
+# leaves the offset and the top bit's step
+CODES = (15, 16, 17, 18, 20, 24)
 
 
 # TRANSISTOR BENCHES
@@ -62,7 +63,7 @@ destroy all""")
     sources = "\n".join(f"vthr{bit} thr{bit} 0 {{vdd * b{bit}}}" for bit in range(5))
     return ("yield: arming thresholds\n" + transistor_header() + f"""
 .param b4=1 b3=0 b2=0 b1=0 b0=0
-vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.25})
+vpa pa 0 pwl(0 {baseline} 20n {baseline} 220n {baseline + 0.05} 1.22u {baseline - 0.45})
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 {sources}
@@ -155,8 +156,9 @@ def main():
     for code in CODES:
         thresholds[code] = arm_threshold(runs[f"arm_{code}"], baseline, gain)
     steps = [thresholds[17] - thresholds[16], thresholds[18] - thresholds[16], thresholds[20] - thresholds[16],
-             thresholds[24] - thresholds[16], thresholds[31] - thresholds[15]]
-    offset = thresholds[16] - steps[4]
+             thresholds[24] - thresholds[16]]
+    offset = thresholds[15] - sum(steps)
+    steps.append(thresholds[16] - offset)
     parameters = {key: preamp[key] for key in ("gain", "baseline", "tau_rise1", "tau_rise2", "tau_reset")}
     parameters["arm_offset_fc"] = offset
     parameters.update({f"arm_step{bit}": step for bit, step in enumerate(steps)})
