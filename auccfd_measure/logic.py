@@ -32,24 +32,24 @@ def count(text, name):
     return int(values[0])
 
 
+def listed_figure(text, name, total, tag, who, noun):
+    """A count that the log prints as a figure and lists line by line under tag."""
+    value = figure(text, name)
+    count(text, total)
+    listed = len(re.findall(rf"^{tag} ", text, re.MULTILINE))
+    if listed != value:
+        raise LogicError(f"{who} counts {value} {noun} but lists {listed}")
+    return value
+
+
 def bench_failures(text):
     """Failures of the self-checking testbench, checked against its FAIL lines."""
-    failures = figure(text, "failures")
-    count(text, "checks")
-    listed = len(re.findall(r"^FAIL ", text, re.MULTILINE))
-    if listed != failures:
-        raise LogicError(f"the testbench counts {failures} failures but lists {listed}")
-    return failures
+    return listed_figure(text, "failures", "checks", "FAIL", "the testbench", "failures")
 
 
 def reset_unknowns(text):
     """Unknown output bits of the reset test, checked against its UNKNOWN lines."""
-    unknowns = figure(text, "reset_unknowns")
-    count(text, "samples")
-    listed = len(re.findall(r"^UNKNOWN ", text, re.MULTILINE))
-    if listed != unknowns:
-        raise LogicError(f"the reset test counts {unknowns} unknown bits but lists {listed}")
-    return unknowns
+    return listed_figure(text, "reset_unknowns", "samples", "UNKNOWN", "the reset test", "unknown bits")
 
 
 # TOOLS

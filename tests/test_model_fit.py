@@ -47,19 +47,14 @@ def test_amplifier_fit_takes_gain_from_the_small_pulse_and_limit_from_the_large(
     assert fit["amp_tau1"] == pytest.approx(0.6e-9, rel=0.1)
 
 
-def test_a_deck_that_stops_early_fails(tmp_path, monkeypatch):
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\nprintf 'time v(hit)\\n0 0\\n1e-8 0\\n' > short.txt\n")
-    script.chmod(0o755)
+@pytest.mark.parametrize("script, reason", [
+    ("printf 'time v(hit)\\n0 0\\n1e-8 0\\n' > case.txt\n", "stopped"),
+    ("echo 'Error: unknown subckt: xpix'\nexit 1\n", "ngspice failed"),
+])
+def test_a_deck_that_stops_early_or_errs_fails(tmp_path, monkeypatch, script, reason):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    with pytest.raises(MeasureError, match="stopped"):
-        model.ngspice(tmp_path, "short", "title\n.control\ntran 10p 40n\n.endc\n")
-
-
-def test_an_ngspice_error_fails(tmp_path, monkeypatch):
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: unknown subckt: xpix'\nexit 1\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    with pytest.raises(MeasureError, match="ngspice failed"):
-        model.ngspice(tmp_path, "broken", "title\n.control\ntran 10p 40n\n.endc\n")
+    with pytest.raises(MeasureError, match=reason):
+        model.ngspice(tmp_path, "case", "title\n.control\ntran 10p 40n\n.endc\n")

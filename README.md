@@ -20,26 +20,32 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from the CI run of commit abb9bd0 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`); a run of commit 0e8042a with the same circuits and benches gave the same table. "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk and the arming lead over five mismatch samples at each.
+The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from the CI run of commit 5671827 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`). "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk, the arming lead and the arming spreads over the mismatch samples at each (five for walk, twelve for the spreads). The datasheet (`doc/datasheet.md`) has every corner, the delay-code table, the power split and the curves.
 
 | row | figure | view | worst | where | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | function.ok | extracted core | 1: a 2 fC charge 1.5 us after 20 fC at 700 nA hits within -197 to 107 ps of a lone one (RUNREF) | every corner | at least 1 | met |
+| function_tt, function | function.ok | extracted core | 1: a 2 fC charge 1.5 us after 20 fC at 700 nA hits within -197 to 107 ps of a lone one | every corner | at least 1 | met |
 | trim | function.trim_ok | extracted core | 1 | every corner | at least 1 | met |
-| walk | walk.walk_ps | extracted core | 759 ps (52 ps at best) | ss_hot sample 5 | at most 800 ps | met |
-| jitter | jitter.jitter_ps | extracted core | 160 ps (123 at tt, 105 at ss_cold, 157 at ss_hot) | ff_hot | at most 150 ps | pending |
+| walk | walk.walk_ps | extracted core | 708 ps (56 ps at best) | ss_hot sample 4 | at most 800 ps | met |
+| jitter | jitter.jitter_ps | extracted core | 155 ps (122 at tt, 106 at ss_cold, 155 at ss_hot) | ff_hot | at most 150 ps | pending |
 | enc | enc.enc_e | schematic | 322 e- (289 at tt) | ff_hot | at most 250 e- | pending |
 | leak_walk | leakwalk.leak_walk_ps | extracted core | 4.7 ps | ff_hot | at most 200 ps | met |
+| arm_sigma | yield.trimmed_fc, sigma of twelve samples | model, transistor offsets | 0.069 fC | ss_hot | at most 0.15 fC | met |
+| arm_sigma_untrimmed (stretch) | yield.untrimmed_fc, sigma of twelve samples | schematic | 0.64 fC | ff_hot | 0.15 fC, printed | missed |
 | preamp_pm | pm.pm_deg | schematic | 96.9 deg | ss_hot | at least 55 deg | met |
-| offset_loop_pm | loops.offset_pm_deg | schematic | 85.2 deg | ss_cold | at least 60 deg | met |
+| offset_loop_pm | loops.offset_pm_deg | schematic | 85.3 deg | ss_cold | at least 60 deg | met |
 | servo_pm | loops.servo_pm_deg | schematic | 84.1 deg (0 to 700 nA) | ss_cold | at least 60 deg | met |
 | power | power.power_uw | extracted core | 563 uW | tt | at most 650 uW | met |
-| zcd_noise_margin (our own row) | margin.margin_sigma | extracted core | 4.29 sigma | ss_cold | at least 4 | met |
-| arm_lead (our own row) | walk.arm_lead_2fc_ns | extracted core | 0.68 ns | ff_hot sample 1 | at least 0.5 ns | met |
-| powerup (our own row) | powerup.ok | extracted core | 1 | every corner | at least 1 | met |
+| model_match | model.dt_ps | model against extracted core | 21 ps (9 to 21) | ff_hot | at most 100 ps | met |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | Verilator, Icarus | 0, 0 | | 0 | met |
+| flow_slow_slack, flow_fast_slack | flow.slow_slack_ns, flow.fast_slack_ns | OpenROAD, routed, 5% derate | 0.41 ns, 0.17 ns (hold) | | at least 0 | met |
+| flow_violations, flow_derate | flow.violations, flow.derate_pct | OpenROAD | 0, 5% | | 0, at least 5% | met |
+| zcd_noise_margin (our own row) | margin.margin_sigma | extracted core | 4.25 sigma | ss_cold | at least 4 | met |
+| arm_lead (our own row) | walk.arm_lead_2fc_ns | extracted core | 1.18 ns | ss_hot sample 2 | at least 0.5 ns | met |
+| powerup (our own row) | powerup.ok | extracted core | 1, settled within 289 us | every corner | at least 1 | met |
 | zcd_threshold (our own row) | zcd_block.threshold_mv | extracted | 36.7 to 44.5 mV | ss_cold, ff_hot | 30 to 55 mV | met |
 | zcd_offset (our own row) | zcd_block.return_mv, sigma of five samples | extracted | 1.96 mV | ss_hot | at most 10 mV | met |
-| arm_sigma, model_match, logic and flow rows | | | not built | | | pending |
+| arm_lsb (our own row) | yield.lsb_fc | schematic, as the model takes it | 0.116 to 0.215 fC | ss_cold, ff_hot | 0.1 to 0.25 fC | met |
 
 `signoff/auccfd_core.toml` holds the drawn core alone: zero DRC errors and an LVS match for all three cells, one row on each block on its own extracted netlist (the filter's 2 fC crossing, the post-amplifier's gain, the discriminator's delay), and a planted layout fault. It ends SIGNOFF PASS in the same run. The discriminator's extracted delay is 1584 to 1653 ps against 1193 to 1375 ps on the schematic (limit 1700 ps), so its margin is small at ss_hot.
 
@@ -47,7 +53,7 @@ The filter, the post-amplifier and the zero-crossing discriminator are drawn in 
 
 The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. The planted circuit fault (the discriminator's threshold resistor drawn at the wrong length, `tests/faults/`) is caught by the `zcd_threshold` row, and the planted layout fault (a post-amplifier tail drawn with the wrong finger width) by the core's gain row.
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
 
 The block benches also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. Two rows missed there and are listed as pending: the filter's 2 fC crossing at 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain of 17.8 at ss and 70 C with low-resistance passives.
 
@@ -64,7 +70,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit abb9bd0, with no HOME set) took 24 minutes 14 seconds of wall time on 8 cores and 176 CPU minutes, within the 30 minutes it aims at but with little to spare; the extracted core and the power-up bench (two 400 us transients a corner) made it longer than the first cut's 11 minutes. On 2 cores it would need about 90 minutes.
+The whole CI (`.ci/run` on a clean clone of commit 5671827, with no HOME set) took 26 minutes 28 seconds of wall time on 8 cores and 187 CPU minutes, within the 30 minutes it aims at. The walk bench's twenty mismatch runs take a third of it; the model, yield, logic and flow benches and the four faults add about 6 minutes. On 2 cores it would need about 95 minutes.
 
 ## Layout of the repository
 

@@ -46,11 +46,37 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the CI run of commit 5671827 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
+
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| walk, 2 to 20 fC (ps), five samples | extracted | at most 800 | 56 to 433 | 84 to 461 | 166 to 708 | 75 to 397 |
+| jitter at 2.4 fC (ps) | extracted | at most 150 | 122 | 106 | 155 | 155 |
+| leakage walk at 2.4 fC, 0 to 700 nA (ps) | extracted | at most 200 | 1.1 | 0.3 | 1.8 | 4.7 |
+| ENC (e-) | schematic | at most 250 | 289 | 256 | 316 | 322 |
+| 2 fC after 20 fC against a lone 2 fC (ps) | extracted, function bench | within 800 | 8 | 84 | 107 | -197 |
+| trim code at 1 fC, function bench | extracted | | 16 | 18 | 16 | 15 |
+| arming spread after trim, sigma of twelve (fC) | model with transistor offsets | at most 0.15 | 0.037 | 0.056 | 0.069 | 0.060 |
+| arming spread at code 16, sigma of twelve (fC) | schematic | printed | 0.57 | 0.51 | 0.62 | 0.64 |
+| arming DAC step (fC) | schematic | 0.1 to 0.25 (own row) | 0.157 | 0.116 | 0.181 | 0.215 |
+| arming lead at 2 fC (ns), five samples | extracted | at least 0.5 (own row) | 1.89 to 2.17 | 1.42 to 1.57 | 1.18 to 1.92 | 2.06 to 2.44 |
+| noise margin at the discriminator (sigma) | extracted | at least 4 (own row) | 4.44 | 4.25 | 4.35 | 4.33 |
+| discriminator threshold (mV) | extracted | 30 to 55 (own row) | 40.0 | 36.7 | 42.0 | 44.5 |
+| discriminator return offset, sigma of five (mV) | extracted | at most 10 (own row) | 1.56 | 1.69 | 1.96 | 1.53 |
+| power-up settling, 0 and 700 nA (us) | extracted | one hit after settling (own row) | 136 | 263 | 289 | 131 |
+| preamplifier phase margin (deg) | schematic | at least 55 | 98.6 | 101.5 | 96.9 | 99.1 |
+| offset loop phase margin (deg) | schematic | at least 60 | 85.6 | 85.3 | 89.7 | 85.5 |
+| servo phase margin, 0 to 700 nA (deg) | schematic | at least 60 | 85.4 | 84.1 | 86.5 | 85.7 |
+| model against transistors at 2.4 fC (ps) | model | at most 100 | 15 | 19 | 9 | 21 |
+| power (uW) | extracted | at most 650 | 563 | | | |
+
+The trim logic's own rows run once: the Verilator testbench reports 0 failures in 2745 checks and the Icarus reset test 0 unknown output bits. Through the OpenROAD flow (K = 8, routed, 5% derate) the worst slack is 0.41 ns at the slow corner and 0.17 ns at the fast one, both hold, with no routing or DRC violation. The drawn core passes DRC and LVS in `signoff/auccfd_core.toml` (SIGNOFF PASS in the same CI run).
+
+The function bench at tt trims to code 16 and times 2.4 fC at 7.68 ns and a lone 2 fC charge at 7.28 ns from the start of the sensor current. The 2.4 fC charge is the first after the trim search, and the last trim strobes fall inside the settling window that the first check opens, so it comes 0.4 ns later than it would alone (doc/notes/cfd-recovery-after-large-charge.md).
 
 ## Delay code
 
-The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, commit DELAY_COMMIT). The pulse at `pa` is the bench's stand-in for the preamplifier. Code 2 is the datasheet code, used by every other bench.
+The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, on the cells, layout and bench of this release, unchanged since commit 0a942fa). The pulse at `pa` is the bench's stand-in for the preamplifier. Code 2 is the datasheet code, used by every other bench.
 
 | dly[1:0] | dp - dn crossing at 2.4 fC | zp - zn crossing at 2 fC | dp - dn slope at 2.4 fC |
 |---|---|---|---|
@@ -61,7 +87,7 @@ The filter's crossing at each code, from the block bench `cfd_block` on the extr
 
 ## Power
 
-Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml power_split --corner tt`, commit DELAY_COMMIT). Each bench bias current is counted with the block whose diode takes it (`ib_disc` with the bias block). The total equals the `power` row.
+Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml power_split --corner tt`, the bench as committed in f36fb2f, on the cells of this release). Each bench bias current is counted with the block whose diode takes it (`ib_disc` with the bias block). The total equals the `power` row.
 
 | block | power |
 |---|---|
@@ -110,4 +136,8 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 
 ## Not met or not built
 
-NOT_MET
+- **Jitter** misses 150 ps at the hot corners with the extracted core (155 ps at ss_hot and ff_hot, 122 ps at tt). The extracted post-amplifier is slower than its schematic and the ladder's wiring delays the crossing, so the filter's slope there is lower. Three schematic and three layout attempts are recorded in the pending list.
+- **ENC** is 256 to 322 e- against 250 e-. The PMOS reset alone gives 1.36 kT/Cf with the kit's noise coefficient, and three attempts are recorded in doc/notes/csa-reset-noise.md.
+- **Stretch rows** (printed, not judged): walk 708 ps against 300 ps, jitter against 80 ps, and the arming spread before trim (about 0.6 fC rms at code 16) against 0.15 fC.
+- **Crossed corners** (outside CI, doc/crossed-corners.md): the filter's 2 fC crossing is 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 17.8 at ss and 70 C with low-resistance passives (plan 20). Neither is mended.
+- **Not built:** the 16-pixel column with its end-of-column TDC.
