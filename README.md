@@ -70,7 +70,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit 5671827, with no HOME set) took 26 minutes 28 seconds of wall time on 8 cores and 187 CPU minutes, within the 30 minutes it aims at. The walk bench's twenty mismatch runs take a third of it; the model, yield, logic and flow benches and the four faults add about 6 minutes. On 2 cores it would need about 95 minutes.
+The whole CI (`.ci/run` on a clean clone of commit 5671827, with no HOME set) took 26 minutes 28 seconds of wall time on 8 cores and 187 CPU minutes, within the 30 minutes it aims at, with pytest 160 passed, SIGNOFF OPEN for `auccfd` and SIGNOFF PASS for `auccfd_core`. The commits after it change documents and recorded results, merge two same-shaped checks of the logic bench's log into one helper (its output unchanged; `make logic` and pytest were run on it) and two tests into one. The walk bench's twenty mismatch runs take a third of it; the model, yield, logic and flow benches and the four faults add about 6 minutes. On 2 cores it would need about 95 minutes.
 
 ## Layout of the repository
 
