@@ -101,7 +101,7 @@ Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml pow
 
 ## Curves
 
-The hit time against charge, from the Verilog-A model fitted at tt (`make walkcurve`), with the transistor points of the five mismatch samples at tt from the walk bench of the CI run.
+The hit time against charge, from the Verilog-A model fitted at tt (`make walkcurve`, recorded at commit bca8678 with the model of the CI run), with the transistor points of the five mismatch samples at tt from the walk bench of the CI run of 5671827. The model has no mismatch, so it sits among the samples; from 1 to 100 fC its hit moves by 0.62 ns, most of it below 2 fC.
 
 ![Hit time against charge](hit-time.png)
 
@@ -113,7 +113,7 @@ Time over threshold: the model's hit width against charge, with the function ben
 
 ![Time over threshold](time-over-threshold.png)
 
-The arming threshold before trim (code 16) and after the model's K = 8 trim, over 300 mismatch samples at tt (`make yield300`).
+The arming threshold before trim (code 16) and after the model's K = 8 trim, over 300 mismatch samples at tt (`make yield300`, recorded at commit abee3b7 with the bench of the CI run): 0.61 fC rms before trim and 0.051 fC rms after, every sample between 0.75 and 1.07 fC.
 
 ![Threshold spread](threshold-spread.png)
 
