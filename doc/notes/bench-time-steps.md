@@ -1,0 +1,10 @@
+# Bench time steps and the CI time
+
+With the model, yield, logic and flow benches added, the whole CI took 31 to 40 minutes on 8 cores. We widened the largest time steps where the figure does not depend on them, each checked against the earlier step:
+
+- The trim search's trials decide on the peak of `arm`, a pulse some nanoseconds wide. At 100 ps steps in place of 20 ps they gave the same verdicts and trim codes for all five samples at tt, in a third of the time.
+- The walk bench's charges end at 24 ns in place of 30 ns. The hit comes at most about 9.5 ns after the charge at 10 ns, and the five samples at tt gave the same walk figures.
+- The power-up bench first went to 100 ns steps between events. That passed at tt, but at ss_cold the transient stopped with "timestep too small" at 52.5 us (trouble at `vdd`). At 50 ns it passes at ss_cold and gives the same settling figures at tt as with 20 ns.
+- The yield bench's model trim steps at 2 ns with 2 ns noise samples.
+
+The planted DAC fault was first judged on the trimmed spread, which made the fault run repeat all 48 yield samples at low parallelism (10 minutes). It is now judged on the DAC step row, one run a corner.
