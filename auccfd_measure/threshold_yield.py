@@ -72,8 +72,6 @@ carm arm 0 23f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let baseline_now = v(pa)
 """ + "\n".join(runs) + """
 .endc
 .end
