@@ -53,8 +53,14 @@ def crossing_timing(table, start):
     peak_time = tw[int(np.argmax(vw))]
     crossing = first_crossing(t, amplified, float(np.mean(baseline)), "fall", after=peak_time)
     _, fw = window(t, filtered, start, crossing)
+
+    # the filter's own crossing, where the chain after it starts
+    tf, vf = window(t, filtered, start, start + 15e-9)
+    filter_peak = tf[int(np.argmax(vf))]
+    filter_crossing = first_crossing(t, filtered, float(np.mean(filtered_base)), "fall", after=filter_peak)
     return {
         "crossing": crossing - start,
+        "filter_crossing": filter_crossing - start,
         "underdrive": float(np.max(fw) - np.mean(filtered_base)),
         "slope_filter": slope_at(t, filtered, crossing, 50e-12),
         "slope": slope_at(t, amplified, crossing, 50e-12),
@@ -132,6 +138,8 @@ def walk(folder):
     out["crossing_20fc_ns"] = results[20]["crossing"] * 1e9
     out["underdrive_2fc_mv"] = results[2]["underdrive"] * 1e3
     out["arm_lead_2fc_ns"] = results[2]["lead"] * 1e9
+    for q in (2, 20):
+        out[f"chain_delay_{q}fc_ns"] = (results[q]["hit"] - results[q]["filter_crossing"]) * 1e9
     return out
 
 

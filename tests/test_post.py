@@ -13,15 +13,16 @@ def edge(t, when, vdd=VDD, rise=100e-12):
     return vdd * np.clip((t - when) / rise + 0.5, 0, 1)
 
 
-def pixel_record(path, hit_at, cross_at, arm_at, underdrive):
-    """A charge's waveforms: hit and arm edges, and a bipolar CFD signal crossing at cross_at."""
+def pixel_record(path, hit_at, cross_at, arm_at, underdrive, lag=0.0):
+    """A charge's waveforms: hit and arm edges, and a bipolar CFD signal crossing at cross_at
+    after the post-amplifier, lag after the filter's own crossing."""
     t = np.arange(0, 30e-9, 5e-12)
     # filter output: a positive lobe up to the crossing, then a negative one held at its peak
     lobe = cross_at - START
     shape = np.where(t > START, np.sin(np.pi * (t - START) / lobe), 0.0)
     shape = np.where(t > cross_at + lobe / 2, -1.0, shape)
     filtered = underdrive * shape
-    amplified = 30 * filtered
+    amplified = 30 * np.interp(t - lag, t, filtered)
     columns = {
         "time": t,
         "v(hit)": edge(t, hit_at),
@@ -78,6 +79,18 @@ def test_walk_reports_crossing_underdrive_and_lead(folder):
     assert values["crossing_2fc_ns"] == pytest.approx(3.5, abs=0.01)
     assert values["underdrive_2fc_mv"] == pytest.approx(4.0, abs=0.05)
     assert values["arm_lead_2fc_ns"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("lags", [(1.2, 0.4), (0.4, 1.2)])
+def test_walk_reports_chain_delay_from_the_filter_crossing(folder, lags):
+    for charge in post.WALK_CHARGES:
+        lag = lags[0] if charge == 2 else lags[1]
+        pixel_record(folder / f"walk_q{charge}.txt", START + 3.5e-9 + lag * 1e-9 + 0.3e-9,
+                     START + 3.5e-9, START + 1.0e-9, 4e-3 * charge / 2, lag * 1e-9)
+    values = post.walk(folder)
+    assert values["chain_delay_2fc_ns"] == pytest.approx(lags[0] + 0.3, abs=0.01)
+    assert values["chain_delay_20fc_ns"] == pytest.approx(lags[1] + 0.3, abs=0.01)
+    assert values["crossing_2fc_ns"] == pytest.approx(3.5 + lags[0], abs=0.01)
 
 
 def test_walk_with_a_charge_missing_fails(folder):
