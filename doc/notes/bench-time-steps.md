@@ -8,3 +8,5 @@ With the model, yield, logic and flow benches added, the whole CI took 31 to 40 
 - The yield bench's model trim steps at 2 ns with 2 ns noise samples.
 
 The planted DAC fault was first judged on the trimmed spread, which made the fault run repeat all 48 yield samples at low parallelism (10 minutes). It is now judged on the DAC step row, one run a corner.
+
+With the settling-window bench added, the walk bench's charges went from 10 ps to 40 ps steps. At tt without mismatch (`signoff sim signoff/auccfd.toml walk --corner tt --samples 0`) every hit moved by at most 2 ps (walk 130.22 ps at 10 ps steps, 130.23 at 20 ps, 129.94 at 40 ps), and the run took 79 s of CPU in place of 166 s. Trials of the trim search at 200 ps steps in place of 100 ps gave the same code and saved nothing, so they stay at 100 ps.
