@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300 results datasheet-plots
+.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300 results datasheet-plots noise-table
 
 all: rtl model
 
@@ -54,6 +54,11 @@ model: $(MODEL_LIBRARY)
 walkcurve:
 	signoff sim signoff/auccfd.toml model --corner tt --out build/signoff/walkcurve
 	$(PYTHON) -m auccfd_measure.walkcurve build/signoff/walkcurve/spec/model/tt doc/results/model_walk_tt.csv
+
+# preamplifier noise at pa by device, from an enc run at CORNER
+noise-table:
+	signoff sim signoff/auccfd.toml enc --corner $(CORNER) --out build/noise/$(CORNER)
+	$(PYTHON) -m auccfd_measure.noise_table build/noise/$(CORNER) $(CORNER)
 
 # the transistor figures that the datasheet plots take from a sign-off run (RUN=its folder)
 RUN ?= build/signoff/auccfd
