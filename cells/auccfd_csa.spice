@@ -6,47 +6,58 @@ xfeedback in pa vgf auccfd_csa_feedback
 * Kept apart from the core so the loop bench can break the loop at pa
 .subckt auccfd_csa_feedback in pa vgf
 xcf in pa cap_cmim w=7.25u l=7.25u  ; 80 fF, 12.5 mV/fC
-* Bulk on pa keeps the well capacitance off the input. During large pulses the source-well junction is forward biased by under 0.3 V, which lowers |Vth| and speeds the return.
-xreset pa vgf in pa sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and narrow for about 1.1 Mohm at Vds = 0
+* The reset gate follows pa through this capacitor while the charge arrives, so a large pulse
+* loses no more to the reset before its peak than a small one does.
+xboot vgf pa cap_cmim w=2.5u l=2.5u  ; 10 fF
 .ends auccfd_csa_feedback
 
 .subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb arm
 
 * INPUT BRANCH
 xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 180 uA, wide for gm at the edge of weak inversion
-xcascode out vcp c vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 70 uA, wide so its source node stays low impedance
-xsteal c nst vss vss sg13_lv_nmos w=13.8u l=2u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u  ; 110 uA, long and at high overdrive so its gm and noise stay low
+xcascode out vcp c vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 63 uA, wide so its source node stays low impedance
+xsteal c nst sst vss sg13_lv_nmos w=13.8u l=2u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u  ; 140 uA
+xrsteal sst vss vss rppd w=2u l=22u  ; 2.9 kohm, the steal's noise falls to about 4kT/R
 
 * LOAD
 xloadcas out vcn ns vss sg13_lv_nmos w=20u l=0.4u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; wide for low Vdsat, the pair saturates down to 0.2 V
-xload ns nb_pa vss vss sg13_lv_nmos w=58.8u l=1u ng=14 as=12.432p ad=11.172p ps=73.12u pd=64.12u  ; 7.35 x the bias diode for 70 uA at its low Vds
+xload ns nb_pa vss vss sg13_lv_nmos w=50.4u l=1u ng=12 as=10.656p ad=9.576p ps=62.67u pd=54.96u  ; 6.3 x the bias diode for 63 uA at its low Vds
+
+* OUTPUT LOAD
+* Narrows the series noise's bandwidth. A larger one costs slope at the zero crossing and jitter at ss_hot.
+xcout out vss cap_cmim w=5.44u l=5.44u  ; 45 fF
 
 * BIAS FILTER
 * The bias diode's noise would reach the load seven times over, so its gate line is bypassed.
-xnbbypass nb_pa vss cap_cmim w=25.8u l=25.8u  ; 1 pF, pole near 45 MHz with the bias diode
+xnbbypass nb_pa vss cap_cmim w=44.7u l=44.7u  ; 3 pF, pole near 15 MHz with the bias diode
 
 * REPLICA
 xreplica cr vr vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 1/16 of the input device
 xrepcascode vr vcp cr vdd sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same density as the cascode, so cr tracks c
-xrepsink vr nb_pa vss vss sg13_lv_nmos w=7u l=1u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u  ; 10.5 uA, a little under 1/16, so pa sits a few mV above in and the servo never rails
+* Close to 1/16, so with no leakage the servo rests near its low rail and the reset carries almost no DC current.
+* With pa a few mV above in, the sink and the reset carried 5 to 7 nA, whose shot noise cost about 50 e- at ff_hot.
+xrepsink vr nb_pa vss vss sg13_lv_nmos w=8.3u l=1u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u  ; 13 uA
 
 * CASCODE AND STEAL BIASES
 xcpsink vcp nb_pa vss vss sg13_lv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; 2 uA
 xcpbypass vcp vdd cap_cmim w=26u l=26u  ; holds the cascode gate, which otherwise follows its source
-xcpdiode vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, so vcp leaves about 190 mV across the input device
-xcnsource vcn vcp vdd vdd sg13_lv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 2 uA copy of the vcp diode
+xcpdiode vcp vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; long, so vcp leaves about 190 mV across the input device, large for low flicker
+xcnsource vcn vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; 2 uA copy of the vcp diode
 xcnbypass vcn vss cap_cmim w=18u l=18u  ; holds the load cascode gate
 xcndiode vcn vcn vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, so the load keeps about 95 mV
-xstsource nst vcp vdd vdd sg13_lv_pmos w=0.75u l=0.8u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; 2.5 x the vcp diode, 5 uA
+xstsource nst vcp vdd vdd sg13_lv_pmos w=3.8u l=2.4u as=1.292p ad=1.292p ps=8.28u pd=8.28u  ; 6.6 uA
 xstbypass nst vss cap_cmim w=32u l=32u  ; the steal copies its reference noise some 20 times over
-xstdiode nst nst vss vss sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; same length as the steal device
+xstdiode nst nst srf vss sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; same length as the steal device
+xrstref srf vss vss rppd w=0.5u l=121u  ; 22 x xrsteal
 
-* RESET GATE
-* The reset device copies xgateref at Vds = 0, so its resistance tracks ib_fb and the input level.
+* RESET
+* An NMOS reset, because the PMOS's thermal-noise coefficient of 1.85 made the reset alone cost 197 e- at ff_hot.
+* Its gate sits a diode drop above the replica level, so its resistance tracks ib_fb and the input level.
+* Over a pulse's return the gate stays at that level, so a large pulse returns at a rising current.
+xreset in vgf out vss sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; about 1.6 Mohm at Vds = 0
+xgatesource vgf ob vdd vdd sg13_lv_pmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; copy of the tail reference, 0.1 uA
+xgateref vgf vgf vr vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, so vgf stays 0.18 V under vdd at ff_hot
 xfbdiode ib_fb ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long, weak inversion at 0.1 uA
-xfbmirror vgf ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; copy of ib_fb
-xgateref vgf vgf vr vr sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; twice the reset width for about 1.1 Mohm
-xcgate vgf vr cap_cmim w=8u l=8u  ; holds vgf against the reset's gate coupling
 
 * SERVO INTEGRATOR
 * The integrator is the low-pass on pa, and at 700 nA it crosses over near 100 kHz, far below the reset pole.
@@ -83,7 +94,10 @@ xnorn2 release late vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.9
 xdump vss release tl vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the tail node drops only part way and comes back fast
 
 * LEAKAGE SINK
-xsink in og sd vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small for low capacitance at in
+* Two devices in series leak about half as much as one at ff_hot with og at its rail, and that
+* leakage flows through the reset, whose noise grows with it.
+xsink in og sm vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small for low capacitance at in
+xsinklow sm og sd vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdegen sd vdd vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 110 kohm in triode, flattens the sink gm
 
 .ends auccfd_csa_core
