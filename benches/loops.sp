@@ -11,7 +11,7 @@ ileak 0 in dc {ileak}
 * PREAMPLIFIER, SERVO BROKEN AT ITS SENSE INPUT
 * Middlebrook's double injection between pa and the integrator
 xcore in pa sense vgf vdd 0 ib_pa ib_fb 0 auccfd_csa_core
-xfeedback in pa vgf auccfd_csa_feedback
+xfeedback in pa vgf 0 auccfd_csa_feedback
 vsprobe pa sense dc 0 ac {vsac}
 isprobe 0 sense dc 0 ac {isac}
 .include benches/loads.inc

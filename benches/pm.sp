@@ -13,7 +13,7 @@ ileak 0 in dc {ileak}
 xcore in pa_amp pa vgf vdd 0 ib_pa ib_fb 0 auccfd_csa_core
 vprobe pa_amp pa dc 0 ac {vac}
 iprobe 0 pa dc 0 ac {iac}
-xfeedback in pa vgf auccfd_csa_feedback
+xfeedback in pa vgf 0 auccfd_csa_feedback
 .include benches/loads.inc
 
 .control

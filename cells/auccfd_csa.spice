@@ -1,23 +1,26 @@
 .subckt auccfd_csa in pa vdd vss nb_pa ib_fb arm
 xcore in pa pa vgf vdd vss nb_pa ib_fb arm auccfd_csa_core
-xfeedback in pa vgf auccfd_csa_feedback
+xfeedback in pa vgf vss auccfd_csa_feedback
 .ends auccfd_csa
 
 * Kept apart from the core so the loop bench can break the loop at pa
-.subckt auccfd_csa_feedback in pa vgf
+.subckt auccfd_csa_feedback in pa vgf vss
 xcf in pa cap_cmim w=7.25u l=7.25u  ; 80 fF, 12.5 mV/fC
-* The reset gate follows pa through this capacitor while the charge arrives, so a large pulse
-* loses no more to the reset before its peak than a small one does.
-xboot vgf pa cap_cmim w=2.5u l=2.5u  ; 10 fF
+* The reset gate follows pa through xboot while the charge arrives, so a large pulse loses
+* no more to the reset before its peak than a small one. With 10 fF the gain at 20 fC fell
+* 3.9% below the gain at 2.4 fC at ss_cold.
+xboot vgf pa cap_cmim w=5u l=5u  ; 38 fF
+xreset in vgf pa vss sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 .ends auccfd_csa_feedback
 
 .subckt auccfd_csa_core in out sense vgf vdd vss nb_pa ib_fb arm
 
 * INPUT BRANCH
-xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 180 uA, wide for gm at the edge of weak inversion
+xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 200 uA, wide for gm at the edge of weak inversion
 xcascode out vcp c vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 63 uA, wide so its source node stays low impedance
 xsteal c nst sst vss sg13_lv_nmos w=13.8u l=2u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u  ; 140 uA
-xrsteal sst vss vss rppd w=2u l=22u  ; 2.9 kohm, the steal's noise falls to about 4kT/R
+* A larger drop on xrsteal leaves xstsource too little headroom, and the power-up bench then stopped on a time step.
+xrsteal sst vss vss rppd w=2u l=16u  ; 2.1 kohm, the steal's noise falls towards 4kT/R
 
 * LOAD
 xloadcas out vcn ns vss sg13_lv_nmos w=20u l=0.4u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; wide for low Vdsat, the pair saturates down to 0.2 V
@@ -45,16 +48,15 @@ xcpdiode vcp vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u
 xcnsource vcn vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; 2 uA copy of the vcp diode
 xcnbypass vcn vss cap_cmim w=18u l=18u  ; holds the load cascode gate
 xcndiode vcn vcn vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, so the load keeps about 95 mV
-xstsource nst vcp vdd vdd sg13_lv_pmos w=3.8u l=2.4u as=1.292p ad=1.292p ps=8.28u pd=8.28u  ; 6.6 uA
+xstsource nst vcp vdd vdd sg13_lv_pmos w=3.2u l=2.4u as=1.088p ad=1.088p ps=7.28u pd=7.28u  ; about 6.5 uA
 xstbypass nst vss cap_cmim w=32u l=32u  ; the steal copies its reference noise some 20 times over
 xstdiode nst nst srf vss sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; same length as the steal device
-xrstref srf vss vss rppd w=0.5u l=121u  ; 22 x xrsteal
+xrstref srf vss vss rppd w=0.5u l=88u  ; 22 x xrsteal
 
-* RESET
-* An NMOS reset, because the PMOS's thermal-noise coefficient of 1.85 made the reset alone cost 197 e- at ff_hot.
-* Its gate sits a diode drop above the replica level, so its resistance tracks ib_fb and the input level.
-* Over a pulse's return the gate stays at that level, so a large pulse returns at a rising current.
-xreset in vgf out vss sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; about 1.6 Mohm at Vds = 0
+* RESET GATE
+* The reset is an NMOS, because the PMOS's thermal-noise coefficient of 1.85 made the reset alone cost 197 e-
+* at ff_hot. Its gate sits a diode drop above the replica level, so its resistance tracks ib_fb and the
+* input level. Over a pulse's return the gate stays at that level, so a large pulse returns at a rising current.
 xgatesource vgf ob vdd vdd sg13_lv_pmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; copy of the tail reference, 0.1 uA
 xgateref vgf vgf vr vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, so vgf stays 0.18 V under vdd at ff_hot
 xfbdiode ib_fb ib_fb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long, weak inversion at 0.1 uA

@@ -30,7 +30,7 @@ xinject in vcal strobe vdd 0 auccfd_inject
 xcore in pa_amp sense vgf vdd 0 ib_pa ib_fb 0 auccfd_csa_core
 vprobe pa_amp pa dc 0 ac {vac}
 iprobe 0 pa dc 0 ac {iac}
-xfeedback in pa vgf auccfd_csa_feedback
+xfeedback in pa vgf 0 auccfd_csa_feedback
 xload pa 0 cap_cmim w=9.95u l=9.95u
 vsprobe pa sense dc 0 ac {vsac}
 isprobe 0 sense dc 0 ac {isac}
