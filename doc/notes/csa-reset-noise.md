@@ -23,3 +23,5 @@ With the servo hold in the cell the enc bench gives 296 e- at tt, 263 e- at ss_c
 With the unshaped definition, ENC squared is roughly kT times Cf for the reset, plus a series term that grows with the total input capacitance and with the bandwidth at `pa`. More gm does not lower the series term unless the bandwidth is held, and holding it slows the rise, which the jitter row cannot afford. A smaller Cf lowers both terms, but at ss_cold `pa` already reaches 264 mV at 20 fC (function bench), so 70 fF would leave the load cascode without headroom.
 
 The remaining lever is the bandwidth at `pa`. A loop with a second pole at twice the crossover (about 63 degrees of margin) rises some 1.45 times faster at the same crossover, so the crossover could drop by that factor with the same rise, cutting the series noise power by about 30%. Together with an NMOS reset we estimate about 265 e- at ff_hot from the first cut's 333 e-, so even both changes would leave the row missed there. We have not built it.
+
+The reset has since become an NMOS with its gate on the replica level, and the steps and their noise tables are in csa-noise-budget.md.
