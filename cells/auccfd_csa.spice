@@ -28,7 +28,7 @@ xload ns nb_pa vss vss sg13_lv_nmos w=58.8u l=1u ng=14 as=12.432p ad=11.172p ps=
 
 * OUTPUT LOAD
 * Narrows the series noise's bandwidth. A larger one costs slope at the zero crossing and jitter at ss_hot.
-xcout out vss cap_cmim w=5.44u l=5.44u  ; 45 fF
+xcout out vss cap_cmim w=5.13u l=5.13u  ; 40 fF
 
 * BIAS FILTER
 * The bias diode's noise would reach the load seven times over, so its gate line is bypassed.
