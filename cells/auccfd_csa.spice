@@ -17,21 +17,21 @@ xreset in vgf pa vss sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.
 
 * INPUT BRANCH
 xinput c in vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u  ; 200 uA, wide for gm at the edge of weak inversion
-xcascode out vcp c vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 70 uA, wide so its source node stays low impedance
-xsteal c nst sst vss sg13_lv_nmos w=13.8u l=2u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u  ; 130 uA
+xcascode out vcp c vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 63 uA, wide so its source node stays low impedance
+xsteal c nst sst vss sg13_lv_nmos w=13.8u l=2u ng=3 as=3.312p ad=3.312p ps=19.84u pd=19.84u  ; 140 uA
 * A larger drop on xrsteal leaves xstsource too little headroom, and the power-up bench then stopped on a time step.
 xrsteal sst vss vss rppd w=2u l=16u  ; 2.1 kohm, the steal's noise falls towards 4kT/R
 
 * LOAD
 xloadcas out vcn ns vss sg13_lv_nmos w=20u l=0.4u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; wide for low Vdsat, the pair saturates down to 0.2 V
-xload ns nb_pa vss vss sg13_lv_nmos w=58.8u l=1u ng=14 as=12.432p ad=11.172p ps=73.12u pd=64.12u  ; 7.35 x the bias diode for 70 uA at its low Vds
+xload ns nb_pa vss vss sg13_lv_nmos w=50.4u l=1u ng=12 as=10.656p ad=9.576p ps=62.67u pd=54.96u  ; 6.3 x the bias diode for 63 uA at its low Vds
 
 * OUTPUT LOAD
 * Narrows the series noise's bandwidth. A larger one costs slope at the zero crossing and jitter at ss_hot.
-xcout out vss cap_cmim w=5.13u l=5.13u  ; 40 fF
+xcout out vss cap_cmim w=5.44u l=5.44u  ; 45 fF
 
 * BIAS FILTER
-* The bias diode's noise would reach the load seven times over, so its gate line is bypassed.
+* The bias diode's noise would reach the load six times over, so its gate line is bypassed.
 xnbbypass nb_pa vss cap_cmim w=44.7u l=44.7u  ; 3 pF, pole near 15 MHz with the bias diode
 
 * REPLICA
@@ -48,7 +48,7 @@ xcpdiode vcp vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u
 xcnsource vcn vcp vdd vdd sg13_lv_pmos w=0.9u l=2.4u as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; 2 uA copy of the vcp diode
 xcnbypass vcn vss cap_cmim w=18u l=18u  ; holds the load cascode gate
 xcndiode vcn vcn vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, so the load keeps about 95 mV
-xstsource nst vcp vdd vdd sg13_lv_pmos w=2.9u l=2.4u as=0.986p ad=0.986p ps=6.68u pd=6.68u  ; about 6 uA
+xstsource nst vcp vdd vdd sg13_lv_pmos w=3.2u l=2.4u as=1.088p ad=1.088p ps=7.28u pd=7.28u  ; about 6.5 uA
 xstbypass nst vss cap_cmim w=32u l=32u  ; the steal copies its reference noise some 20 times over
 xstdiode nst nst srf vss sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; same length as the steal device
 xrstref srf vss vss rppd w=0.5u l=88u  ; 22 x xrsteal
