@@ -233,6 +233,69 @@ def function(folder):
     }
 
 
+# SETTLING WINDOW
+
+WINDOW_SEQUENCES = ((1, "20fc", 250), (2, "2p4fc", 250), (3, "20fc", 420), (4, "20fc", 580), (5, "2p4fc", 580))
+PILEUP = 200e-9                       # two fall times of the pulse after the first charge's arm fall
+HIT_WITHIN = 50e-9
+
+
+def one_hit(t, hit, vdd, start, stop):
+    """Time from start to the only hit edge between start and stop."""
+    edges = count_edges(t, hit, vdd / 2, "rise", start, stop)
+    if edges != 1:
+        raise MeasureError(f"{edges} hit edges between {start:.4g} and {stop:.4g} s, expected 1")
+    return first_crossing(t, hit, vdd / 2, "rise", after=start) - start
+
+
+def window_sequences(meta):
+    """First, in-window and later charge times of each sequence; a small sequence starts on the later charge before it."""
+    try:
+        for number, name, offset in WINDOW_SEQUENCES:
+            first = meta[f"first{number}"] if name == "20fc" else meta[f"later{number - 1}"]
+            yield name, offset, first, meta[f"inside{number}"], meta[f"later{number}"]
+    except KeyError as error:
+        raise MeasureError(f"window_meta.txt has no {error}") from error
+
+
+def settle_window(folder):
+    vdd = supply()
+    code = trim_code(folder / "window_trim.txt", vdd)
+    meta = read_meta(folder / "window_meta.txt")
+    for name in ("tq", "fall_small", "fall_large"):
+        if meta.get(name, -1) <= 0:
+            raise MeasureError(f"window_meta.txt: {name} missing or not positive")
+
+    reference = read_wrdata(folder / "window_ref.txt")
+    lone = one_hit(column(reference, "time"), column(reference, "hit"), vdd, meta["tq"], meta["tq"] + HIT_WITHIN)
+
+    table = read_wrdata(folder / "window.txt")
+    t, hit, arm = column(table, "time"), column(table, "hit"), column(table, "arm")
+    amplified = column(table, "xpix.zp") - column(table, "xpix.zn")
+    filtered = column(table, "xpix.dp") - column(table, "xpix.dn")
+    sequences = list(window_sequences(meta))
+    rest = sequences[0][2] - 2e-9
+    amplified_rest = float(np.mean(window(t, amplified, 0, rest)[1]))
+    filtered_rest = float(np.mean(window(t, filtered, 0, rest)[1]))
+
+    out, shifts = {"trim_code": code, "hit_lone_ns": lone * 1e9}, []
+    for name, offset, first, inside, later in sequences:
+        label = f"{name}_{offset}ns"
+        fall = first_crossing(t, arm, vdd / 2, "fall", after=first)
+        if not PILEUP <= inside - fall:
+            raise MeasureError(f"{label}: charge {(inside - fall) * 1e9:.0f} ns after arm fell, inside the pile-up time")
+        one_hit(t, hit, vdd, first, inside)
+        for role, start in (("inside", inside), ("later", later)):
+            shift = one_hit(t, hit, vdd, start, start + HIT_WITHIN) - lone
+            shifts.append(shift)
+            out[f"{role}_{label}_ps"] = shift * 1e12
+        before = (later - 30e-9, later - 2e-9)
+        out[f"residue_{label}_mv"] = (float(np.mean(window(t, amplified, *before)[1])) - amplified_rest) * 1e3
+        out[f"filter_residue_{label}_mv"] = (float(np.mean(window(t, filtered, *before)[1])) - filtered_rest) * 1e3
+    out["shift_ps"] = max(abs(shift) for shift in shifts) * 1e12
+    return out
+
+
 def crossings_or_fail(t, v, level, edge, expected):
     times = crossings(t, v, level, edge)
     if times.size != expected:
@@ -388,7 +451,8 @@ def margin(folder):
 
 # MAIN
 
-BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin, "powerup": powerup}
+BENCHES = {"walk": walk, "function": function, "jitter": jitter, "enc": enc, "leakwalk": leakwalk, "pm": pm, "loops": loops, "margin": margin, "powerup": powerup,
+           "window": settle_window}
 
 
 def main(argv=None):
