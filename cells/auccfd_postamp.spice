@@ -92,18 +92,23 @@ xreph rep_src vss vss rppd w=0.5u l=87.4u b=0
 xcvcm vcm vss cap_cmim w=8u l=8u
 
 * SETTLING WINDOW
-* A 20 fC charge leaves about 1 mV on dp - dn and moves the loop filter by about 1.3 mV, and the
-* slow loop would keep both for microseconds. For some 0.7 us after arm falls, a switch across
-* each filter chain makes the loop fast enough to take both out before a charge 1.5 us later.
+* A 20 fC charge leaves about 1 mV on dp - dn and moves the loop filter by about 1.3 mV. The
+* dp - dn part returns over microseconds, about half of it within 2 us. For some microseconds
+* after arm falls, a switch across each filter chain makes the loop fast enough to follow it,
+* so the window shuts only once dp - dn has mostly returned.
 * The original pixel's second prototype closes switches across its loop filter resistors after
 * each pulse for the same reason. Gates of 0.5 um keep the small devices within the drawn rows' rules. The window opens only after arm falls, so the loop is slow
 * while a pulse is timed, and it is shut at the operating point, where arm is low.
 xarmip armb arm vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xarmin armb arm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* late follows arm up and runs down after it through a long, narrow copy of the reference
-* diode into 100 fF: windows of 0.61 to 0.78 us over the corners
+* late follows arm up and runs down after it into 100 fF, through a sink of some 20 nA
+* The sink has a bias branch of its own. On nb_amp, the step on late at every arm rise kicked the
+* tails' gates by 1 to 3 mV while the hit was being timed, and the hit moved by up to 0.1 ns with
+* the level late started from.
 xcharge late armb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrain late nb_amp vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlatesrc nb_late pbias vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 47 nA
+xlatediode nb_late nb_late vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdrain late nb_late vss vss sg13_lv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclate late vss cap_cmim w=8u l=8u
 * settle_b = not (late and not arm), low in the window
 xnandp1 settle_b late vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -23,7 +23,8 @@ lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
 # the settling window's NMOS, every pin in the channel above, where its PMOS meet them
 set window {
     xarmin 0.5 0.5 armb arm vss
-    xdrain 0.3 8 late nb_amp vss
+    xlatediode 0.3 1 nb_late nb_late vss
+    xdrain 0.3 12 late nb_late vss
     xnandn1 0.5 0.5 settle_b late nandm
     xnandn2 0.5 0.5 nandm armb vss
 }
@@ -39,7 +40,7 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # PMOS SOURCES
 # Right under the pairs, so casc_p and casc_n stay in the channel between them.
-set y [lay::channel above_sinks [expr {$top + 0.5}] 10]
+set y [lay::channel above_sinks [expr {$top + 0.5}] 11]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
@@ -53,9 +54,10 @@ set entries {
     xcharge 1 0.5 late armb vdd
     xnandp1 1 0.5 settle_b late vdd
     xnandp2 1 0.5 settle_b armb vdd
+    xlatesrc 0.3 16 nb_late pbias vdd
 }
 set moves {xpdiode.D above_sinks xarmip.D above_sinks xcharge.D above_sinks xnandp1.D above_sinks
-    xnandp2.D above_sinks}
+    xnandp2.D above_sinks xlatesrc.D above_sinks}
 foreach {inst w l drain gate source} $entries {
     dict set moves $inst.S above_sinks
     dict set moves $inst.G above_sinks
