@@ -22,7 +22,9 @@ for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
 # the settling window's NMOS, every pin in the channel above, where its PMOS meet them
 set window {
-    xarmin 0.5 0.5 armb arm vss
+    xarmin 0.5 0.5 armb arm starve
+    xstarve 4 1 starve nb_late vss
+    xclose 1 0.13 vdd arm settle_b
     xlatediode 0.3 1 nb_late nb_late vss
     xdrain 0.3 12 late nb_late vss
     xnandn1 0.5 0.5 settle_b late nandm
@@ -40,7 +42,7 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # PMOS SOURCES
 # Right under the pairs, so casc_p and casc_n stay in the channel between them.
-set y [lay::channel above_sinks [expr {$top + 0.5}] 11]
+set y [lay::channel above_sinks [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
