@@ -125,7 +125,7 @@ xclose vdd arm settle_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * On, the switches let the loop settle in about 100 ns.
 * Each switch sits in its chain's well, so it adds no junction to vdd at filt_p or filt_n.
 * Off, its gate is 0.4 V above both ends.
-xsetp zp settle_b filt_p filt_p sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsetn zn settle_b filt_n filt_n sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsetp zp settle_b filt_p filt_p sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xsetn zn settle_b filt_n filt_n sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 .ends auccfd_postamp

@@ -139,7 +139,7 @@ foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
 # track beside one of them coupled 1.8 fF more into filt_n than into filt_p, and its 1.2 V
 # edge at the end of the window left 0.4 mV on the filter.
 foreach inst {xsetp xsetn} out {zp zn} side {p n} {
-    set bb [lay::mos $inst pmos 0.15 2 $x $y]
+    set bb [lay::mos $inst pmos 0.2 2 $x $y]
     lay::pin $inst D $out above_pairs
     lay::pin $inst G settle_b above_pairs
     lay::pin $inst S filt_$side above_res
