@@ -61,11 +61,13 @@ let fall_small = $fall_small - 10n
 let fall_large = $fall_large - 200n
 
 * IN-WINDOW TIMES
-* The window spans 0.61 to 0.78 us after arm falls over the corners. Within two fall times of
-* the pulse (100 ns each) of arm falling, a charge rides on the first one's tail, which is
-* pile-up that no loop can take out, so the earliest charge comes 0.25 us after arm falls.
-* The others come at 0.42 us, mid-window, and at 0.58 us, just ahead of the shortest window's
-* end. The next 20 fC comes 0.2 us after the last small charge, on less than a tenth of its tail.
+* The window opens when arm falls and lasts some microseconds. Within two fall times of the
+* pulse (100 ns each) of that arm fall, a charge rides on the first one's tail, which is
+* pile-up that no loop can take out, so the earliest charge comes 0.25 us after arm falls. The
+* others come at 0.42 and 0.58 us, while dp - dn returns fastest and the loop lags it most.
+* Every second charge, 1.5 us after one inside, lands in the window that this one opens. The
+* next 20 fC comes 0.2 us after the last small charge, on less than a tenth of its tail. Five
+* sequences keep the run within about 4 CPU minutes.
 echo "tq 10e-9" > window_meta.txt
 echo "fall_small $&fall_small" >> window_meta.txt
 echo "fall_large $&fall_large" >> window_meta.txt

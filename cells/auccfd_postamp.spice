@@ -93,19 +93,19 @@ xcvcm vcm vss cap_cmim w=8u l=8u
 
 * SETTLING WINDOW
 * A 20 fC charge leaves about 1 mV on dp - dn and moves the loop filter by about 1.3 mV. The
-* dp - dn part returns over microseconds, about half of it within 2 us. For some microseconds
+* dp - dn part returns over microseconds, about half of it within 1 us. For some microseconds
 * after arm falls, a switch across each filter chain makes the loop fast enough to follow it,
 * so the window shuts only once dp - dn has mostly returned.
 * The original pixel's second prototype closes switches across its loop filter resistors after
 * each pulse for the same reason. Gates of 0.5 um keep the small devices within the drawn rows' rules. The window opens only after arm falls, so the loop is slow
 * while a pulse is timed, and it is shut at the operating point, where arm is low.
-* armb falls through some 0.6 uA, over tens of nanoseconds, so neither it nor late, which it
-* pulls up, kicks nb_amp, tail2, vcm or arm itself while a hit is being timed. A fast step
-* there moved the hit by up to 0.1 ns with the moment arm rose.
+* armb falls through a starved pull-down in 3 to 5 ns, so neither it nor late, which it pulls up,
+* kicks nb_amp, tail2, vcm or arm itself while a hit is being timed. Fast steps there moved
+* the hit by up to 0.1 ns with the moment arm rose, which comes later after large charges.
 xarmip armb arm vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xarmin armb arm starve vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xstarve starve nb_late vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 13x the late diode
-* late follows arm up and runs down after it into 100 fF, through a sink of some 20 nA
+* late follows arm up and runs down after it into 100 fF: windows of 2.2 to 4.6 us over the corners
 * The sink has a bias branch of its own. On nb_amp, the step on late at every arm rise kicked the
 * tails' gates by 1 to 3 mV while the hit was being timed, and the hit moved by up to 0.1 ns with
 * the level late started from.
@@ -119,10 +119,10 @@ xnandp1 settle_b late vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps
 xnandp2 settle_b armb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnandn1 settle_b late nandm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnandn2 nandm armb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* arm itself shuts the window at once through xclose, which lifts settle_b to some 0.7 V until
-* armb has fallen.
+* arm itself starts shutting the window through xclose, before armb has fallen
 xclose vdd arm settle_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* On, the switches let the loop settle in about 100 ns.
+* On, the switches let the loop settle in about 100 ns. At 0.15 um wide the loop lagged the first
+* pulse's tail at ss_hot; at 0.3 um it took more of the leading edge before arm rose.
 * Each switch sits in its chain's well, so it adds no junction to vdd at filt_p or filt_n.
 * Off, its gate is 0.4 V above both ends.
 xsetp zp settle_b filt_p filt_p sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
