@@ -72,7 +72,7 @@ Every figure comes from the CI run of commit 5671827 (`.ci/run` on a clean clone
 
 The trim logic's own rows run once: the Verilator testbench reports 0 failures in 2745 checks and the Icarus reset test 0 unknown output bits. Through the OpenROAD flow (K = 8, routed, 5% derate) the worst slack is 0.41 ns at the slow corner and 0.17 ns at the fast one, both hold, with no routing or DRC violation. The drawn core passes DRC and LVS in `signoff/auccfd_core.toml` (SIGNOFF PASS in the same CI run).
 
-The function bench at tt trims to code 16 and times 2.4 fC at 7.68 ns and a lone 2 fC charge at 7.28 ns from the start of the sensor current. The 2.4 fC charge is the first after the trim search, and the last trim strobes fall inside the settling window that the first check opens, so it comes 0.4 ns later than it would alone (doc/notes/cfd-recovery-after-large-charge.md).
+The function bench at tt trims to code 16 and times 2.4 fC at 7.26 ns and a lone 2 fC charge at 7.27 ns from the start of the sensor current (`signoff sim signoff/auccfd.toml function --corner tt`, outside the CI run above). The 2.4 fC charge is the first after the trim search and lands in the settling window that the trim checks open. With the first, shorter window it came 0.4 ns later than it would alone (doc/notes/postamp-window-charges.md).
 
 ## Delay code
 

@@ -39,3 +39,5 @@ Function bench with the extracted core, one corner a run (`signoff sim signoff/a
 ## What remains
 
 A charge that arrives inside a window is partly taken out by the fast loop, and what the loop held when the window shut stays until the slow loop returns. In the function bench the first charge after the trim search (2.4 fC at 4.5 us) comes 0.40 ns later than the lone 2 fC charge at tt; without the window it came 0.07 ns earlier than the 2 fC charge that then followed it: the strobes of the last two trim checks inject inside the window that the first check opens. The next hit's window clears it. No row judges this; it bounds how soon after a hit a second charge is timed at full accuracy (about 1 us at tt).
+
+The window now lasts 2.2 to 4.6 us and its logic no longer kicks the tails while a hit is timed (doc/notes/postamp-window-charges.md).
