@@ -75,12 +75,12 @@ Rows and benches that must not move, on the same tree:
 | jitter.jitter_ps | 122.5 | 105.6 | 155.1 | 156.5 |
 | leakwalk.leak_walk_ps | 1.1 | 0.4 | 1.8 | 4.8 |
 
-On the first window's cells the jitter bench gave 122.3, 105.7, 155.1 and 155.4 ps. At ff_hot the crossing slope fell from 62.0 to 61.6 mV/ns with the same noise, which costs 1.0 ps. The walk bench gave 130.2, 197.6, 262.8 and 69.9 ps on those cells (no mismatch samples), so the walk grew by 6 ps at ss_cold and ss_hot; the arming lead at 2 fC moved by less than 0.01 ns. Power at tt is 563.3 uW. The drawn core passes `signoff run signoff/auccfd_core.toml` (SIGNOFF PASS, DRC and LVS clean, `postamp_gain` 24.1 to 26.0 over the corners, the planted tail-finger fault caught at 33.7).
+On the first window's cells the jitter bench gave 122.3, 105.7, 155.1 and 155.4 ps. At ff_hot the crossing slope fell from 62.0 to 61.6 mV/ns with the same noise, which costs 1.0 ps. The walk bench gave 130.2, 197.6, 262.8 and 69.9 ps on those cells (no mismatch samples), so the walk grew by 6 ps at ss_cold and ss_hot; the arming lead at 2 fC moved by less than 0.01 ns. Power at tt is 563.3 uW. The power-up bench gives ok at every corner (settled after 136, 263, 289 and 131 us). The drawn core passes `signoff run signoff/auccfd_core.toml` (SIGNOFF PASS, DRC and LVS clean, `postamp_gain` 24.1 to 26.0 over the corners, the planted tail-finger fault caught at 33.7).
 
 ## What remains
 
-- The hit moves with the moment `arm` rises. Delayed by 1.5 ns at the preamplifier alone (its servo hold) the lone hit moved by 54 ps at ff_hot, and at the discriminator alone by 31 ps. After a few large charges the arm comparator fires 1 to 2 ns later than from the operating point, with the same pulse at `pa` to 0.1 mV. This is most of what is left in the bench at ff_hot and ss_hot.
+- The hit moves with the moment `arm` rises. Delayed by 1.5 ns at the preamplifier alone (its servo hold) the lone hit moved by 54 ps at ff_hot, and at the discriminator alone by 31 ps. After a few large charges the arm comparator fires 1 to 2 ns later than from the operating point, with the same pulse at `pa` to 0.1 mV. This is most of what is left in the bench at ff_hot and ss_hot. The slowing carries over from one of the bench's sequences to the next, so they are not independent in this: the third to fifth saw `arm` 0.4 to 1.9 ns later than the first two at ff_hot.
 - Inside a window at ss_hot, `zp - zn` sits 3.5 mV below its level at the operating point, where the slow loop leaves an offset that the fast loop takes out. When the window shuts, the slow loop returns to its own level, and a charge 1.5 us after a shut that follows 20 fC came 105 ps early at ss_hot in the pixel deck. The bench does not place a charge there.
 - With the window logic's kick at every arm rise gone, the walk at ss_cold and ss_hot grew by 6 ps and the jitter at ff_hot by 1.0 ps (156.5 ps, over the specification's limit as before).
 - Under the load of these runs the window bench took 5 to 6 CPU minutes a corner, above the 4 minutes that the CI's total allows it. Under less load it took 3 to 3.5 minutes.
-- The mismatch samples of the walk bench were not run on this change, and the power-up bench only at tt (ok, settled after 136 us).
+- The mismatch samples of the walk bench were not run on this change.
