@@ -74,8 +74,9 @@ Rows and benches that must not move, on the same tree:
 | walk.arm_lead_2fc_ns (no mismatch samples) | 2.09 | 1.44 | 1.66 | 1.92 |
 | jitter.jitter_ps | 122.5 | 105.6 | 155.1 | 156.5 |
 | leakwalk.leak_walk_ps | 1.1 | 0.4 | 1.8 | 4.8 |
+| margin.margin_sigma | 4.44 | 4.25 | 4.35 | 4.33 |
 
-On the first window's cells the jitter bench gave 122.3, 105.7, 155.1 and 155.4 ps. At ff_hot the crossing slope fell from 62.0 to 61.6 mV/ns with the same noise, which costs 1.0 ps. The walk bench gave 130.2, 197.6, 262.8 and 69.9 ps on those cells (no mismatch samples), so the walk grew by 6 ps at ss_cold and ss_hot; the arming lead at 2 fC moved by less than 0.01 ns. Power at tt is 563.3 uW. The power-up bench gives ok at every corner (settled after 136, 263, 289 and 131 us). The drawn core passes `signoff run signoff/auccfd_core.toml` (SIGNOFF PASS, DRC and LVS clean, `postamp_gain` 24.1 to 26.0 over the corners, the planted tail-finger fault caught at 33.7).
+On the first window's cells the jitter bench gave 122.3, 105.7, 155.1 and 155.4 ps. At ff_hot the crossing slope fell from 62.0 to 61.6 mV/ns with the same noise, which costs 1.0 ps. The walk bench gave 130.2, 197.6, 262.8 and 69.9 ps on those cells (no mismatch samples), so the walk grew by 6 ps at ss_cold and ss_hot; the arming lead at 2 fC moved by less than 0.01 ns. The noise margin is the same to 0.002 sigma. Power at tt is 563.3 uW. The power-up bench gives ok at every corner (settled after 136, 263, 289 and 131 us). The drawn core passes `signoff run signoff/auccfd_core.toml` (SIGNOFF PASS, DRC and LVS clean, `postamp_gain` 24.1 to 26.0 over the corners, the planted tail-finger fault caught at 33.7).
 
 ## What remains
 
