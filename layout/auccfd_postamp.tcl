@@ -22,8 +22,11 @@ for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
 # the settling window's NMOS, every pin in the channel above, where its PMOS meet them
 set window {
-    xarmin 0.5 0.5 armb arm vss
-    xdrain 0.3 8 late nb_amp vss
+    xarmin 0.5 0.5 armb arm starve
+    xstarve 4 1 starve nb_late vss
+    xclose 1 0.13 vdd arm settle_b
+    xlatediode 0.3 1 nb_late nb_late vss
+    xdrain 0.3 12 late nb_late vss
     xnandn1 0.5 0.5 settle_b late nandm
     xnandn2 0.5 0.5 nandm armb vss
 }
@@ -39,7 +42,7 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # PMOS SOURCES
 # Right under the pairs, so casc_p and casc_n stay in the channel between them.
-set y [lay::channel above_sinks [expr {$top + 0.5}] 10]
+set y [lay::channel above_sinks [expr {$top + 0.5}] 12]
 set y [expr {$y + 0.6}]
 set entries {
     xretp_1 4.32 2 casc_p pbias vdd
@@ -53,9 +56,10 @@ set entries {
     xcharge 1 0.5 late armb vdd
     xnandp1 1 0.5 settle_b late vdd
     xnandp2 1 0.5 settle_b armb vdd
+    xlatesrc 0.3 16 nb_late pbias vdd
 }
 set moves {xpdiode.D above_sinks xarmip.D above_sinks xcharge.D above_sinks xnandp1.D above_sinks
-    xnandp2.D above_sinks}
+    xnandp2.D above_sinks xlatesrc.D above_sinks}
 foreach {inst w l drain gate source} $entries {
     dict set moves $inst.S above_sinks
     dict set moves $inst.G above_sinks
@@ -135,7 +139,7 @@ foreach inst {xfiltp1 xfiltn1} out {zp zn} side {p n} {
 # track beside one of them coupled 1.8 fF more into filt_n than into filt_p, and its 1.2 V
 # edge at the end of the window left 0.4 mV on the filter.
 foreach inst {xsetp xsetn} out {zp zn} side {p n} {
-    set bb [lay::mos $inst pmos 0.15 2 $x $y]
+    set bb [lay::mos $inst pmos 0.2 2 $x $y]
     lay::pin $inst D $out above_pairs
     lay::pin $inst G settle_b above_pairs
     lay::pin $inst S filt_$side above_res
