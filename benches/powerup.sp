@@ -9,6 +9,12 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 10m
 cdecouple vdd 0 100p
+
+* RAMP TIME STEPS
+* Edges every 10 ns through the ramp hold the steps there under 10 ns. With only the 50 ns
+* limit, the 0 nA run at ss_hot stopped on "timestep too small" at 5.8 us, vdd at 0.63 V.
+vtick tick 0 pulse(0 1 0 10n 10n 0 20n 600)
+rtick tick 0 1k
 ipa 0 ib_pa pwl(0 0 {tramp} 10u)
 rpa ib_pa 0 10meg
 iamp 0 ib_amp pwl(0 0 {tramp} 10u)
