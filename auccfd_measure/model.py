@@ -88,8 +88,8 @@ xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
 .nodeset v(xpix.dp)={{0.56 * vdd}} v(xpix.dn)={{0.56 * vdd}} v(xpix.zp)={{vdd - 0.42}} v(xpix.zn)={{vdd - 0.42}}
 vcal vcal 0 0
 vstrobe strobe 0 0
-vdly1 dly1 0 {{vdd}}
-vdly0 dly0 0 0
+vdly1 dly1 0 0
+vdly0 dly0 0 {{vdd}}
 {code_sources(code)}
 chit hit 0 23f
 carm arm 0 23f
@@ -103,8 +103,8 @@ def core_deck(baseline, shape, amplitude, name):
     return (f"model: core alone, {name}\n" + transistor_header() + f"""
 vpa pa 0 pwl({points})
 varm arm 0 pwl(0 0 {TQ - 2e-9} 0 {TQ - 1.8e-9} {{vdd}})
-vdly1 dly1 0 {{vdd}}
-vdly0 dly0 0 0
+vdly1 dly1 0 0
+vdly0 dly0 0 {{vdd}}
 xbias ib_pa ib_amp ib_disc vdd 0 auccfd_bias
 xcfd pa dp dn vcm dly1 dly0 vdd 0 auccfd_cfd
 xpostamp dp dn zp zn vcm vdd 0 ib_amp arm auccfd_postamp

@@ -32,8 +32,8 @@ xarm pa arm thr4 thr3 thr2 thr1 thr0 ib_dac vdd 0 ib_disc auccfd_arm
 cdp dp 0 15f
 cdn dn 0 15f
 cvcm vcm 0 100f
-vdly1 dly1 0 {{vdd}}
-vdly0 dly0 0 0
+vdly1 dly1 0 0
+vdly0 dly0 0 {{vdd}}
 {code_sources(16)}
 carm arm 0 23f
 .control

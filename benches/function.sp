@@ -24,9 +24,9 @@ vcal vcal_src 0 pwl(0 0.1 2900n 0.1 2901n 0.108 3400n 0.108 3401n 0.084)
 rcal vcal_src vcal 1k
 vstart start_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 rstart start_src trim_start 1k
-vdly1 dly1_src 0 {vdd}
+vdly1 dly1_src 0 0
 rdly1 dly1_src dly1 1k
-vdly0 dly0_src 0 0
+vdly0 dly0_src 0 {vdd}
 rdly0 dly0_src dly0 1k
 
 * TRIM LOGIC

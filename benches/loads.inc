@@ -2,8 +2,8 @@
 * filter, post-amplifier, discriminators and arming as in the pixel, with its wire loads
 vcal vcal 0 0
 rstrobe strobe 0 1k
-rdly1 dly1 vdd 1k
-rdly0 dly0 0 1k
+rdly1 dly1 0 1k
+rdly0 dly0 vdd 1k
 rthr4 thr4 vdd 1k
 rthr3 thr3 0 1k
 rthr2 thr2 0 1k

@@ -4,9 +4,9 @@ vcal vcal_src 0 {vcal_level}
 rcal vcal_src vcal 1k
 vstrobe strobe_src 0 pulse(0 {vdd * strobe_on} {tstrobe} 200p 200p 200n 1)
 rstrobe strobe_src strobe 1k
-vdly1 dly1_src 0 {vdd}
+vdly1 dly1_src 0 0
 rdly1 dly1_src dly1 1k
-vdly0 dly0_src 0 0
+vdly0 dly0_src 0 {vdd}
 rdly0 dly0_src dly0 1k
 vthr4 thr4_src 0 {vdd * b4}
 rthr4 thr4_src thr4 1k

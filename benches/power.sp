@@ -14,9 +14,9 @@ power: idle supply and bench currents
 vcal vcal 0 0
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 1k
-vdly1 dly1_src 0 {vdd}
+vdly1 dly1_src 0 0
 rdly1 dly1_src dly1 1k
-vdly0 dly0_src 0 0
+vdly0 dly0_src 0 {vdd}
 rdly0 dly0_src dly0 1k
 vthr4 thr4_src 0 {vdd}
 rthr4 thr4_src thr4 1k

@@ -34,8 +34,8 @@ chit hit 0 20f
 * PINS
 vcal vcal 0 0
 vstrobe strobe 0 0
-vdly1 dly1 0 {vdd}
-vdly0 dly0 0 0
+vdly1 dly1 0 0
+vdly0 dly0 0 {vdd}
 vthr4 thr4 0 {vdd}
 vthr3 thr3 0 0
 vthr2 thr2 0 0

@@ -33,8 +33,8 @@ xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
 * held at their levels from the supply, so they ramp with it; mid-scale code
 rcal vcal 0 1k
 rstrobe strobe 0 1k
-rdly1 dly1 vdd 1k
-rdly0 dly0 0 1k
+rdly1 dly1 0 1k
+rdly0 dly0 vdd 1k
 rthr4 thr4 vdd 1k
 rthr3 thr3 0 1k
 rthr2 thr2 0 1k

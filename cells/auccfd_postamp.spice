@@ -1,19 +1,19 @@
 .subckt auccfd_postamp dp dn zp zn vcm vdd vss nb_amp arm
 
 * FIRST STAGE
-* 15 uA a side at 1.9 uA/um, gm near 0.3 mS. Short and narrow to keep the gate leakage
-* into dp and dn low.
-xin1p casc_n dp tail1 vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xin1n casc_p dn tail1 vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 22.5 uA a side at 1.9 uA/um, gm near 0.45 mS, for the noise of the whole first stage.
+* Short to keep the gate leakage into dp and dn low.
+xin1p casc_n dp tail1 vss sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xin1n casc_p dn tail1 vss sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * The cascode hides the output conductance of the input and trim pairs, which is near
 * 1/(1 V) per amp here, and keeps the Miller capacitance off dp and dn.
 xcas1p mid_n cbias casc_n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xcas1n mid_p cbias casc_p vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* 23.5k drops 0.38 V and leaves the second tail its room at ss_cold
-xload1p vdd mid_p vss rppd w=0.5u l=45.6u b=0
-xload1n vdd mid_n vss rppd w=0.5u l=45.6u b=0
-* 3x the reference diode, 30 uA
-xtail1 tail1 nb_amp vss vss sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* 16k drops 0.38 V and leaves the second tail its room at ss_cold
+xload1p vdd mid_p vss rppd w=0.5u l=31.05u b=0
+xload1n vdd mid_n vss rppd w=0.5u l=31.05u b=0
+* 4.5x the reference diode, 45 uA
+xtail1 tail1 nb_amp vss vss sg13_lv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
 
 * SECOND STAGE
 * 28 uA a side at 2.8 uA/um, kept small for the first-stage pole
@@ -58,16 +58,16 @@ xcfilt4 filt_p filt_n cap_cmim w=16.3u l=16.3u
 * OFFSET CORRECTION PAIR
 * An NMOS pair at the cascode sources. A PMOS pair into the loads would need its gates
 * some 0.3 V below the output common mode, which leaves no room at 1.08 V.
-* 12 uA a side at 1 uA/um for a loop gain above 20
-xtrimp casc_p filt_p tail_trim vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xtrimn casc_n filt_n tail_trim vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* 2.4x the reference diode, 24 uA
-xtailtrim tail_trim nb_amp vss vss sg13_lv_nmos w=19.2u l=1u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u
-* Matched sources return 10.8 of the 12 uA a side at the cascode sources, off the
-* high-impedance loads. The missing 1.2 uA keeps the cascode sources from floating up to vdd
+* 13.2 uA a side at 1 uA/um for a loop gain above 20 against the wider input pair
+xtrimp casc_p filt_p tail_trim vss sg13_lv_nmos w=13.2u l=0.13u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
+xtrimn casc_n filt_n tail_trim vss sg13_lv_nmos w=13.2u l=0.13u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u
+* 2.64x the reference diode, 26.4 uA
+xtailtrim tail_trim nb_amp vss vss sg13_lv_nmos w=26.4u l=1u ng=11 as=5.376p ad=5.376p ps=33.28u pd=33.28u
+* Matched sources return 11.9 of the 13.2 uA a side at the cascode sources, off the
+* high-impedance loads. The missing 1.3 uA keeps the cascode sources from floating up to vdd
 * when the input pair is off, where the input gates would leak 0.5 pA into dp and dn.
-xretp casc_p pbias vdd vdd sg13_lv_pmos w=8.64u l=2u ng=2 as=2.9376p ad=1.6416p ps=18.64u pd=9.4u
-xretn casc_n pbias vdd vdd sg13_lv_pmos w=8.64u l=2u ng=2 as=2.9376p ad=1.6416p ps=18.64u pd=9.4u
+xretp casc_p pbias vdd vdd sg13_lv_pmos w=9.52u l=2u ng=2 as=3.2368p ad=1.8088p ps=20.4u pd=10.28u
+xretn casc_n pbias vdd vdd sg13_lv_pmos w=9.52u l=2u ng=2 as=3.2368p ad=1.8088p ps=20.4u pd=10.28u
 
 * PMOS BIAS
 * quarter of the reference diode, 2.5 uA

@@ -19,10 +19,10 @@ xsig1 on zp tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.6
 xsig2 op zn tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xsig1
 xthr1 on gb tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; copy of the signal pair, so the threshold is a plain voltage
 xthr2 op xref tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xthr1
-xtsig tsig nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail, 6 uA nominal plus the drain 0.2 V above the diode
-xtthr tthr nb_disc vss vss sg13_lv_nmos w=4.8u l=1u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 8 uA tail
-xrlp vdd on vdd rppd w=0.5u l=72u ; 37.5k, 0.3 V drop for a gain of 4.5, which divides the later stages' offsets
-xrln vdd op vdd rppd w=0.5u l=72u ; matched to xrlp
+xtsig tsig nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, 12 uA nominal plus the drain 0.2 V above the diode
+xtthr tthr nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail
+xrlp vdd on vdd rppd w=0.5u l=36u ; 18.75k, 0.3 V drop, a gain near 4 and half the time constant of 37.5k
+xrln vdd op vdd rppd w=0.5u l=36u ; matched to xrlp
 
 * SECOND GAIN STAGE
 xamp1 an op tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divides the converter offset by its gain
@@ -32,20 +32,21 @@ xrap vdd ap vdd rppd w=0.5u l=24u ; 12.5k, 0.1 V drop
 xran vdd an vdd rppd w=0.5u l=24u ; matched to xrap
 
 * DIFFERENTIAL TO CMOS
-* At balance the gate of xcs sits at the diode voltage. With twice the diode width and the tail current in
-* its sink, xcs trips at zero input at every corner, and no inverter threshold enters the decision.
+* At balance the gate of xcs sits at the diode voltage. With four times the diode width and twice the tail
+* current in its sink, xcs trips at zero input at every corner, and no inverter threshold enters the decision.
+* The doubled sink pulls cmp down faster on the return edge and costs no idle current.
 * The return to rest at the zero crossing turns the mirror on, which is the fast direction.
 xcmp1 o1 ap tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, its offset is divided by the first two gains
 xcmp2 dd an tcmp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xcmp1
 xtcmp tcmp nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, so the Miller-loaded gate of xcs still slews with 10 fF of wiring
 xld dd dd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode
 xlo o1 dd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror, equal to the diode
-xcs cmp o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the diode for twice its current
-xsk cmp nb_disc vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA, flows only while fired
+xcs cmp o1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four times the diode for the sink's current
+xsk cmp nb_disc vss vss sg13_lv_nmos w=19.2u l=1u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u ; 32 uA, flows only while fired
 
 * BUFFERS
 xbfn trigb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xbfp trigb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xbfp trigb cmp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; trips high, early on the falling return edge
 xtgn trig trigb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xtgp trig trigb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 
@@ -60,9 +61,9 @@ xsp2 seenb trig sy vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 xsp3 sy seen vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, doubled
 xsin seen seenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xsip seen seenb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
-xhn1 hitb arm hx vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
-xhn2 hx trigb hz vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
-xhn3 hz seen vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, tripled
+xhn1 hitb arm hx vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; three in series, for the return edge
+xhn2 hx trigb hz vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; three in series, for the return edge
+xhn3 hz seen vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; three in series, for the return edge
 xhn4 hx hit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; hold path, two in series
 xhp1 hitb arm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; single device to vdd
 xhp2 hitb hit hy vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series with the parallel pair
@@ -70,7 +71,7 @@ xhp3 hy trigb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xhp4 hy seen vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; parallel pair
 
 * OUTPUT
-xhon hit hitb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives 20 fF and one inverter
-xhop hit hitb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
+xhon hit hitb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; falling edge not timed
+xhop hit hitb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; rising edge into 20 fF, an inverter and the wiring
 
 .ends auccfd_zcd

@@ -16,9 +16,9 @@ set y [expr {$y + 0.6}]
 # Fingers as wide as the schematic's, since the mirror ratios to the reference diode hold only
 # at equal finger widths.
 set entries {}
-for {set index 1} {$index <= 12} {incr index} { lappend entries xtail1_$index 2 1 tail1 nb_amp vss }
+for {set index 1} {$index <= 18} {incr index} { lappend entries xtail1_$index 2 1 tail1 nb_amp vss }
 for {set index 1} {$index <= 24} {incr index} { lappend entries xtail2_$index 1.865 1 tail2 nb_amp vss }
-for {set index 1} {$index <= 8} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
+for {set index 1} {$index <= 11} {incr index} { lappend entries xtailtrim_$index 2.4 1 tail_trim nb_amp vss }
 lappend entries xpsink 2 1 pbias nb_amp vss xcsink 2 1 cbias nb_amp vss
 # the settling window's NMOS, every pin in the channel above, where its PMOS meet them
 set window {
@@ -42,10 +42,10 @@ lay::point 1.3 $ry metal1 vss below_tails
 set y [lay::channel above_sinks [expr {$top + 0.5}] 10]
 set y [expr {$y + 0.6}]
 set entries {
-    xretp_1 4.32 2 casc_p pbias vdd
-    xretn_1 4.32 2 casc_n pbias vdd
-    xretn_2 4.32 2 casc_n pbias vdd
-    xretp_2 4.32 2 casc_p pbias vdd
+    xretp_1 4.76 2 casc_p pbias vdd
+    xretn_1 4.76 2 casc_n pbias vdd
+    xretn_2 4.76 2 casc_n pbias vdd
+    xretp_2 4.76 2 casc_p pbias vdd
     xpdiode 2 2 pbias pbias vdd
     xrepsrc_1 2 2 vcm pbias vdd
     xrepsrc_2 2 2 vcm pbias vdd
@@ -91,13 +91,13 @@ foreach a {p n n p} b {1 1 2 2} {
 foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_n" : "casc_p"}]
     set gate [expr {$a eq "p" ? "dp" : "dn"}]
-    lappend entries xin1${a}_$b 4 0.2 $drain $gate tail1
+    lappend entries xin1${a}_$b 6 0.2 $drain $gate tail1
     dict set moves xin1${a}_$b.G above_tails
 }
 foreach a {p n n p} b {1 1 2 2} {
     set drain [expr {$a eq "p" ? "casc_p" : "casc_n"}]
     set gate [expr {$a eq "p" ? "filt_p" : "filt_n"}]
-    lappend entries xtrim${a}_$b 6 0.13 $drain $gate tail_trim
+    lappend entries xtrim${a}_$b 6.6 0.13 $drain $gate tail_trim
     dict set moves xtrim${a}_$b.G above_tails
 }
 lappend entries xrep 2.7 0.2 vcm vcm rep_src xdummy_r 4 0.2 vss vss vss
@@ -174,10 +174,10 @@ foreach {inst size tnet bnet} {xneutp 2.2 mid_p zp xneutn 2.2 mid_n zn} {
     set top [expr {max($top, [lindex $bb 3])}]
 }
 load_pieces {
-    xload1p_b 22.66 load1p mid_p
-    xload1n_b 22.66 load1n mid_n
-    xload1p_a 22.66 load1p vdd
-    xload1n_a 22.66 load1n vdd
+    xload1p_b 15.385 load1p mid_p
+    xload1n_b 15.385 load1n mid_n
+    xload1p_a 15.385 load1p vdd
+    xload1n_a 15.385 load1n vdd
 }
 set x [expr {$x + 1.0}]
 set resistors {

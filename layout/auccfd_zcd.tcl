@@ -5,15 +5,17 @@ lay::start auccfd_zcd
 set lay::critical {dd o1 cmp on op an ap trigb hitb hit trig}
 set lay::gap 1
 # drains and sources without the generator's Metal2 strips
-set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
+set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk_1 xsk_2 xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
 # TAILS
 set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
 set top [lay::row nmos $y 2 {
     xtref 2 1 yref nb_disc vss
-    xtsig 4.8 1 tsig nb_disc vss
-    xtthr 4.8 1 tthr nb_disc vss
+    xtsig_1 4.8 1 tsig nb_disc vss
+    xtsig_2 4.8 1 tsig nb_disc vss
+    xtthr_1 4.8 1 tthr nb_disc vss
+    xtthr_2 4.8 1 tthr nb_disc vss
     xtamp_1 4.8 1 tamp nb_disc vss
     xtamp_2 4.8 1 tamp nb_disc vss
     xtcmp 9.6 1 tcmp nb_disc vss
@@ -29,7 +31,7 @@ lay::point 1.3 $ry metal1 vss below_tails
 # on on and op. The stages pass on, op, an, ap, dd, o1 and cmp through the channel below,
 # so none of them leaves it. Each load is series pieces, interdigitated p, n, with the
 # joints alternating up and down and both ends down. Every extra pair of heads adds 140 ohm,
-# so the pieces are a little short of their share of the schematic's 72 and 24 um (the
+# so the pieces are a little short of their share of the schematic's 36 and 24 um (the
 # extraction must stay within 1% of it).
 proc loads {p n l count x y} {
     set start $x
@@ -55,7 +57,7 @@ proc loads {p n l count x y} {
 
 set y [lay::channel above_tails [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
-set x [loads lp ln 17.85 4 2 $y]
+set x [loads lp ln 17.9 2 2 $y]
 set top $restop
 
 set x [expr {$x + 1.0}]
@@ -98,22 +100,23 @@ proc group {type supply entries} {
 group pmos vdd {
     xld 1 0.13 dd dd vdd
     xlo 1 0.13 o1 dd vdd
-    xcs 2 0.13 cmp o1 vdd
+    xcs 4 0.13 cmp o1 vdd
 }
 
 # BUFFERS AND LOGIC
 # The hit gate stands in the signal row after the output device, with the sink and both
 # buffer devices on cmp next to it. In rows over the signal row, trigb had a 30 um spine and
-# the hit path 10 to 12 fF on each node. The sink is one finger like xtcmp, so it copies the
-# tail current at the same geometry; with two fingers on the tail and one on the sink the
-# extraction lost its hit at ss_cold.
+# the hit path 10 to 12 fF on each node. Each sink finger is drawn like xtcmp, so the pair
+# copies twice the tail current at the same geometry; with two fingers on the tail and one on
+# a sink of the tail's width the extraction lost its hit at ss_cold.
 group nmos vss {
-    xsk 9.6 1 cmp nb_disc vss
+    xsk_1 9.6 1 cmp nb_disc vss
+    xsk_2 9.6 1 cmp nb_disc vss
     xbfn 0.5 0.13 trigb cmp vss
     xtgn 0.5 0.13 trig trigb vss
 }
 group pmos vdd {
-    xbfp 1 0.13 trigb cmp vdd
+    xbfp 4 0.13 trigb cmp vdd
     xtgp 1 0.13 trig trigb vdd
     xmuxx 0.5 0.13 gb trigb xret
     xmuxy 0.5 0.13 gb trig yref
@@ -121,12 +124,12 @@ group pmos vdd {
     xhp4 2 0.13 hy seen vdd
     xhp2 2 0.13 hitb hit hy
     xhp1 1 0.13 hitb arm vdd
-    xhop 2 0.13 hit hitb vdd
+    xhop 4 0.13 hit hitb vdd
 }
 group nmos vss {
-    xhn2 1.5 0.13 hx trigb hz
-    xhn3 1.5 0.13 hz seen vss
-    xhn1 1.5 0.13 hitb arm hx
+    xhn2 3 0.13 hx trigb hz
+    xhn3 3 0.13 hz seen vss
+    xhn1 3 0.13 hitb arm hx
     xhn4 1 0.13 hx hit vss
     xhon 1 0.13 hit hitb vss
 }

@@ -91,6 +91,6 @@ The whole CI (`.ci/run` on a clean clone of commit 5671827, with no HOME set) to
 
 ## Conventions
 
-The bench pushes 10 uA into each of `ib_pa`, `ib_amp` and `ib_disc`, and 0.1 uA into `ib_fb` and `ib_dac`, from current sources with 10 Mohm in parallel. The 0.1 uA pins sit at 0.15 to 0.29 V, so that resistor takes up to 29 nA of them; the reset and the DAC were sized for the current that arrives. Digital pins are driven through 1 kohm with 200 ps edges, and `hit` and `arm` are loaded with 20 fF and a kit inverter. The datasheet delay code is 2 (`dly1` high, `dly0` low), and every bench uses it.
+The bench pushes 10 uA into each of `ib_pa`, `ib_amp` and `ib_disc`, and 0.1 uA into `ib_fb` and `ib_dac`, from current sources with 10 Mohm in parallel. The 0.1 uA pins sit at 0.15 to 0.29 V, so that resistor takes up to 29 nA of them; the reset and the DAC were sized for the current that arrives. Digital pins are driven through 1 kohm with 200 ps edges, and `hit` and `arm` are loaded with 20 fF and a kit inverter. The datasheet delay code is 1 (`dly1` low, `dly0` high), and every pixel bench uses it. The filter's block benches (`cfd_block`, `core_cfd`) default to code 2, where the filter's own crossing row is defined.
 
 Every simulation sets `rshunt=1e11 gmin=1e-15`, without which the operating point of the whole pixel failed for some threshold codes and with the trim logic in the circuit (see `doc/notes/pixel-operating-point.md`).
