@@ -11,14 +11,15 @@ set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk_1
 set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
 set top [lay::row nmos $y 2 {
-    xtref 2 1 yref nb_disc vss
-    xtsig_1 4.8 1 tsig nb_disc vss
-    xtsig_2 4.8 1 tsig nb_disc vss
-    xtthr_1 4.8 1 tthr nb_disc vss
-    xtthr_2 4.8 1 tthr nb_disc vss
-    xtamp_1 4.8 1 tamp nb_disc vss
-    xtamp_2 4.8 1 tamp nb_disc vss
-    xtcmp 9.6 1 tcmp nb_disc vss
+    xtref 2 1 yref nb_zcd vss
+    xtsig_1 4.8 1 tsig nb_zcd vss
+    xtsig_2 4.8 1 tsig nb_zcd vss
+    xtthr_1 4.8 1 tthr nb_zcd vss
+    xtthr_2 4.8 1 tthr nb_zcd vss
+    xtamp_1 4.8 1 tamp nb_zcd vss
+    xtamp_2 4.8 1 tamp nb_zcd vss
+    xtcmp 9.6 1 tcmp nb_zcd vss
+    xbiasr 0.15 10 nb_zcd vdd nb_disc
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
@@ -55,7 +56,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 13]
+set y [lay::channel above_tails [expr {$top + 0.5}] 14]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.9 2 2 $y]
 set top $restop
@@ -110,8 +111,8 @@ group pmos vdd {
 # copies twice the tail current at the same geometry; with two fingers on the tail and one on
 # a sink of the tail's width the extraction lost its hit at ss_cold.
 group nmos vss {
-    xsk_1 9.6 1 cmp nb_disc vss
-    xsk_2 9.6 1 cmp nb_disc vss
+    xsk_1 9.6 1 cmp nb_zcd vss
+    xsk_2 9.6 1 cmp nb_zcd vss
     xbfn 0.5 0.13 trigb cmp vss
     xtgn 0.5 0.13 trig trigb vss
 }
@@ -162,7 +163,7 @@ lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_pairs
 # THRESHOLD DIVIDER
 # The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
 # extra heads, as above.
-set y [lay::channel above_pairs [expr {$top + 0.5}] 14]
+set y [lay::channel above_pairs [expr {$top + 0.5}] 15]
 set y [expr {$y + 0.6}]
 set x 2
 set top $y
@@ -184,6 +185,13 @@ foreach {inst l upper lower} $divider {
 }
 set ry [lay::rail $last 1.0 $x]
 lay::point [expr {$x - 0.4}] $ry metal1 vdd above_pairs
+
+# bias filter capacitor, past the divider's rail
+set x [expr {$x + 3.0 + 10 / 2.0 + 0.6}]
+set bb [lay::cap xcbias 10 $x $y down]
+lay::pin xcbias C2 vss above_pairs
+lay::pin xcbias C1 nb_zcd above_pairs
+set top [expr {max($top, [lindex $bb 3])}]
 lay::channel above_div [expr {$top + 0.5}] 3
 
 lay::finish {zp zn arm hit vdd vss nb_disc}
