@@ -1,10 +1,12 @@
 .subckt auccfd_zcd zp zn arm hit vdd vss nb_disc
 
 * BIAS FILTER
-* The mirrors take a filtered copy of nb_disc. The converter sink's gate charge follows cmp, and on the
-* shared line that step slowed the arming comparator by up to 1.5 ns at ss_hot.
-xbiasr nb_zcd vdd nb_disc vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.5 to 0.9 Mohm in triode
-xcbias nb_zcd vss cap_cmim w=10u l=10u ; 155 fF beside the mirror gates, a time constant of some 0.3 us
+* The mirrors take nb_disc through an RC of some 0.1 us. The converter sink's gate charge follows
+* cmp, and on the shared bias line that step slowed the arming comparator by up to 1.5 ns at ss_hot.
+* A resistor rather than a triode device, since the pixel's operating point has to converge with
+* the supply stepped.
+xrbias nb_disc nb_zcd vdd rppd w=0.5u l=192u ; 100k
+xcbias nb_zcd vss cap_cmim w=20u l=20u ; 620 fF beside the mirror gates
 
 * THRESHOLD REFERENCE
 * The taps sit near the input common mode, so the threshold pair has the headroom of the signal pair.

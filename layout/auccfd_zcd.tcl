@@ -19,7 +19,6 @@ set top [lay::row nmos $y 2 {
     xtamp_1 4.8 1 tamp nb_zcd vss
     xtamp_2 4.8 1 tamp nb_zcd vss
     xtcmp 9.6 1 tcmp nb_zcd vss
-    xbiasr 0.15 10 nb_zcd vdd nb_disc
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
 lay::point 1.3 $ry metal1 vss below_tails
@@ -56,7 +55,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 14]
+set y [lay::channel above_tails [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.9 2 2 $y]
 set top $restop
@@ -161,8 +160,8 @@ set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_pairs
 
 # THRESHOLD DIVIDER
-# The 120k top resistor in ten pieces, ends down; the pieces are a little short for the
-# extra heads, as above.
+# The 120k top resistor in ten pieces, ends down, then the bias filter resistor. The pieces
+# are a little short for the extra heads, as above.
 set y [lay::channel above_pairs [expr {$top + 0.5}] 15]
 set y [expr {$y + 0.6}]
 set x 2
@@ -175,6 +174,13 @@ for {set index 1} {$index <= 10} {incr index} {
     set from $to
 }
 lappend divider xrret 4.88 xref xret xrthr 19.52 xret yref
+# the bias filter resistor in eight pieces, both ends down
+set from nb_disc
+for {set index 1} {$index <= 8} {incr index} {
+    set to [expr {$index == 8 ? "nb_zcd" : "rbias$index"}]
+    if {$index % 2} { lappend divider xrbias_$index 23.8 $to $from } else { lappend divider xrbias_$index 23.8 $from $to }
+    set from $to
+}
 foreach {inst l upper lower} $divider {
     set bb [lay::res $inst 0.5 $l $x $y 1]
     lay::pin $inst R1 $upper above_div
@@ -187,8 +193,8 @@ set ry [lay::rail $last 1.0 $x]
 lay::point [expr {$x - 0.4}] $ry metal1 vdd above_pairs
 
 # bias filter capacitor, past the divider's rail
-set x [expr {$x + 3.0 + 10 / 2.0 + 0.6}]
-set bb [lay::cap xcbias 10 $x $y down]
+set x [expr {$x + 3.0 + 20 / 2.0 + 0.6}]
+set bb [lay::cap xcbias 20 $x $y down]
 lay::pin xcbias C2 vss above_pairs
 lay::pin xcbias C1 nb_zcd above_pairs
 set top [expr {max($top, [lindex $bb 3])}]
