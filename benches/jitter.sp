@@ -11,7 +11,10 @@ set wr_singlescale
 set wr_vecnames
 
 * NOISE AT THE DISCRIMINATOR INPUT
-noise v(xpix.zp, xpix.zn) isignal dec 20 10k 10G
+* One summary over the whole band gives each device's own total (auccfd_measure.noise_table).
+noise v(xpix.zp, xpix.zn) isignal dec 20 10k 10G 1
+setplot noise2
+print all > jitter_noise_devices.txt
 setplot noise1
 wrdata jitter_noise.txt onoise_spectrum
 destroy all

@@ -76,13 +76,13 @@ The function bench at tt trims to code 16 and times 2.4 fC at 7.68 ns and a lone
 
 ## Delay code
 
-The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, on the cells, layout and bench of this release, unchanged since commit 0a942fa). The pulse at `pa` is the bench's stand-in for the preamplifier. Code 2 is the datasheet code, used by every other bench.
+The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, on the cells, layout and bench of commit 0a942fa). The pulse at `pa` is the bench's stand-in for the preamplifier. The post-amplifier has changed since, so the zp - zn column belongs to the earlier one. Code 1 is the datasheet code, used by every pixel bench; the filter's own block benches stay at code 2 (doc/notes/delay-code.md).
 
 | dly[1:0] | dp - dn crossing at 2.4 fC | zp - zn crossing at 2 fC | dp - dn slope at 2.4 fC |
 |---|---|---|---|
 | 0 | 3.34 ns | 4.83 ns | 4.67 mV/ns |
-| 1 | 3.59 ns | 5.13 ns | 4.27 mV/ns |
-| 2 (datasheet) | 3.84 ns | 5.41 ns | 3.86 mV/ns |
+| 1 (datasheet) | 3.59 ns | 5.13 ns | 4.27 mV/ns |
+| 2 | 3.84 ns | 5.41 ns | 3.86 mV/ns |
 | 3 | 4.08 ns | 5.67 ns | 3.51 mV/ns |
 
 ## Power
@@ -136,8 +136,8 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 
 ## Not met or not built
 
-- **Jitter** misses 150 ps at the hot corners with the extracted core (155 ps at ss_hot and ff_hot, 122 ps at tt). The extracted post-amplifier is slower than its schematic and the ladder's wiring delays the crossing, so the filter's slope there is lower. Three schematic and three layout attempts are recorded in the pending list.
+- **Jitter** is 102 to 144 ps at delay code 1 with the extracted core (`signoff sim signoff/auccfd.toml jitter` at commit 49dbb10, doc/notes/chain-speed.md), within 150 ps but above the plan's 130 ps at ss_hot and ff_hot. The chain after the filter still takes 2.2 to 3.2 ns from the filter's crossing to `hit` at 2 fC, against a 1.5 ns budget.
 - **ENC** is 256 to 322 e- against 250 e-. The PMOS reset alone gives 1.36 kT/Cf with the kit's noise coefficient, and three attempts are recorded in doc/notes/csa-reset-noise.md.
-- **Stretch rows** (printed, not judged): walk 708 ps against 300 ps, jitter against 80 ps, and the arming spread before trim (about 0.6 fC rms at code 16) against 0.15 fC.
+- **Stretch rows** (printed, not judged): walk 486 ps against 300 ps (commit 49dbb10), jitter against 80 ps, and the arming spread before trim (about 0.6 fC rms at code 16) against 0.15 fC.
 - **Crossed corners** (outside CI, doc/crossed-corners.md): the filter's 2 fC crossing is 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 17.8 at ss and 70 C with low-resistance passives (plan 20). Neither is mended.
 - **Not built:** the 16-pixel column with its end-of-column TDC.
