@@ -69,3 +69,17 @@ Jitter and the chain delay of the jitter bench's 2.4 fC charge, no mismatch (`si
 The jitter meets 150 ps at every corner but not the plan's 130 ps at the hot corners. At commit 2d185e1, whose discriminator bias was still shared with the arming comparator, ss_hot gave 130.2 ps. Between the two runs only the discriminator's netlist differs, yet dp - dn itself differs by up to 0.3 mV from 2.6 ns on, when the discriminator fires and the arming comparator (0.2 ns earlier with the filtered bias) rises, and the slope at the crossing fell from 70.2 to 63.7 mV/ns. The path back to the filter was not traced. The noise table by device is in `doc/notes/chain-noise-table.md`.
 
 The chain delay misses its 1.5 ns budget at every corner, and its spread misses 400 ps at tt, ss_cold and ss_hot. What is left at ss_hot and 2 fC is about 1.15 ns in the post-amplifier, of which some 0.7 ns is the first stage (16k on the second pair's 10 um gates and 14 fF of wiring), and about 1.6 ns in the discriminator, most of it the converter's `o1` slewing on a small input. The spread between samples follows the discriminator, since the filter's crossing moves by less than 0.1 ns.
+
+## Other rows at commit 49dbb10
+
+| row | figure | command |
+|---|---|---|
+| zcd_noise_margin | 4.37 (tt), 4.13 (ss_cold), 4.22 (ss_hot), 4.33 (ff_hot) sigma | `signoff sim signoff/auccfd.toml jitter margin zcd_block power -j 2 --out build/runs/v8_a` |
+| zcd_threshold | 39.9 (tt), 36.8 (ss_cold), 42.2 (ss_hot), 44.5 (ff_hot) mV | same run |
+| zcd_offset | 5.8 (tt), 5.8 (ss_cold), 6.5 (ss_hot) mV rms over five samples | same run |
+| function, trim | met at tt, ss_hot and ff_hot | `signoff sim signoff/auccfd.toml function -j 1 --corner C` |
+| offset_loop_pm | 89.9 deg at ss_hot, loop gain 22 at 1 Hz | `signoff sim signoff/auccfd.toml loops -j 1 --corner ss_hot` |
+| postamp_gain, zcd_delay | 24.4 to 27.4, 1105 to 1317 ps | `signoff run signoff/auccfd_core.toml`, SIGNOFF PASS |
+| power | 608.1 uW at tt | the v8_a run above |
+
+The discriminator's return offset over the samples grew from 1.5 to 2.0 mV rms (CI of commit 5671827, other mismatch draws) to about 6 mV, still inside the row's 10 mV. The first stage's gain fell with its load, and the converter's output device now stands at four times the diode it is compared with. Its thresholds over the samples run from 26.5 to 51.8 mV against a nominal 37 to 44 mV. The zcd_block run at ff_hot sample 2 needed a transient operating point for each analysis and had not finished when these figures were taken. Not run on this state: function at ss_cold, loops and pm at three corners, leakwalk, powerup, model and yield.
