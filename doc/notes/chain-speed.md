@@ -76,10 +76,10 @@ The chain delay misses its 1.5 ns budget at every corner, and its spread misses 
 |---|---|---|
 | zcd_noise_margin | 4.37 (tt), 4.13 (ss_cold), 4.22 (ss_hot), 4.33 (ff_hot) sigma | `signoff sim signoff/auccfd.toml jitter margin zcd_block power -j 2 --out build/runs/v8_a` |
 | zcd_threshold | 39.9 (tt), 36.8 (ss_cold), 42.2 (ss_hot), 44.5 (ff_hot) mV | same run |
-| zcd_offset | 5.8 (tt), 5.8 (ss_cold), 6.5 (ss_hot) mV rms over five samples | same run |
+| zcd_offset | not measured: ss_cold sample 1 and ss_hot samples 1 and 4 give no hit at the low input common mode (vdd - 0.45 V); the others give 5.7 to 6.5 mV rms | same run |
 | function, trim | met at tt, ss_hot and ff_hot | `signoff sim signoff/auccfd.toml function -j 1 --corner C` |
 | offset_loop_pm | 89.9 deg at ss_hot, loop gain 22 at 1 Hz | `signoff sim signoff/auccfd.toml loops -j 1 --corner ss_hot` |
 | postamp_gain, zcd_delay | 24.4 to 27.4, 1105 to 1317 ps | `signoff run signoff/auccfd_core.toml`, SIGNOFF PASS |
 | power | 608.1 uW at tt | the v8_a run above |
 
-The discriminator's return offset over the samples grew from 1.5 to 2.0 mV rms (CI of commit 5671827, other mismatch draws) to about 6 mV, still inside the row's 10 mV. The first stage's gain fell with its load, and the converter's output device now stands at four times the diode it is compared with. Its thresholds over the samples run from 26.5 to 51.8 mV against a nominal 37 to 44 mV. The zcd_block run at ff_hot sample 2 needed a transient operating point for each analysis and had not finished when these figures were taken. Not run on this state: function at ss_cold, loops and pm at three corners, leakwalk, powerup, model and yield.
+The discriminator's return offset over the samples grew from 1.5 to 2.0 mV rms (CI of commit 5671827, other mismatch draws) to about 6 mV, still inside the row's 10 mV. The first stage's gain fell with its load, and the converter's output device now stands at four times the diode it is compared with. Its thresholds over the samples run from 26.5 to 51.8 mV against a nominal 37 to 44 mV. The three samples that lose the low common mode hit have thresholds of 43 to 49 mV. The doubled first-stage tails at half the load leave them less headroom there, which the first cut did not show, so this is a regression of the `zcd_offset` row and is not mended. The zcd_block run at ff_hot sample 2 needed a transient operating point for each analysis. Not run on this state: function at ss_cold, loops and pm at three corners, leakwalk, powerup, model and yield.
