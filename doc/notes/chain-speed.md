@@ -82,4 +82,4 @@ The chain delay misses its 1.5 ns budget at every corner, and its spread misses 
 | postamp_gain, zcd_delay | 24.4 to 27.4, 1105 to 1317 ps | `signoff run signoff/auccfd_core.toml`, SIGNOFF PASS |
 | power | 608.1 uW at tt | the v8_a run above |
 
-The discriminator's return offset over the samples grew from 1.5 to 2.0 mV rms (CI of commit 5671827, other mismatch draws) to about 6 mV, still inside the row's 10 mV. The first stage's gain fell with its load, and the converter's output device now stands at four times the diode it is compared with. Its thresholds over the samples run from 26.5 to 51.8 mV against a nominal 37 to 44 mV. The three samples that lose the low common mode hit have thresholds of 43 to 49 mV. The doubled first-stage tails at half the load leave them less headroom there, which the first cut did not show, so this is a regression of the `zcd_offset` row and is not mended. The zcd_block run at ff_hot sample 2 needed a transient operating point for each analysis. Not run on this state: function at ss_cold, loops and pm at three corners, leakwalk, powerup, model and yield.
+The discriminator's return offset over the samples grew from 1.5 to 2.0 mV rms (CI of commit 5671827, other mismatch draws) to about 6 mV, still inside the row's 10 mV. The first stage's gain fell with its load, and the converter's output device now stands at four times the diode it is compared with. Its thresholds over the samples run from 26.5 to 51.8 mV against a nominal 37 to 44 mV. The three samples that lose the low common mode hit have thresholds of 43 to 49 mV. The first cut measured every sample there, so this is a regression of the `zcd_offset` row, and it is not mended. Its cause was not traced; the first stage's doubled tails at half the load are the change that bears most on that operating point. The zcd_block run at ff_hot sample 2 needed a transient operating point for each analysis. Not run on this state: function at ss_cold, loops and pm at three corners, leakwalk, powerup, model and yield.
