@@ -310,9 +310,30 @@ def noise_rms(path):
     return figures.rms_from_density(column(table, "frequency"), column(table, "onoise_spectrum"))
 
 
+# NOISE BENCHES
+
+OPERATING_POINT_AGREES = 2e-3        # V
+
+
+def same_operating_point(path, table):
+    """The operating point of a bench's .noise, recorded by an op just before it, against the
+    start of its transient. After failed gmin and source stepping ngspice can settle on another
+    state, which .noise takes as it is while the transient recovers from it."""
+    recorded = read_meta(path)
+    if not recorded:
+        raise MeasureError(f"{path}: no node recorded")
+    for node, value in recorded.items():
+        start = float(column(table, f"xpix.{node}")[0])
+        if abs(start - value) > OPERATING_POINT_AGREES:
+            raise MeasureError(f"{path}: {node} at {value:.4g} V in the noise analysis's operating point "
+                               f"and {start:.4g} V at the transient's start")
+
+
 def jitter(folder):
     start = read_meta(folder / "jitter_meta.txt")["tq"]
-    timing = crossing_timing(read_wrdata(folder / "jitter_tran.txt"), start)
+    table = read_wrdata(folder / "jitter_tran.txt")
+    same_operating_point(folder / "jitter_op.txt", table)
+    timing = crossing_timing(table, start)
     noise = noise_rms(folder / "jitter_noise.txt")
     return {
         "jitter_ps": figures.jitter(noise, timing["slope"]) * 1e12,
@@ -326,6 +347,7 @@ def jitter(folder):
 def enc(folder):
     meta = read_meta(folder / "enc_meta.txt")
     table = read_wrdata(folder / "enc_tran.txt")
+    same_operating_point(folder / "enc_op.txt", table)
     t, pa = column(table, "time"), column(table, "xpix.pa")
     _, base = window(t, pa, meta["tq"] - 5e-9, meta["tq"])
     _, pulse = window(t, pa, meta["tq"], t[-1])
@@ -435,6 +457,7 @@ def margin(folder):
     shot = figures.rms_from_density(freq, gain * figures.shot_density(meta["leakage"]))
     total = float(np.hypot(figures.rms_from_density(freq, output), shot))
     table = read_wrdata(folder / "margin_tran.txt")
+    same_operating_point(folder / "margin_op.txt", table)
     t = column(table, "time")
     amplified = column(table, "xpix.zp") - column(table, "xpix.zn")
     _, base = window(t, amplified, meta["tq"] - 2e-9, meta["tq"])

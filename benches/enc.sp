@@ -10,6 +10,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* OPERATING POINT
+* compared with the transient's start by the post, as in the jitter bench
+op
+let pa_op = v(xpix.pa)
+echo "pa $&pa_op" > enc_op.txt
+destroy all
+
 * NOISE AT PA
 noise v(xpix.pa) isignal dec 20 10k 10G
 setplot noise1

@@ -10,6 +10,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* OPERATING POINT
+* A failed operating point can fall back to a state with the post-amplifier at its rails,
+* which .noise takes as it is. The post compares it with the transient's start.
+op
+let zp_op = v(xpix.zp)
+let zn_op = v(xpix.zn)
+echo "zp $&zp_op" > jitter_op.txt
+echo "zn $&zn_op" >> jitter_op.txt
+destroy all
+
 * NOISE AT THE DISCRIMINATOR INPUT
 * One summary over the whole band gives each device's own total (auccfd_measure.zcd_noise_table).
 noise v(xpix.zp, xpix.zn) isignal dec 20 10k 10G 1

@@ -138,6 +138,7 @@ def test_margin_adds_shot_noise_through_the_input_gain(folder):
         handle.write("frequency onoise_spectrum inoise_spectrum\n")
         np.savetxt(handle, np.column_stack([freq, output, output / gain]))
     (folder / "margin_meta.txt").write_text(f"threshold 0.04\ntq {START}\nleakage 700e-9\n")
+    (folder / "margin_op.txt").write_text("zp 0.8504\nzn 0.8497\n")
     pixel_record(folder / "margin_tran.txt", START + 5e-9, START + 3.5e-9, START + 2e-9, 100e-3 / 30)
     values = post.margin(folder)
     shot = gain * np.sqrt(2 * 1.602176634e-19 * 700e-9) * np.sqrt(1e10 - 1e4)
@@ -145,6 +146,22 @@ def test_margin_adds_shot_noise_through_the_input_gain(folder):
     assert values["shot_noise_mv"] == pytest.approx(shot * 1e3, rel=1e-6)
     assert values["underdrive_2fc_mv"] == pytest.approx(100, rel=1e-3)
     assert values["margin_sigma"] == pytest.approx(0.06 / total, rel=1e-3)
+
+
+@pytest.mark.parametrize("recorded", ["zp 0.3575\nzn 0.85\n", "zp 0.85\nzn 0.9475\n", "zp 0.85\nzn 0.847\n"])
+def test_noise_operating_point_off_the_transient_start_fails(folder, recorded):
+    pixel_record(folder / "tran.txt", START + 5e-9, START + 3.5e-9, START + 2e-9, 4e-3)
+    (folder / "op.txt").write_text(recorded)
+    with pytest.raises(MeasureError, match="operating point"):
+        post.same_operating_point(folder / "op.txt", post.read_wrdata(folder / "tran.txt"))
+
+
+@pytest.mark.parametrize("recorded", ["", "zp\n", "zp 0.85 0.86\n", "pb 0.85\n"])
+def test_noise_operating_point_record_missing_or_garbled_fails(folder, recorded):
+    pixel_record(folder / "tran.txt", START + 5e-9, START + 3.5e-9, START + 2e-9, 4e-3)
+    (folder / "op.txt").write_text(recorded)
+    with pytest.raises(MeasureError):
+        post.same_operating_point(folder / "op.txt", post.read_wrdata(folder / "tran.txt"))
 
 
 # TRIM SEARCH RECORD
