@@ -9,12 +9,6 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 10m
 cdecouple vdd 0 100p
-
-* RAMP TIME STEPS
-* Edges every 10 ns through the ramp hold the steps there under 10 ns. With only the 50 ns
-* limit, the 0 nA run at ss_hot stopped on "timestep too small" at 5.8 us, vdd at 0.63 V.
-vtick tick 0 pulse(0 1 0 10n 10n 0 20n 600)
-rtick tick 0 1k
 ipa 0 ib_pa pwl(0 0 {tramp} 10u)
 rpa ib_pa 0 10meg
 iamp 0 ib_amp pwl(0 0 {tramp} 10u)
@@ -63,8 +57,9 @@ foreach leak 0 700
   alterparam ileak = $&leak_amps
   reset
   save v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
-  * 50 ns steps between events: the settling figures and the hit time came out as with 20 ns
-  tran 1n 400.1u 0 50n
+  * With 50 ns steps the 0 nA run stopped on a time step during the ramp at ss_hot and when
+  * arm fell at 56 us at tt.
+  tran 1n 400.1u 0 20n
   wrdata powerup_{$leak}na.txt v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
   destroy all
 end

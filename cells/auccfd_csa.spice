@@ -8,8 +8,8 @@ xfeedback in pa vgf vss auccfd_csa_feedback
 xcf in pa cap_cmim w=7.25u l=7.25u  ; 80 fF, 12.5 mV/fC
 * The reset gate follows pa through xboot while the charge arrives, so a large pulse loses
 * no more to the reset before its peak than a small one. With 10 fF the gain at 20 fC fell
-* 3.9% below the gain at 2.4 fC at ss_cold.
-xboot vgf pa cap_cmim w=5u l=5u  ; 38 fF
+* 3.9% below the gain at 2.4 fC at ss_cold; with 38 fF it rose 3.0% above it at ff_hot.
+xboot vgf pa cap_cmim w=4.3u l=4.3u  ; 28 fF
 xreset in vgf pa vss sg13_lv_nmos w=0.7u l=2u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 .ends auccfd_csa_feedback
 
@@ -28,7 +28,7 @@ xload ns nb_pa vss vss sg13_lv_nmos w=50.4u l=1u ng=12 as=10.656p ad=9.576p ps=6
 
 * OUTPUT LOAD
 * Narrows the series noise's bandwidth. A larger one costs slope at the zero crossing and jitter at ss_hot.
-xcout out vss cap_cmim w=5.44u l=5.44u  ; 45 fF
+xcout out vss cap_cmim w=7.48u l=7.48u  ; 85 fF
 
 * BIAS FILTER
 * The bias diode's noise would reach the load six times over, so its gate line is bypassed.

@@ -11,4 +11,4 @@ The planted DAC fault was first judged on the trimmed spread, which made the fau
 
 With the settling-window bench added, the walk bench's charges went from 10 ps to 40 ps steps. At tt without mismatch (`signoff sim signoff/auccfd.toml walk --corner tt --samples 0`) every hit moved by at most 2 ps (walk 130.22 ps at 10 ps steps, 130.23 at 20 ps, 129.94 at 40 ps), and the run took 79 s of CPU in place of 166 s. Trials of the trim search at 200 ps steps in place of 100 ps gave the same code and saved nothing, so they stay at 100 ps.
 
-With the NMOS reset in the preamplifier, the power-up bench's 0 nA run at ss_hot stopped at 5.8 us with "timestep too small" at `vdd` (vdd at 0.63 V, `pa` rising at 2.4 V/us). On a copy of the deck cut to 12 us, a 20 ns step limit passed, and so did rshunt at 1e10, while a second-order gear limit still stopped at the same time. A 20 ns limit over the whole 400 us took 402 s of CPU at ss_hot. The bench now has a pulse source with edges every 10 ns for the first 12 us, which holds the steps short through the ramp only; the whole run at ss_hot then passed (powerup.ok 1, settled at 289 us with 0 nA and 325 us with 700 nA) in 192 s.
+With the NMOS reset in the preamplifier, the power-up bench's 0 nA run at ss_hot stopped at 5.8 us with "timestep too small" at `vdd` (vdd at 0.63 V, `pa` rising at 2.4 V/us). On a copy of the deck cut to 12 us, a 20 ns step limit passed, and so did rshunt at 1e10, while a second-order gear limit still stopped at the same time. A pulse source with edges every 10 ns through the ramp got the run at ss_hot through (192 s of CPU), but with the final preamplifier the 0 nA run at tt then stopped at 56 us, the moment `arm` fell after power-up, with "trouble with node ib_amp". On a copy cut to 80 us, 20 ns and 30 ns limits passed there. The bench is back at 20 ns steps throughout, where it started; the whole run at ss_hot took 402 s of CPU at 20 ns against about 150 s at 50 ns.
