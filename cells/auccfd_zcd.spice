@@ -53,7 +53,7 @@ xcs cmp o1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsk cmp nb_zcd vss vss sg13_lv_nmos w=19.2u l=1u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u ; 32 uA, flows only while fired
 
 * BUFFERS
-xbfn trigb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xbfn trigb cmp vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; trips low enough that a small underdrive still sets seen
 xbfp trigb cmp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; trips high, early on the falling return edge
 xtgn trig trigb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xtgp trig trigb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos

@@ -112,7 +112,7 @@ group pmos vdd {
 group nmos vss {
     xsk_1 9.6 1 cmp nb_zcd vss
     xsk_2 9.6 1 cmp nb_zcd vss
-    xbfn 0.5 0.13 trigb cmp vss
+    xbfn 1.5 0.13 trigb cmp vss
     xtgn 0.5 0.13 trig trigb vss
 }
 group pmos vdd {
