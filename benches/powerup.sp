@@ -3,6 +3,11 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 .include benches/cells.inc
 
+* TIME STEPS
+* Gear stopped on "timestep too small" where arm falls after power-up (56 us at tt with 0 nA)
+* even at 20 ns steps; the trapezoidal rule passes there.
+.option method=trap
+
 * SUPPLY AND BENCH BIAS
 * The supply and every bench current rise together from zero in 10 us, through the
 * source resistance of a bench supply, with the chip's decoupling at vdd.
@@ -57,9 +62,7 @@ foreach leak 0 700
   alterparam ileak = $&leak_amps
   reset
   save v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
-  * With 50 ns steps the 0 nA run stopped on a time step during the ramp at ss_hot and when
-  * arm fell at 56 us at tt.
-  tran 1n 400.1u 0 20n
+  tran 1n 400.1u 0 50n
   wrdata powerup_{$leak}na.txt v(vdd) v(hit) v(arm) v(xpix.pa) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
   destroy all
 end

@@ -117,3 +117,43 @@ The landed first cut was read as netlists, benches and CI waveforms by a reviewe
      - Wrong trim code
      - A catch flip-flop sets only while the strobe is high and holds until its clear, and a flip-flop on the rising strobe edge samples a resting arm. The function bench trims to 15 at ff_hot and 16 at tt with the fix, as before.
      - ``logic`` bench (Verilator, 2745 checks, rows ``logic_bench`` and ``logic_reset``) with stray-edge and resting-arm cases; planted fault ``trim_tie_drops_bit`` for the K/2 tie.
+
+Review of the drawn core, model and logic
+-----------------------------------------
+
+The landing with the drawn core, the model, the trim logic's flow and the datasheet was read as netlists, layout, benches and CI waveforms, and the plan for noise was read again by hand. Each finding below has the run or test that shows it; figures are from the CI run named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 10 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ENC misses at every corner because the budget left out the PMOS noise coefficient in the input device as well as the reset
+     - ff_hot: 322 e-. The PMOS reset alone is about 173 e-, and the series and load noise, nearly all from PMOS devices with a coefficient of 1.85, about 270 e-. More input current gave 270 to 276 e-.
+     - Blocks enc
+     - NMOS reset (coefficient 1.0) whose gate is a diode drop above the replica level and follows ``pa`` through 28 fF while the charge arrives; 2.1 kohm under the steal and its reference; 25 uA more in the input device from the steal; 3 pF on the load's bias line; longer cascode bias diodes; an 85 fF load at ``pa``, sized by the jitter it costs; the servo at rest with no leakage so the reset and sink carry no DC current. Noise tables by device at ff_hot for each step in ``doc/notes/csa-noise-budget.md``.
+     - ``enc`` row at every corner; ``make noise-table CORNER=ff_hot``.
+   * - Jitter and walk are set by the slow chain after the filter
+     - ss_hot sample 4: the filter's crossing moves 0.12 ns from 2 to 20 fC, but the hit follows it by 3.06 ns at 2 fC and 2.23 ns at 20 fC (708 ps of walk), and the same slowness gave 155 ps of jitter at both hot corners.
+     - Blocks jitter at the hot corners
+     - Post-amplifier first stage at 22.5 uA a side into 16k; discriminator first stage at twice the current into half the load, a doubled converter sink and wider gates after it, its mirrors on a filtered copy of ``nb_disc`` so that its firing no longer slows the arming comparator; datasheet delay code 1, the only code that keeps the noise margin at 4 sigma with the jitter under 150 ps (``doc/notes/chain-speed.md``, ``doc/notes/delay-code.md``). The chain delay is 2.2 to 3.3 ns against the plan's 1.5 ns.
+     - ``walk`` prints ``chain_delay_2fc_ns`` and ``chain_delay_20fc_ns``; ``jitter`` and ``walk`` rows on the extracted core; noise table by device at zp - zn in ``doc/notes/chain-noise-table.md``.
+   * - A charge inside the post-amplifier's settling window mistimes the hits after it
+     - The function bench at tt: the trim checks' strobes inject inside the window that the first check opens, and the 2.4 fC charge that follows comes 0.4 ns later than a lone one.
+     - Rate-dependent timing error
+     - The window now ends slowly after ``arm`` falls, ``arm`` shuts an open window at once, and its timing sink sits on a bias branch of its own, which ``arm`` no longer kicks (``doc/notes/postamp-window-charges.md``).
+     - ``window`` bench (2.4 fC at three times across the window after 20 fC and two after 2.4 fC, and 1.5 us later), project row ``settle_shift`` at most 100 ps at every corner.
+   * - CI will not fit a 2-core machine once the column is in
+     - 167 CPU minutes before the column, which adds about 60.
+     - Landing fails on time
+     - The walk bench's charges at 40 ps steps (hits within 2 ps of 10 ps steps at tt, half the CPU time), which pays for the window bench and the power-up bench's return to 20 ns steps (``doc/notes/bench-time-steps.md``). The column's own budget is left to the column.
+     - CPU and wall time of ``.ci/run`` on a clean clone, measured with ``/usr/bin/time -v`` and written in the README.
+   * - A load capacitor at ``pa`` with gm held does not lower the noise at a given rise
+     - With tau = Ctot Cout / (gm Cf) the series term times tau is gamma kT F Ctot^2 / gm, so a MIM load slows the rise by the factor by which it cuts the noise power.
+     - The plan's lever could not close enc
+     - The levers used are gamma (NMOS reset), F (steal degeneration, bias lines) and gm; the 85 fF load is a deliberate trade of rise for noise, sized so that jitter at ss_hot stays under 150 ps.
+     - ``enc`` and ``jitter`` rows; noise tables by device.

@@ -11,4 +11,20 @@ The planted DAC fault was first judged on the trimmed spread, which made the fau
 
 With the settling-window bench added, the walk bench's charges went from 10 ps to 40 ps steps. At tt without mismatch (`signoff sim signoff/auccfd.toml walk --corner tt --samples 0`) every hit moved by at most 2 ps (walk 130.22 ps at 10 ps steps, 130.23 at 20 ps, 129.94 at 40 ps), and the run took 79 s of CPU in place of 166 s. Trials of the trim search at 200 ps steps in place of 100 ps gave the same code and saved nothing, so they stay at 100 ps.
 
-With the NMOS reset in the preamplifier, the power-up bench's 0 nA run at ss_hot stopped at 5.8 us with "timestep too small" at `vdd` (vdd at 0.63 V, `pa` rising at 2.4 V/us). On a copy of the deck cut to 12 us, a 20 ns step limit passed, and so did rshunt at 1e10, while a second-order gear limit still stopped at the same time. A pulse source with edges every 10 ns through the ramp got the run at ss_hot through (192 s of CPU), but with the final preamplifier the 0 nA run at tt then stopped at 56 us, the moment `arm` fell after power-up, with "trouble with node ib_amp". On a copy cut to 80 us, 20 ns and 30 ns limits passed there. The bench is back at 20 ns steps throughout, where it started; the whole run at ss_hot took 402 s of CPU at 20 ns against about 150 s at 50 ns.
+## Power-up with the NMOS reset and the new settling window
+
+With the NMOS reset in the preamplifier and the settling window's new timing, the power-up bench stops on "timestep too small" (trouble at `vdd`) at places that move with every change of step or method: during the ramp (5.8 us at ss_hot), where `arm` falls after the pixel has settled (56 us at tt with 0 nA), or while the offset loop settles (33 us at ff_hot with 700 nA). Each run below is `signoff sim signoff/auccfd.toml powerup --corner C` with the bench changed as listed, or a copy of its deck cut short, on the merged cells of this change. The first two rows ran before the preamplifier's output load went from 45 to 85 fF and its bootstrap from 38 to 28 fF, the others on the final cells.
+
+| integration and step limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gear, 50 ns | stops at 56 us (cut deck) | | stops at 5.8 us | |
+| gear, 50 ns, pulse edges every 10 ns through the ramp | stops at 56 us | | passes (192 s of CPU) | |
+| gear, 20 ns | stops at 56 us | stops at 74 us | passes (402 s of CPU) | |
+| gear, 10 ns, cut at 70 us | passes | | | |
+| gear, 50 ns, itl4 = 100 | passes | stops at 79 us | stops at 10.6 us | runs, but two hit edges 40 ns apart at 0 nA |
+| trapezoidal, 20 ns | | | stops at 91 us | |
+| trapezoidal, 30 ns | stops at 8.1 us | | | |
+| trapezoidal, 40 ns | | stops at 10.3 us | passes | stops at 36 us |
+| trapezoidal, 50 ns (committed) | passes, 153 us | passes, 184 us | passes, 318 us | stops at 33 us |
+
+The times in the last row are the settling time with 700 nA; every passing run gave one hit for the 2.4 fC charge after settling. The bench keeps the trapezoidal rule at 50 ns, and the row stays on the pending list for ff_hot. The two hit edges of the itl4 run at ff_hot were not seen with any other setting at that corner and were not traced; the function bench gives one edge per charge at ff_hot. The cause of the stops lies in a stiff event that we did not find in the time we had: the arm edges and the offset loop's settling are where they fall, and a 10 ns limit everywhere would double the bench's 400 us run again.
