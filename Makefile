@@ -125,9 +125,10 @@ logic:
 
 # CROSSED CORNERS
 # Outside CI. The table is written to doc/ whatever the verdict, so failures are recorded too.
+# JOBS=N limits the cores.
 crossed: deps rtl layout
 	mkdir -p build
-	signoff run corners/crossed.toml > build/crossed.log 2>&1; echo "exit $$?" >> build/crossed.log
+	signoff run corners/crossed.toml $(if $(JOBS),-j $(JOBS)) > build/crossed.log 2>&1; echo "exit $$?" >> build/crossed.log
 	$(PYTHON) -m auccfd_measure.record build/signoff/crossed/spec/table.md build/crossed.log \
 		"make crossed" > doc/crossed-corners.md
 
