@@ -27,4 +27,4 @@ With the NMOS reset in the preamplifier and the settling window's new timing, th
 | trapezoidal, 40 ns | | stops at 10.3 us | passes | stops at 36 us |
 | trapezoidal, 50 ns (committed) | passes, 153 us | passes, 184 us | passes, 318 us | stops at 33 us |
 
-The times in the last row are the settling time with 700 nA; every passing run gave one hit for the 2.4 fC charge after settling. The bench keeps the trapezoidal rule at 50 ns, and the row stays on the pending list for ff_hot. The two hit edges of the itl4 run at ff_hot were not seen with any other setting at that corner and were not traced; the function bench gives one edge per charge at ff_hot. The cause of the stops lies in a stiff event that we did not find in the time we had: the arm edges and the offset loop's settling are where they fall, and a 10 ns limit everywhere would double the bench's 400 us run again.
+The times in the last row are the settling time with 700 nA; every passing run gave one hit for the 2.4 fC charge after settling. The bench keeps the trapezoidal rule at 50 ns. The row was met before this change, so it is not put on the pending list: it fails at ff_hot until the stop is mended. The two hit edges of the itl4 run at ff_hot were not seen with any other setting at that corner and were not traced; the function bench gives one edge per charge at ff_hot. The cause of the stops lies in a stiff event that we did not find in the time we had: the arm edges and the offset loop's settling are where they fall, and a 10 ns limit everywhere would double the bench's 400 us run again.
