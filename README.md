@@ -20,6 +20,29 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
+### This design on a clean clone
+
+The preamplifier's noise, the chain after the filter and the settling window were redesigned after the run that the table below comes from. `.ci/run` on a clean clone of commit e0bc04d (with no HOME set) failed: 29 min 13 s of wall time on 8 cores and 209 CPU minutes (`/usr/bin/time -v`) before it stopped at the end of `signoff/auccfd.toml`, so the core configuration did not run. Its figures, all from that run, extracted core unless named:
+
+| row | tt | ss_cold | ss_hot | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| enc (schematic), e- | 217.5 | 196.3 | 237.5 | 244.6 | at most 250 | met |
+| jitter, ps | 115.4 | 100.1 | no value | 138.6 | at most 150 | ss_hot: the noise analysis's operating point (zp at 0.359 V) is not the transient's (0.678 V), which the post refuses |
+| walk, ps, five samples | 36 to 348, sample 2 no value | 133 to 417 | 141 to 575 | 57 to 361, sample 2 no value | at most 800 | two samples' trim ended on a code whose arm rests fired |
+| settle_shift (own row), ps | 38 | 5 | 68 | 65 | at most 100 | met |
+| function.ok, gain change at 20 fC | 1, 0.37% | 1, 1.02% | 1, 0.14% | 1, 2.53% | 1, 3% | met |
+| leak_walk, ps | 4.2 | 2.4 | 5.8 | 5.9 | at most 200 | met |
+| preamp_pm, deg | 97.1 | 99.4 | 96.1 | 97.9 | at least 55 | met |
+| servo_pm, deg | 87.1 | 87.0 | 88.4 | 87.9 | at least 60 | met |
+| offset_loop_pm, deg | 86.1 | 86.0 | 28.9 | 86.1 | at least 60 | missed at ss_hot, with the operating point from ngspice's transient fallback |
+| zcd_noise_margin, sigma | 4.33 | 4.21 | 4.14 | 4.36 | at least 4 | met |
+| powerup (own row) | 1 | 1 | 1 | no value | 1 | ff_hot stops on a time step (doc/notes/bench-time-steps.md) |
+| power, uW | 637.8 | | | | at most 650 | met |
+
+The planted threshold-resistor fault's patch no longer applied to the discriminator's new lines in that run; it has been rebased since, and not run again. The figures of each block's change are in doc/notes/csa-noise-budget.md, doc/notes/chain-speed.md and doc/notes/postamp-window-charges.md.
+
+### The run before this design
+
 The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from the CI run of commit 5671827 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`). "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk, the arming lead and the arming spreads over the mismatch samples at each (five for walk, twelve for the spreads). The datasheet (`doc/datasheet.md`) has every corner, the delay-code table, the power split and the curves.
 
 | row | figure | view | worst | where | limit | status |
