@@ -20,3 +20,5 @@ cw_pa pa 0 25f
 
 * OPERATING POINT GUESS
 .nodeset v(dp)={0.56 * vdd} v(dn)={0.56 * vdd} v(zp)={vdd - 0.42} v(zn)={vdd - 0.42}
+.nodeset v(xpostamp.filt_p)={vdd - 0.42} v(xpostamp.filt_n)={vdd - 0.42}
+.nodeset v(xpostamp.mid_p)={vdd - 0.36} v(xpostamp.mid_n)={vdd - 0.36}
