@@ -39,7 +39,7 @@ The preamplifier's noise, the chain after the filter and the settling window wer
 | powerup (own row) | 1 | 1 | 1 | no value | 1 | ff_hot stops on a time step (doc/notes/bench-time-steps.md) |
 | power, uW | 637.8 | | | | at most 650 | met |
 
-The planted threshold-resistor fault's patch no longer applied to the discriminator's new lines in that run; it has been rebased since, and not run again. The figures of each block's change are in doc/notes/csa-noise-budget.md, doc/notes/chain-speed.md and doc/notes/postamp-window-charges.md.
+The planted threshold-resistor fault's patch no longer applied to the discriminator's new lines in that run; it has been rebased since, and not run again. After that run the pixel and block benches got a guess for the post-amplifier's first-stage outputs and the offset loop's filter (`benches/harness.inc`, `benches/loads.inc`), since the failures at ss_hot and the two walk samples came from operating points that fell into a state with `zp` and `zn` at the rails. With it, `signoff sim signoff/auccfd.toml BENCH --corner C` gave jitter 144.7 ps at ss_hot, the offset loop's margin 89.9 degrees at ss_hot, and walk 30.7 and 51.5 ps for tt and ff_hot sample 2 (`--samples 2`), each with a valid trim. The power-up row at ff_hot and the CPU budget are still open, and the whole of `.ci/run` has not been run again. The figures of each block's change are in doc/notes/csa-noise-budget.md, doc/notes/chain-speed.md and doc/notes/postamp-window-charges.md.
 
 ### The run before this design
 
