@@ -142,5 +142,5 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 - **ENC** is met: 196 to 245 e- over the corners on the schematic (same run), against 250 e-. The plan's 225 e- is met at tt and ss_cold only.
 - **Walk, offset loop and power-up** in the same run: two walk samples (tt and ff_hot, sample 2) ended their trim on a code whose arming rests fired and gave no figure, the offset loop's margin came to 28.9 degrees at ss_hot on an operating point from ngspice's transient fallback, and the power-up bench stops on a time step at ff_hot. The same guess brought the two walk samples (30.7 and 51.5 ps) and the offset loop at ss_hot (89.9 degrees) back in single-bench runs. The power-up row at ff_hot was met before and is not on the pending list, so CI fails on it until it is mended.
 - **Stretch rows** (printed, not judged): walk 575 ps against 300 ps (ss_hot sample 1, same run), jitter against 80 ps, and the arming spread before trim (about 0.6 fC rms at code 16) against 0.15 fC.
-- **Crossed corners** (outside CI, doc/crossed-corners.md): the filter's 2 fC crossing is 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 17.8 at ss and 70 C with low-resistance passives (plan 20). Neither is mended.
+- **Crossed corners** (outside CI, `make crossed`, doc/crossed-corners.md, extracted core): the filter's 2 fC crossing at code 2 is 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 18.3 at ss and 70 C with low-resistance passives (plan 20). The whole pixel's nominal walk is at most 511 ps at every crossing, with the arming lead at least 0.93 ns; its function bench passes at four crossings and gave no value at ss, 70 C with low-resistance passives, where its post found no rising edge where one was due. Not traced.
 - **Not built:** the 16-pixel column with its end-of-column TDC.
