@@ -11,13 +11,9 @@ set wr_singlescale
 set wr_vecnames
 
 * OPERATING POINT
-* A failed operating point can fall back to a state with the post-amplifier at its rails,
-* which .noise takes as it is. The post compares it with the transient's start.
 op
-let zp_op = v(xpix.zp)
-let zn_op = v(xpix.zn)
-echo "zp $&zp_op" > jitter_op.txt
-echo "zn $&zn_op" >> jitter_op.txt
+set op_record = jitter_op.txt
+.include benches/noise_op.inc
 destroy all
 
 * NOISE AT THE DISCRIMINATOR INPUT

@@ -17,10 +17,8 @@ let threshold = v(xpix.xzcd.xref) - v(xpix.xzcd.gb)
 echo "threshold $&threshold" > margin_meta.txt
 echo "tq 10e-9" >> margin_meta.txt
 echo "leakage 700e-9" >> margin_meta.txt
-let zp_op = v(xpix.zp)
-let zn_op = v(xpix.zn)
-echo "zp $&zp_op" > margin_op.txt
-echo "zn $&zn_op" >> margin_op.txt
+set op_record = margin_op.txt
+.include benches/noise_op.inc
 destroy all
 
 * NOISE AT THE DISCRIMINATOR INPUT
