@@ -77,6 +77,11 @@ def code_sources(code, vdd_expr="{vdd}"):
 
 # TRANSISTOR BENCHES
 
+# The pixel and core runs step at most 40 ps, as the walk bench's charges do: there the hits
+# moved by at most 2 ps against 10 ps steps (tt, no mismatch), for a quarter of the CPU.
+SIM_STEP = "40p"
+
+
 def pixel_deck(code):
     """Whole pixel at 2.4 fC: the preamplifier's pulse with its real loads, and the reference hit."""
     return (f"model: whole pixel at 2.4 fC, code {code}\n" + transistor_header() + f"""
@@ -86,6 +91,8 @@ isignal 0 in pwl(0 0 {TQ} 0 {TQ + 10e-12} {2 * CHARGE / DRIFT} {TQ + DRIFT} 0)
 xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
 + ib_pa ib_amp ib_disc ib_fb ib_dac vdd 0 auccfd_pixel
 .nodeset v(xpix.dp)={{0.56 * vdd}} v(xpix.dn)={{0.56 * vdd}} v(xpix.zp)={{vdd - 0.42}} v(xpix.zn)={{vdd - 0.42}}
+.nodeset v(xpix.xpostamp.filt_p)={{vdd - 0.42}} v(xpix.xpostamp.filt_n)={{vdd - 0.42}}
+.nodeset v(xpix.xpostamp.mid_p)={{vdd - 0.38}} v(xpix.xpostamp.mid_n)={{vdd - 0.38}}
 vcal vcal 0 0
 vstrobe strobe 0 0
 vdly1 dly1 0 0
@@ -93,7 +100,7 @@ vdly0 dly0 0 {{vdd}}
 {code_sources(code)}
 chit hit 0 23f
 carm arm 0 23f
-""" + control(["v(xpix.pa)", "v(arm)", "v(hit)"], "40n").replace("{name}", "pixel"))
+""" + control(["v(xpix.pa)", "v(arm)", "v(hit)"], "40n", step=SIM_STEP).replace("{name}", "pixel"))
 
 
 def core_deck(baseline, shape, amplitude, name):
@@ -111,7 +118,9 @@ xpostamp dp dn zp zn vcm vdd 0 ib_amp arm auccfd_postamp
 xzcd zp zn arm hit vdd 0 ib_disc auccfd_zcd
 chit hit 0 23f
 .nodeset v(dp)={{0.56 * vdd}} v(dn)={{0.56 * vdd}} v(zp)={{vdd - 0.42}} v(zn)={{vdd - 0.42}}
-""" + control(["v(dp)", "v(dn)", "v(zp)", "v(zn)", "v(hit)"], "40n").replace("{name}", name))
+.nodeset v(xpostamp.filt_p)={{vdd - 0.42}} v(xpostamp.filt_n)={{vdd - 0.42}}
+.nodeset v(xpostamp.mid_p)={{vdd - 0.38}} v(xpostamp.mid_n)={{vdd - 0.38}}
+""" + control(["v(dp)", "v(dn)", "v(zp)", "v(zn)", "v(hit)"], "40n", step=SIM_STEP).replace("{name}", name))
 
 
 def zcd_deck(common):

@@ -9,11 +9,8 @@ powerup: supply ramp from zero, settling, then one 2.4 fC charge, with 0 and 700
 .option method=trap
 
 * SUPPLY AND BENCH BIAS
-* The supply and every bench current rise together from zero in 10 us, through the
-* source resistance of a bench supply, with the chip's decoupling at vdd.
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply vdd 10m
-cdecouple vdd 0 100p
+* The supply and every bench current rise together from zero in 10 us.
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 ipa 0 ib_pa pwl(0 0 {tramp} 10u)
 rpa ib_pa 0 10meg
 iamp 0 ib_amp pwl(0 0 {tramp} 10u)
@@ -24,6 +21,14 @@ ifb 0 ib_fb pwl(0 0 {tramp} 0.1u)
 rfb ib_fb 0 10meg
 idac 0 ib_dac pwl(0 0 {tramp} 0.1u)
 rdac ib_dac 0 10meg
+* Each bias line comes from the column's bias block along the column, about 1 pF of wiring.
+* Without it each pin is a diode node of some femtofarads on an ideal source, and the
+* transient stopped on "timestep too small" with the trouble at ib_pa or ib_amp.
+cwpa ib_pa 0 1p
+cwamp ib_amp 0 1p
+cwdisc ib_disc 0 1p
+cwfb ib_fb 0 1p
+cwdac ib_dac 0 1p
 
 * SENSOR
 csensor in 0 200f

@@ -25,6 +25,20 @@ With the NMOS reset in the preamplifier and the settling window's new timing, th
 | trapezoidal, 20 ns | | | stops at 91 us | |
 | trapezoidal, 30 ns | stops at 8.1 us | | | |
 | trapezoidal, 40 ns | | stops at 10.3 us | passes | stops at 36 us |
-| trapezoidal, 50 ns (committed) | passes, 153 us | passes, 184 us | passes, 318 us | stops at 33 us |
+| trapezoidal, 50 ns | passes, 153 us | passes, 184 us | passes, 318 us | stops at 33 us |
 
 The times in the last row are the settling time with 700 nA; every passing run gave one hit for the 2.4 fC charge after settling. The bench keeps the trapezoidal rule at 50 ns. The row was met before this change, so it is not put on the pending list: it fails at ff_hot until the stop is mended. The two hit edges of the itl4 run at ff_hot were not seen with any other setting at that corner and were not traced; the function bench gives one edge per charge at ff_hot. The cause of the stops lies in a stiff event that we did not find in the time we had: the arm edges and the offset loop's settling are where they fall, and a 10 ns limit everywhere would double the bench's 400 us run again.
+
+### The supply and the bias lines
+
+The bench first drove `vdd` through 10 mohm into 100 pF, a pole at 1 ps that the integrator had to follow through a 400 us run. With `vsupply` on `vdd` directly the stops moved from `vdd` to the bias pins (`ib_pa`, `ib_amp`): each is a diode node of some femtofarads fed by an ideal current source. A copy of the ff_hot deck run to 34 us with the trapezoidal rule and its waveforms resampled at 1 ns showed `hit` and the converter node alternating by 2 mV about their levels at every other sample while `zp - zn` crossed slowly with the pixel armed: the rule's undamped ringing on stiff nodes. On the bias pins we put the line capacitance that they have in the column, about 1 pF each, coming from the column's bias block.
+
+| supply, bias lines, integration (50 ns unless named) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ideal supply, trapezoidal | passes, 153 us | stops at 28.7 us (`ib_pa`) | passes, 318 us | passes, 130 us |
+| ideal supply, trapezoidal, 40 ns | | passes, 184 us | | stops at 33 us (`ib_amp`) |
+| ideal supply, gear | stops at 56 us (`ib_amp`) | passes, 185 us | stops at 91 us (`ib_pa`) | passes, 130 us |
+| ideal supply, gear, 1 pF bias lines | | passes, 185 us | | stops at 34 us (`ib_pa`) |
+| ideal supply, trapezoidal, 1 pF bias lines (committed) | passes, 153.8 us | passes, 185.4 us | passes, 319.0 us | passes, 130.7 us |
+
+Each cell is one `signoff sim signoff/auccfd.toml powerup --corner C` of the bench so changed, at commit 3a23fba with the bench edited in a scratch copy; the times are the settling time with 700 nA, and every passing run gave one hit for the 2.4 fC charge after settling. The committed bench names its line capacitors cwpa to cwdac; the scratch copy that made the last row named them cpa to cdac. A run takes 2 to 3.5 CPU minutes a corner. The stop is a matter of the integration, not of the pixel: in each stopping run the pixel had settled or was settling as in the passing runs, and the same deck cut at 34 us passed the ff_hot stop point.
