@@ -43,7 +43,7 @@ set wr_vecnames
 noise v(pa) isignal dec 20 10k 10g
 setplot noise1
 wrdata preamp_noise.txt onoise_spectrum
-tran 20p 40n
+tran 40p 40n
 wrdata preamp_tran.txt v(pa)
 .endc
 .end

@@ -19,7 +19,7 @@ foreach leak 0 700
   alterparam charge = 2.4e-15
   reset
   save v(hit) v(arm) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
-  tran 10p 30n
+  tran 40p 24n
   wrdata leakwalk_{$leak}na.txt v(hit) v(arm) v(xpix.zp) v(xpix.zn) v(xpix.dp) v(xpix.dn)
   destroy all
 end

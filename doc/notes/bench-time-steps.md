@@ -11,6 +11,18 @@ The planted DAC fault was first judged on the trimmed spread, which made the fau
 
 With the settling-window bench added, the walk bench's charges went from 10 ps to 40 ps steps. At tt without mismatch (`signoff sim signoff/auccfd.toml walk --corner tt --samples 0`) every hit moved by at most 2 ps (walk 130.22 ps at 10 ps steps, 130.23 at 20 ps, 129.94 at 40 ps), and the run took 79 s of CPU in place of 166 s. Trials of the trim search at 200 ps steps in place of 100 ps gave the same code and saved nothing, so they stay at 100 ps.
 
+## The discriminator block bench and the model's transistor runs
+
+The clean-clone run of e0bc04d took 209 CPU minutes for `signoff/auccfd.toml` alone, over the 200 that CI may take with both configurations. Two benches spent most of their time on figures that no row of the pixel takes:
+
+- `zcd_block` ran its twelve transients (delays, arm gating and a seven-step search for the smallest underdrive that fires) in each of its six runs a corner, while the pixel's rows take only the static threshold and return point, over the samples. The transients are now the bench `zcd_timing`, which the crossed corners still run (`zcd_quiet`) and the pixel's configuration does not. At tt without mismatch both give the same figures as the one bench before (threshold 39.915 mV, return point 8.9554 mV, delays 1401.1 and 1211.2 ps, smallest firing underdrive 78.445 mV), and `zcd_block` takes 5.3 s of CPU in place of 35.8 s (`signoff sim signoff/auccfd.toml zcd_block --corner tt --samples 0`).
+- The model bench ran its transistor pixel and core at 10 ps steps. At 40 ps, as in the walk bench, `model_match` at tt is 30.2 ps against 29.7 ps and the run takes 130 s of CPU in place of 200 s (`signoff sim signoff/auccfd.toml model --corner tt -j 1`, run beside others, so the times are rough); at ss_hot it is 30.1 ps.
+
+After a clean-clone run of c58da85 (196 CPU minutes in all, 29 min 47 s of wall time, green), two more steps went to 40 ps:
+
+- The leakage walk bench's two charges, as the walk bench's: `leak_walk` 4.68, 2.60, 5.73 and 5.93 ps at tt, ss_cold, ss_hot and ff_hot against 4.19, 2.45, 5.76 and 5.89 ps at 10 ps in that run, the same trim codes (`signoff sim signoff/auccfd.toml leakwalk --corner C`). Each charge took about 50 s of its 300 to 370 s a corner at the slow corners.
+- The yield bench's preamplifier pulse, from which it fits the gain: at tt over its twelve samples the trimmed spread is 0.035328 fC against 0.03533, the spread at code 16 0.56493 fC against 0.56494 and the DAC step 0.154631 fC against 0.154634 (`signoff sim signoff/auccfd.toml yield --corner tt`).
+
 ## Power-up with the NMOS reset and the new settling window
 
 With the NMOS reset in the preamplifier and the settling window's new timing, the power-up bench stops on "timestep too small" (trouble at `vdd`) at places that move with every change of step or method: during the ramp (5.8 us at ss_hot), where `arm` falls after the pixel has settled (56 us at tt with 0 nA), or while the offset loop settles (33 us at ff_hot with 700 nA). Each run below is `signoff sim signoff/auccfd.toml powerup --corner C` with the bench changed as listed, or a copy of its deck cut short, on the merged cells of this change. The first two rows ran before the preamplifier's output load went from 45 to 85 fF and its bootstrap from 38 to 28 fF, the others on the final cells.
