@@ -20,65 +20,43 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-### This design on a clean clone
+The figures below come from `.ci/run` on a clean clone of commit fa5023b with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-21): exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads, whose cells give the sigma). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
 
-The preamplifier's noise, the chain after the filter and the settling window were redesigned after the run that the table below comes from. `.ci/run` on a clean clone of commit e0bc04d (with no HOME set) failed: 29 min 13 s of wall time on 8 cores and 209 CPU minutes (`/usr/bin/time -v`) before it stopped at the end of `signoff/auccfd.toml`, so the core configuration did not run. Its figures, all from that run, extracted core unless named:
+| row | view | tt | ss_cold | ss_hot | ff_hot | limit | status |
+|---|---|---|---|---|---|---|---|
+| enc, e- | schematic | 217.5 | 196.3 | 237.5 | 244.6 | at most 250 | met |
+| jitter, ps | extracted | 115.4 | 100.1 | 144.7 | 138.6 | at most 150 | met |
+| walk, ps | extracted | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 | at most 800 | met |
+| function, function_tt, trim | extracted | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1 | met |
+| leak_walk, ps | extracted | 4.7 | 2.6 | 5.7 | 5.9 | at most 200 | met |
+| preamp_pm, deg | schematic | 97.1 | 99.4 | 96.1 | 97.9 | at least 55 | met |
+| servo_pm, deg, 7 to 700 nA | schematic | 87.1 | 87.0 | 88.4 | 87.9 | at least 60 | met |
+| offset_loop_pm, deg | schematic | 86.1 | 86.0 | 89.9 | 86.1 | at least 60 | met |
+| arm_sigma, fC | model, transistor offsets | 0.035 | 0.042 | 0.051 | 0.071 | at most 0.15 | met |
+| model_match, ps | model against extracted | 30.2 | 7.8 | 30.1 | 25.8 | at most 100 | met |
+| power, uW | extracted | 637.8 | | | | at most 650 | met |
+| settle_shift (own row), ps | extracted | 38 | 7 | 69 | 65 | at most 100 | met |
+| zcd_noise_margin (own row), sigma | extracted | 4.33 | 4.21 | 4.14 | 4.36 | at least 4 | met |
+| arm_lead (own row), ns | extracted | 1.48 to 1.73 | 0.98 to 1.18 | 1.26 to 1.70 | 1.85 to 2.04 | at least 0.5 | met |
+| powerup (own row), settling with 700 nA | extracted | 1, 154 us | 1, 185 us | 1, 319 us | 1, 131 us | one hit after settling | met |
+| zcd_threshold (own row), mV | extracted | 39.9 | 36.8 | 42.2 | 44.5 | 30 to 55 | met |
+| zcd_offset (own row), mV | extracted | 6.41 | 6.53 | 7.16 | 6.30 | at most 10 | met |
+| arm_lsb (own row), fC | schematic, as the model takes it | 0.155 | 0.113 | 0.179 | 0.214 | 0.1 to 0.25 | met |
+| walk_stretch, ps | extracted | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 | 300, printed | missed |
+| jitter_stretch, ps | extracted | 115.4 | 100.1 | 144.7 | 138.6 | 80, printed | missed |
+| arm_sigma_untrimmed, fC | schematic | 0.56 | 0.50 | 0.62 | 0.64 | 0.15, printed | missed |
 
-| row | tt | ss_cold | ss_hot | ff_hot | limit | status |
-|---|---|---|---|---|---|---|
-| enc (schematic), e- | 217.5 | 196.3 | 237.5 | 244.6 | at most 250 | met |
-| jitter, ps | 115.4 | 100.1 | no value | 138.6 | at most 150 | ss_hot: the noise analysis's operating point (zp at 0.359 V) is not the transient's (0.678 V), which the post refuses |
-| walk, ps, five samples | 36 to 348, sample 2 no value | 133 to 417 | 141 to 575 | 57 to 361, sample 2 no value | at most 800 | two samples' trim ended on a code whose arm rests fired |
-| settle_shift (own row), ps | 38 | 5 | 68 | 65 | at most 100 | met |
-| function.ok, gain change at 20 fC | 1, 0.37% | 1, 1.02% | 1, 0.14% | 1, 2.53% | 1, 3% | met |
-| leak_walk, ps | 4.2 | 2.4 | 5.8 | 5.9 | at most 200 | met |
-| preamp_pm, deg | 97.1 | 99.4 | 96.1 | 97.9 | at least 55 | met |
-| servo_pm, deg | 87.1 | 87.0 | 88.4 | 87.9 | at least 60 | met |
-| offset_loop_pm, deg | 86.1 | 86.0 | 28.9 | 86.1 | at least 60 | missed at ss_hot, with the operating point from ngspice's transient fallback |
-| zcd_noise_margin, sigma | 4.33 | 4.21 | 4.14 | 4.36 | at least 4 | met |
-| powerup (own row) | 1 | 1 | 1 | no value | 1 | ff_hot stops on a time step (doc/notes/bench-time-steps.md) |
-| power, uW | 637.8 | | | | at most 650 | met |
+The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after reset in Icarus) and the OpenROAD flow's (0.41 ns of slack at the slow library corner, 0.17 ns at the fast one, no violation, 5% derate) are met in the same run. The function bench also holds the preamplifier's gain change at 20 fC and 1.08 V to 0.37, 1.01, 0.14 and 2.53% (3% allowed) and trims to codes 15, 18, 16 and 14. The walk bench prints the chain delay from the filter's crossing to `hit`: 2.2 to 3.3 ns at 2 fC and 2.2 to 2.7 ns at 20 fC over the samples, against the plan's 1.5 ns. The plan's aims that are not reached: 225 e- of ENC (met at tt and ss_cold), 130 ps of jitter (missed at ss_hot and ff_hot) and 500 ps of walk (575 ps at ss_hot sample 1).
 
-The planted threshold-resistor fault's patch no longer applied to the discriminator's new lines in that run; it has been rebased since, and not run again. After that run the pixel and block benches got a guess for the post-amplifier's first-stage outputs and the offset loop's filter (`benches/harness.inc`, `benches/loads.inc`), since the failures at ss_hot and the two walk samples came from operating points that fell into a state with `zp` and `zn` at the rails. With it, `signoff sim signoff/auccfd.toml BENCH --corner C` gave jitter 144.7 ps at ss_hot, the offset loop's margin 89.9 degrees at ss_hot, and walk 30.7 and 51.5 ps for tt and ff_hot sample 2 (`--samples 2`), each with a valid trim. The power-up row at ff_hot and the CPU budget are still open, and the whole of `.ci/run` has not been run again. The figures of each block's change are in doc/notes/csa-noise-budget.md, doc/notes/chain-speed.md and doc/notes/postamp-window-charges.md.
-
-### The run before this design
-
-The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. The figures below come from the CI run of commit 5671827 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`). "Worst" is over the four corners tt, ss_cold, ss_hot and ff_hot, and for walk, the arming lead and the arming spreads over the mismatch samples at each (five for walk, twelve for the spreads). The datasheet (`doc/datasheet.md`) has every corner, the delay-code table, the power split and the curves.
-
-| row | figure | view | worst | where | limit | status |
-|---|---|---|---|---|---|---|
-| function_tt, function | function.ok | extracted core | 1: a 2 fC charge 1.5 us after 20 fC at 700 nA hits within -197 to 107 ps of a lone one | every corner | at least 1 | met |
-| trim | function.trim_ok | extracted core | 1 | every corner | at least 1 | met |
-| walk | walk.walk_ps | extracted core | 708 ps (56 ps at best) | ss_hot sample 4 | at most 800 ps | met |
-| jitter | jitter.jitter_ps | extracted core | 155 ps (122 at tt, 106 at ss_cold, 155 at ss_hot) | ff_hot | at most 150 ps | pending |
-| enc | enc.enc_e | schematic | 322 e- (289 at tt) | ff_hot | at most 250 e- | pending |
-| leak_walk | leakwalk.leak_walk_ps | extracted core | 4.7 ps | ff_hot | at most 200 ps | met |
-| arm_sigma | yield.trimmed_fc, sigma of twelve samples | model, transistor offsets | 0.069 fC | ss_hot | at most 0.15 fC | met |
-| arm_sigma_untrimmed (stretch) | yield.untrimmed_fc, sigma of twelve samples | schematic | 0.64 fC | ff_hot | 0.15 fC, printed | missed |
-| preamp_pm | pm.pm_deg | schematic | 96.9 deg | ss_hot | at least 55 deg | met |
-| offset_loop_pm | loops.offset_pm_deg | schematic | 85.3 deg | ss_cold | at least 60 deg | met |
-| servo_pm | loops.servo_pm_deg | schematic | 84.1 deg (0 to 700 nA) | ss_cold | at least 60 deg | met |
-| power | power.power_uw | extracted core | 563 uW | tt | at most 650 uW | met |
-| model_match | model.dt_ps | model against extracted core | 21 ps (9 to 21) | ff_hot | at most 100 ps | met |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | Verilator, Icarus | 0, 0 | | 0 | met |
-| flow_slow_slack, flow_fast_slack | flow.slow_slack_ns, flow.fast_slack_ns | OpenROAD, routed, 5% derate | 0.41 ns, 0.17 ns (hold) | | at least 0 | met |
-| flow_violations, flow_derate | flow.violations, flow.derate_pct | OpenROAD | 0, 5% | | 0, at least 5% | met |
-| zcd_noise_margin (our own row) | margin.margin_sigma | extracted core | 4.25 sigma | ss_cold | at least 4 | met |
-| arm_lead (our own row) | walk.arm_lead_2fc_ns | extracted core | 1.18 ns | ss_hot sample 2 | at least 0.5 ns | met |
-| powerup (our own row) | powerup.ok | extracted core | 1, settled within 289 us | every corner | at least 1 | met |
-| zcd_threshold (our own row) | zcd_block.threshold_mv | extracted | 36.7 to 44.5 mV | ss_cold, ff_hot | 30 to 55 mV | met |
-| zcd_offset (our own row) | zcd_block.return_mv, sigma of five samples | extracted | 1.96 mV | ss_hot | at most 10 mV | met |
-| arm_lsb (our own row) | yield.lsb_fc | schematic, as the model takes it | 0.116 to 0.215 fC | ss_cold, ff_hot | 0.1 to 0.25 fC | met |
-
-`signoff/auccfd_core.toml` holds the drawn core alone: zero DRC errors and an LVS match for all three cells, one row on each block on its own extracted netlist (the filter's 2 fC crossing, the post-amplifier's gain, the discriminator's delay), and a planted layout fault. It ends SIGNOFF PASS in the same run. The discriminator's extracted delay is 1584 to 1653 ps against 1193 to 1375 ps on the schematic (limit 1700 ps), so its margin is small at ss_hot.
+`signoff/auccfd_core.toml` holds the drawn core alone: zero DRC errors and an LVS match for all three cells, one row on each block on its own extracted netlist (the filter's 2 fC crossing, the post-amplifier's gain, the discriminator's delay), and a planted layout fault. It ends SIGNOFF PASS in the same run.
 
 ![Layout of the drawn core](doc/core-layout.png)
 
 The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, and the two crossed-corner misses. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
 
-The block benches also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. Two rows missed there and are listed as pending: the filter's 2 fC crossing at 4.86 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain of 17.8 at ss and 70 C with low-resistance passives.
+The block benches, and the whole pixel's function bench and nominal walk, also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. The whole pixel's walk is at most 511 ps at every crossing. Two block rows missed there and are listed as pending: the filter's 2 fC crossing at 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain of 18.3 at ss and 70 C with low-resistance passives. At that second crossing the function bench gave no value: with 700 nA its two 2 fC charges raise `arm` and give no hit.
 
 ## Use
 
@@ -93,7 +71,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit 5671827, with no HOME set) took 26 minutes 28 seconds of wall time on 8 cores and 187 CPU minutes, within the 30 minutes it aims at, with pytest 160 passed, SIGNOFF OPEN for `auccfd` and SIGNOFF PASS for `auccfd_core`. The commits after it change documents and recorded results, merge two same-shaped checks of the logic bench's log into one helper (its output unchanged; `make logic` and pytest were run on it) and two tests into one. The walk bench's twenty mismatch runs take a third of it; the model, yield, logic and flow benches and the four faults add about 6 minutes. On 2 cores it would need about 95 minutes.
+The whole CI (`.ci/run` on a clean clone of commit fa5023b, with no HOME set, under `/usr/bin/time -v`) took 25 minutes 40 seconds of wall time on 8 cores and 174.8 CPU minutes (10366 s of user and 120 s of system time), within the 30 minutes and 200 CPU minutes it aims at; on 2 cores it would need about 90 minutes, inside the 120 minutes at which CI stops. In the run before it (commit c58da85, 196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). The commits after that run change documents and recorded results only.
 
 ## Layout of the repository
 

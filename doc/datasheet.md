@@ -20,7 +20,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
                                      trim_start ---> (SystemVerilog) ---> thr[4:0], done
 ```
 
-- The preamplifier (`auccfd_csa`) is a cascoded PMOS common-source stage with 80 fF of MIM feedback and an NMOS continuous reset, whose gate sits a diode drop above the replica's level and follows `pa` through 28 fF while a charge arrives. A slow servo sinks the sensor leakage at the input, so the reset carries only the signal. The servo's integrator holds while `arm` is high and for about 200 ns after, so a large charge does not move the baseline. An 85 fF load at `pa` narrows the series noise's band. Its output falls by about 10 mV per fC.
+- The preamplifier (`auccfd_csa`) is a cascoded PMOS common-source stage with 80 fF of MIM feedback and an NMOS continuous reset, whose gate sits a diode drop above the replica's level and follows `pa` through 28 fF while a charge arrives. A slow servo sinks the sensor leakage at the input, so the reset carries only the signal. The servo's integrator holds while `arm` is high and for about 200 ns after, so a large charge does not move the baseline. An 85 fF load at `pa` narrows the series noise's band. Its output falls by 9.8 to 12.1 mV per fC over the corners (enc bench, CI run of fa5023b).
 - The CFD filter (`auccfd_cfd`) forms a delayed copy of `pa` on `dp` through an rppd and MIM ladder, and a copy attenuated to 0.6 on `dn` through a divider of MIM units. Both outputs are AC-coupled and held at `vcm` by subthreshold pseudo-resistors. `dly[1:0]` adds MIM units to the last two ladder nodes.
 - The post-amplifier (`auccfd_postamp`) has two resistively loaded NMOS stages with a gain of about 25, the first at 22.5 uA a side. A slow offset loop, through pseudo-resistors and 1.6 pF, steers a correction pair at the first stage's cascode sources. After `arm` falls, a switch across each loop filter chain makes the loop fast for some microseconds and then lets it go slowly, which takes out what a charge leaves on the filter outputs and in the loop; `arm` shuts an open window at once, so a charge is always timed with the slow loop.
 - The zero-crossing discriminator (`auccfd_zcd`) fires when `zp - zn` exceeds 37 to 45 mV (the underdrive) and returns at the zero crossing, which sets `hit` if `arm` is high. Its threshold is a tap of a resistor divider that the comparator switches, so the hysteresis is not symmetrical.
@@ -46,58 +46,63 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-Every figure comes from the CI run of commit 5671827 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
+Every figure comes from the CI run of commit fa5023b (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| walk, 2 to 20 fC (ps), five samples | extracted | at most 800 | 56 to 433 | 84 to 461 | 166 to 708 | 75 to 397 |
-| jitter at 2.4 fC (ps) | extracted | at most 150 | 122 | 106 | 155 | 155 |
-| leakage walk at 2.4 fC, 0 to 700 nA (ps) | extracted | at most 200 | 1.1 | 0.3 | 1.8 | 4.7 |
-| ENC (e-) | schematic | at most 250 | 289 | 256 | 316 | 322 |
-| 2 fC after 20 fC against a lone 2 fC (ps) | extracted, function bench | within 800 | 8 | 84 | 107 | -197 |
-| trim code at 1 fC, function bench | extracted | | 16 | 18 | 16 | 15 |
-| arming spread after trim, sigma of twelve (fC) | model with transistor offsets | at most 0.15 | 0.037 | 0.056 | 0.069 | 0.060 |
-| arming spread at code 16, sigma of twelve (fC) | schematic | printed | 0.57 | 0.51 | 0.62 | 0.64 |
-| arming DAC step (fC) | schematic | 0.1 to 0.25 (own row) | 0.157 | 0.116 | 0.181 | 0.215 |
-| arming lead at 2 fC (ns), five samples | extracted | at least 0.5 (own row) | 1.89 to 2.17 | 1.42 to 1.57 | 1.18 to 1.92 | 2.06 to 2.44 |
-| noise margin at the discriminator (sigma) | extracted | at least 4 (own row) | 4.44 | 4.25 | 4.35 | 4.33 |
-| discriminator threshold (mV) | extracted | 30 to 55 (own row) | 40.0 | 36.7 | 42.0 | 44.5 |
-| discriminator return offset, sigma of five (mV) | extracted | at most 10 (own row) | 1.56 | 1.69 | 1.96 | 1.53 |
-| power-up settling, 0 and 700 nA (us) | extracted | one hit after settling (own row) | 136 | 263 | 289 | 131 |
-| preamplifier phase margin (deg) | schematic | at least 55 | 98.6 | 101.5 | 96.9 | 99.1 |
-| offset loop phase margin (deg) | schematic | at least 60 | 85.6 | 85.3 | 89.7 | 85.5 |
-| servo phase margin, 0 to 700 nA (deg) | schematic | at least 60 | 85.4 | 84.1 | 86.5 | 85.7 |
-| model against transistors at 2.4 fC (ps) | model | at most 100 | 15 | 19 | 9 | 21 |
-| power (uW) | extracted | at most 650 | 563 | | | |
+| walk, 2 to 20 fC (ps), five samples | extracted | at most 800 | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 |
+| jitter at 2.4 fC (ps) | extracted | at most 150 | 115.4 | 100.1 | 144.7 | 138.6 |
+| chain delay, filter crossing to hit, 2 fC (ns), five samples | extracted | plan 1.5 | 2.23 to 2.79 | 2.36 to 2.80 | 2.73 to 3.31 | 2.23 to 2.92 |
+| leakage walk at 2.4 fC, 0 to 700 nA (ps) | extracted | at most 200 | 4.7 | 2.6 | 5.7 | 5.9 |
+| ENC (e-) | schematic | at most 250 | 217.5 | 196.3 | 237.5 | 244.6 |
+| preamplifier gain (mV/fC) | schematic, enc bench | | 11.06 | 12.13 | 10.22 | 9.85 |
+| gain change from 2.4 to 20 fC at 700 nA | extracted, function bench | at most 3% | 0.37% | 1.01% | 0.14% | 2.53% |
+| 2 fC after 20 fC against a lone 2 fC (ps) | extracted, function bench | within 800 | -4 | 27 | 31 | -9 |
+| time over threshold at 2.4 and 20 fC (ns) | extracted, function bench | | 82, 119 | 87, 111 | 100, 164 | 61, 104 |
+| trim code at 1 fC, function bench | extracted | | 15 | 18 | 16 | 14 |
+| hit shift in the settling window (ps) | extracted | at most 100 (own row) | 38 | 7 | 69 | 65 |
+| arming spread after trim, sigma of twelve (fC) | model with transistor offsets | at most 0.15 | 0.035 | 0.042 | 0.051 | 0.071 |
+| arming spread at code 16, sigma of twelve (fC) | schematic | printed | 0.56 | 0.50 | 0.62 | 0.64 |
+| arming DAC step (fC) | schematic | 0.1 to 0.25 (own row) | 0.155 | 0.113 | 0.179 | 0.214 |
+| arming lead at 2 fC (ns), five samples | extracted | at least 0.5 (own row) | 1.48 to 1.73 | 0.98 to 1.18 | 1.26 to 1.70 | 1.85 to 2.04 |
+| noise margin at the discriminator (sigma) | extracted | at least 4 (own row) | 4.33 | 4.21 | 4.14 | 4.36 |
+| discriminator threshold (mV) | extracted | 30 to 55 (own row) | 39.9 | 36.8 | 42.2 | 44.5 |
+| discriminator return offset, sigma of five (mV) | extracted | at most 10 (own row) | 6.41 | 6.53 | 7.16 | 6.30 |
+| power-up settling with 700 nA (us) | extracted | one hit after settling (own row) | 154 | 185 | 319 | 131 |
+| preamplifier phase margin (deg) | schematic | at least 55 | 97.1 | 99.4 | 96.1 | 97.9 |
+| offset loop phase margin (deg) | schematic | at least 60 | 86.1 | 86.0 | 89.9 | 86.1 |
+| servo phase margin, 7 to 700 nA (deg) | schematic | at least 60 | 87.1 | 87.0 | 88.4 | 87.9 |
+| model against transistors at 2.4 fC (ps) | model | at most 100 | 30.2 | 7.8 | 30.1 | 25.8 |
+| power (uW) | extracted | at most 650 | 637.8 | | | |
 
-The trim logic's own rows run once: the Verilator testbench reports 0 failures in 2745 checks and the Icarus reset test 0 unknown output bits. Through the OpenROAD flow (K = 8, routed, 5% derate) the worst slack is 0.41 ns at the slow corner and 0.17 ns at the fast one, both hold, with no routing or DRC violation. The drawn core passes DRC and LVS in `signoff/auccfd_core.toml` (SIGNOFF PASS in the same CI run).
+The trim logic's own rows run once: the Verilator testbench reports 0 failures and the Icarus reset test 0 unknown output bits. Through the OpenROAD flow (K = 8, routed, 5% derate) the worst slack is 0.41 ns at the slow corner and 0.17 ns at the fast one, with no routing or DRC violation. The drawn core passes DRC and LVS in `signoff/auccfd_core.toml` (SIGNOFF PASS in the same CI run).
 
-The function bench at tt trims to code 16 and times 2.4 fC at 7.26 ns and a lone 2 fC charge at 7.27 ns from the start of the sensor current (`signoff sim signoff/auccfd.toml function --corner tt`, outside the CI run above). The 2.4 fC charge is the first after the trim search and lands in the settling window that the trim checks open. With the first, shorter window it came 0.4 ns later than it would alone (doc/notes/postamp-window-charges.md).
+The function bench at tt trims to code 15 and times 2.4 fC at 6.46 ns and a lone 2 fC charge at 6.48 ns from the start of the sensor current. The 2.4 fC charge is the first after the trim search and lands in the settling window that the trim checks open, which the settling-window row bounds.
 
 ## Delay code
 
-The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, on the cells, layout and bench of commit 0a942fa). The pulse at `pa` is the bench's stand-in for the preamplifier. The post-amplifier has changed since, so the zp - zn column belongs to the earlier one. Code 1 is the datasheet code, used by every pixel bench; the filter's own block benches stay at code 2 (doc/notes/delay-code.md).
+The filter's crossing at each code, from the block bench `cfd_block` on the extracted core at tt (`signoff sim signoff/auccfd.toml cfd_block --corner tt --at code1=.. --at code0=..`, on the cells, layout and bench of commit fa5023b). The pulse at `pa` is the bench's stand-in for the preamplifier, and the post-amplifier behind the filter is the one of this release. Code 1 is the datasheet code, used by every pixel bench; the filter's own block benches stay at code 2 (doc/notes/delay-code.md).
 
 | dly[1:0] | dp - dn crossing at 2.4 fC | zp - zn crossing at 2 fC | dp - dn slope at 2.4 fC |
 |---|---|---|---|
-| 0 | 3.34 ns | 4.83 ns | 4.67 mV/ns |
-| 1 (datasheet) | 3.59 ns | 5.13 ns | 4.27 mV/ns |
-| 2 | 3.84 ns | 5.41 ns | 3.86 mV/ns |
-| 3 | 4.08 ns | 5.67 ns | 3.51 mV/ns |
+| 0 | 3.40 ns | 4.67 ns | 4.35 mV/ns |
+| 1 (datasheet) | 3.64 ns | 4.95 ns | 3.97 mV/ns |
+| 2 | 3.90 ns | 5.22 ns | 3.59 mV/ns |
+| 3 | 4.13 ns | 5.47 ns | 3.27 mV/ns |
 
 ## Power
 
-Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml power_split --corner tt`, the bench as committed in f36fb2f, on the cells of this release). Each bench bias current is counted with the block whose diode takes it (`ib_disc` with the bias block). The total equals the `power` row.
+Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml power_split --corner tt`, on the cells of commit fa5023b). Each bench bias current is counted with the block whose diode takes it (`ib_disc` with the bias block). The total equals the `power` row.
 
 | block | power |
 |---|---|
-| preamplifier with its servo | 255.4 uW |
-| post-amplifier | 162.6 uW |
+| preamplifier with its servo | 285.1 uW |
+| post-amplifier | 189.2 uW |
+| zero-crossing discriminator | 84.6 uW |
 | arming discriminator and DAC | 66.9 uW |
-| zero-crossing discriminator | 66.2 uW |
 | bias | 12.0 uW |
 | filter and injection | below 0.1 uW |
-| total | 563.2 uW |
+| total | 637.8 uW |
 
 ## Curves
 
@@ -138,9 +143,8 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 
 ## Not met or not built
 
-- **Jitter** is 100 to 139 ps at tt, ss_cold and ff_hot at delay code 1 with the extracted core (clean-clone run of commit e0bc04d), within 150 ps but above the plan's 130 ps at ff_hot. At ss_hot that run gave no figure: the noise analysis settled on an operating point with the post-amplifier at its rails, which the post refuses. With a guess for the post-amplifier's first-stage outputs added to the benches after that run, `signoff sim signoff/auccfd.toml jitter --corner ss_hot` gave 144.7 ps. The chain after the filter takes 2.2 to 3.3 ns from the filter's crossing to `hit` at 2 fC, against a 1.5 ns budget.
-- **ENC** is met: 196 to 245 e- over the corners on the schematic (same run), against 250 e-. The plan's 225 e- is met at tt and ss_cold only.
-- **Walk, offset loop and power-up** in the same run: two walk samples (tt and ff_hot, sample 2) ended their trim on a code whose arming rests fired and gave no figure, the offset loop's margin came to 28.9 degrees at ss_hot on an operating point from ngspice's transient fallback, and the power-up bench stops on a time step at ff_hot. The same guess brought the two walk samples (30.7 and 51.5 ps) and the offset loop at ss_hot (89.9 degrees) back in single-bench runs. The power-up row at ff_hot was met before and is not on the pending list, so CI fails on it until it is mended.
-- **Stretch rows** (printed, not judged): walk 575 ps against 300 ps (ss_hot sample 1, same run), jitter against 80 ps, and the arming spread before trim (about 0.6 fC rms at code 16) against 0.15 fC.
-- **Crossed corners** (outside CI, `make crossed`, doc/crossed-corners.md, extracted core): the filter's 2 fC crossing at code 2 is 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 18.3 at ss and 70 C with low-resistance passives (plan 20). The whole pixel's nominal walk is at most 511 ps at every crossing, with the arming lead at least 0.93 ns; its function bench passes at four crossings and gave no value at ss, 70 C with low-resistance passives, where its post found no rising edge where one was due. Not traced.
-- **Not built:** the 16-pixel column with its end-of-column TDC.
+- **Aims of the plan** that are not reached, with every limit met: jitter 144.7 ps at ss_hot and 138.6 ps at ff_hot against 130 ps, ENC 237.5 and 244.6 e- at the hot corners against 225 e-, walk 575 ps at ss_hot sample 1 against 500 ps, and the chain delay of 2.2 to 3.3 ns from the filter's crossing to `hit` against 1.5 ns (same run).
+- **Stretch rows** (printed, not judged): walk against 300 ps, jitter against 80 ps, and the arming spread before trim (0.50 to 0.64 fC rms at code 16) against 0.15 fC.
+- **Crossed corners** (outside CI, `make crossed`, doc/crossed-corners.md, extracted core): the filter's 2 fC crossing at code 2 is 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns), and the post-amplifier's gain is 18.3 at ss and 70 C with low-resistance passives (plan 20). The whole pixel's nominal walk is at most 511 ps at every crossing, with the arming lead at least 0.93 ns. Its function bench passes at four crossings; at ss, 70 C with low-resistance passives its two 2 fC charges with 700 nA raise `arm` and give no hit, while the 2.4 and 20 fC charges hit.
+- **Operating point:** the benches guess the filter and post-amplifier nodes (`benches/harness.inc`), without which the whole pixel's operating point at ss_hot fell into a state with `zp` and `zn` at the rails (doc/notes/pixel-operating-point.md). The noise benches fail when their transient starts more than 2 mV from the noise analysis's point.
+- **Not built:** the whole pixel drawn in its 300 um pitch, and the 16-pixel column with its end-of-column TDC.

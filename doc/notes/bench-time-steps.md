@@ -23,6 +23,17 @@ After a clean-clone run of c58da85 (196 CPU minutes in all, 29 min 47 s of wall 
 - The leakage walk bench's two charges, as the walk bench's: `leak_walk` 4.68, 2.60, 5.73 and 5.93 ps at tt, ss_cold, ss_hot and ff_hot against 4.19, 2.45, 5.76 and 5.89 ps at 10 ps in that run, the same trim codes (`signoff sim signoff/auccfd.toml leakwalk --corner C`). Each charge took about 50 s of its 300 to 370 s a corner at the slow corners.
 - The yield bench's preamplifier pulse, from which it fits the gain: at tt over its twelve samples the trimmed spread is 0.035328 fC against 0.03533, the spread at code 16 0.56493 fC against 0.56494 and the DAC step 0.154631 fC against 0.154634 (`signoff sim signoff/auccfd.toml yield --corner tt`).
 
+The clean-clone run of fa5023b, with these changes, took 174.8 CPU minutes and 25 min 40 s of wall time on 8 cores.
+
+### What the operating points cost
+
+Each `reset` before a transient makes ngspice find the pixel's operating point again, and the walk bench does that eleven times a run (five trim trials, the applied code and five charges). Direct Newton fails on the whole pixel, so each one goes through dynamic gmin stepping, and at ss_hot through true gmin and source stepping as well. Timed alone, the operating points of 36 decks of the run of c58da85 (walk samples 1 and 3, function, jitter, pm, margin, leakwalk, window and enc at each corner, each deck cut to an `op`) took 4.5 to 33.7 s each, 459 s in all. With `.option gminsteps=0 noopiter`, which goes straight to source stepping, they took 196 s, but it was not kept:
+
+- In six of the 31 that converged without a fallback (function at tt and ss_hot, walk sample 1 at every corner), the discriminator's trigger and hit latch settled in the other of two states, both solutions of the circuit at rest, so the transients would start elsewhere.
+- At ss_hot, source stepping failed for the enc, jitter, leakwalk, window and pm decks, and ngspice fell back to a transient operating point, the fallback that gave the false noise figures of the merged pixel (doc/notes/pixel-operating-point.md).
+
+Nodesets from the converged solution on every one of the 349 nodes above the devices gave a direct Newton solution in 1.2 s on the ss_hot walk deck; on any one block's nodes alone they still needed gmin stepping. The benches keep the guesses on the filter and post-amplifier nodes only.
+
 ## Power-up with the NMOS reset and the new settling window
 
 With the NMOS reset in the preamplifier and the settling window's new timing, the power-up bench stops on "timestep too small" (trouble at `vdd`) at places that move with every change of step or method: during the ramp (5.8 us at ss_hot), where `arm` falls after the pixel has settled (56 us at tt with 0 nA), or while the offset loop settles (33 us at ff_hot with 700 nA). Each run below is `signoff sim signoff/auccfd.toml powerup --corner C` with the bench changed as listed, or a copy of its deck cut short, on the merged cells of this change. The first two rows ran before the preamplifier's output load went from 45 to 85 fF and its bootstrap from 38 to 28 fF, the others on the final cells.

@@ -14,3 +14,5 @@ With the NMOS reset, the faster post-amplifier and the new settling window toget
 
 - Detection: the jitter, enc and margin benches write the operating point that their `.noise` takes (an `op` just before it) and the post fails when the transient starts more than 2 mV away. This is what turned the false 28.7 ps into a failure.
 - Fix for now: `.nodeset` guesses on the offset loop's filter nodes and on the first stage's outputs (`benches/harness.inc`, `benches/loads.inc`). On a copy of the failing deck a guess on either the servo integrator or the first stage's outputs gave the right state. In single runs afterwards jitter at ss_hot came to 144.7 ps, the offset loop to 89.9 degrees and walk tt and ff_hot sample 2 to 30.7 and 51.5 ps. The guess is sensitive: with the first stage's outputs at vdd - 0.36 V the jitter operating point failed outright, at vdd - 0.38 V it holds. The cause in the circuit, which state the post-amplifier and discriminator can latch into with the supply stepped, is not found.
+
+In the clean-clone run of fa5023b, with the guesses in every pixel bench and in the model's decks, each noise bench's operating point matched the start of its transient at every corner (the post fails otherwise), the offset loop's margin at ss_hot is 89.9 degrees, and every walk sample's trim ended on a valid code. The guesses stand in for a cure in the circuit, which is still not found. Timings of the operating points and a trial of source stepping alone are in doc/notes/bench-time-steps.md.
