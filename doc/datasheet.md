@@ -106,7 +106,7 @@ Idle supply power at tt from `power_split` (`signoff sim signoff/auccfd.toml pow
 
 ## Curves
 
-The hit time against charge, from the Verilog-A model fitted at tt (`make walkcurve`, recorded at commit bca8678 with the model of the CI run), with the transistor points of the five mismatch samples at tt from the walk bench of the CI run of 5671827. The model has no mismatch, so it sits among the samples; from 1 to 100 fC its hit moves by 0.62 ns, most of it below 2 fC.
+The hit time against charge, from the Verilog-A model fitted at tt (`make walkcurve`, recorded at commit 2762db0, whose cells and model are those of fa5023b), with the transistor points of the five mismatch samples at tt from the walk bench of the CI run of fa5023b. The model has no mismatch, so it sits among the samples; from 1.2 to 100 fC its hit moves by 0.50 ns, most of it below 3 fC. At 1 fC, where the trim puts the arming threshold, the model gives no hit.
 
 ![Hit time against charge](hit-time.png)
 
@@ -114,11 +114,11 @@ Walk from the earliest hit and jitter against charge. The jitter is the transist
 
 ![Walk and jitter against charge](walk-jitter.png)
 
-Time over threshold: the model's hit width against charge, with the function bench's widths at 2.4 and 20 fC.
+Time over threshold: the model's hit width against charge, with the function bench's widths at 2.4 and 20 fC. The model does not follow the transistors here: it gives 152 and 461 ns where the function bench gives 82 and 119 ns at tt. Its reset is one time constant (146 ns at tt) fitted to the first 30 ns of the preamplifier's 2.4 fC pulse, while the NMOS reset returns a large charge faster than a small one (doc/notes/model-hit-width.md). No row judges the width.
 
 ![Time over threshold](time-over-threshold.png)
 
-The arming threshold before trim (code 16) and after the model's K = 8 trim, over 300 mismatch samples at tt (`make yield300`, recorded at commit abee3b7 with the bench of the CI run): 0.61 fC rms before trim and 0.051 fC rms after, every sample between 0.75 and 1.07 fC.
+The arming threshold before trim (code 16) and after the model's K = 8 trim, over 300 mismatch samples at tt (`make yield300`, recorded at commit 094db0a, whose cells and bench are those of fa5023b): 0.604 fC rms before trim and 0.069 fC rms after, every sample between 0.74 and 1.27 fC.
 
 ![Threshold spread](threshold-spread.png)
 
