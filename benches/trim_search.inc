@@ -10,8 +10,9 @@
 * the post fails only if the final code is such a code.
 * A trial decides on the peak of a pulse some nanoseconds wide, so it runs with 100 ps steps;
 * at 20 ps it took three times as long and gave the same verdicts.
-op
-let supply_now = v(vdd)
+* The supply level is read off its source, so no operating point is spent on it: the whole
+* pixel's takes 4 to 34 s of gmin and source stepping.
+let supply_now = @vdd[dc]
 set supply = "$&supply_now"
 setplot const
 let code = 0

@@ -34,6 +34,10 @@ Each `reset` before a transient makes ngspice find the pixel's operating point a
 
 Nodesets from the converged solution on every one of the 349 nodes above the devices gave a direct Newton solution in 1.2 s on the ss_hot walk deck; on any one block's nodes alone they still needed gmin stepping. The benches keep the guesses on the filter and post-amplifier nodes only.
 
+`.option noopiter` alone, which skips only the direct Newton attempt that fails on every one of these decks, took 409 s for the same 36 and moved the latch in four of them, so it was not kept either.
+
+A second clean-clone run, of 7cd7486 (documents and records only changed since fa5023b), took 204.0 CPU minutes and 31 min 55 s, and the same operating point timed alone took 21.8 s in place of 13.8 s afterwards: the machine's speed moves by some 15% from run to run. The trim search then stopped spending an operating point on reading the supply level, which it now takes from the supply source (`@vdd[dc]`): one operating point fewer in each walk, leakage-walk and window run, 32 in all.
+
 ## Power-up with the NMOS reset and the new settling window
 
 With the NMOS reset in the preamplifier and the settling window's new timing, the power-up bench stops on "timestep too small" (trouble at `vdd`) at places that move with every change of step or method: during the ramp (5.8 us at ss_hot), where `arm` falls after the pixel has settled (56 us at tt with 0 nA), or while the offset loop settles (33 us at ff_hot with 700 nA). Each run below is `signoff sim signoff/auccfd.toml powerup --corner C` with the bench changed as listed, or a copy of its deck cut short, on the merged cells of this change. The first two rows ran before the preamplifier's output load went from 45 to 85 fF and its bootstrap from 38 to 28 fF, the others on the final cells.
