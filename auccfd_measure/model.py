@@ -78,7 +78,8 @@ def code_sources(code, vdd_expr="{vdd}"):
 # TRANSISTOR BENCHES
 
 # The pixel and core runs step at most 40 ps, as the walk bench's charges do: there the hits
-# moved by at most 2 ps against 10 ps steps (tt, no mismatch), for a quarter of the CPU.
+# moved by at most 2 ps against 10 ps steps (tt, no mismatch) for half the CPU, and here
+# model_match moved from 29.7 to 30.2 ps at tt.
 SIM_STEP = "40p"
 
 
@@ -90,9 +91,7 @@ csensor in 0 200f
 isignal 0 in pwl(0 0 {TQ} 0 {TQ + 10e-12} {2 * CHARGE / DRIFT} {TQ + DRIFT} 0)
 xpix in vcal strobe dly1 dly0 thr4 thr3 thr2 thr1 thr0 hit arm
 + ib_pa ib_amp ib_disc ib_fb ib_dac vdd 0 auccfd_pixel
-.nodeset v(xpix.dp)={{0.56 * vdd}} v(xpix.dn)={{0.56 * vdd}} v(xpix.zp)={{vdd - 0.42}} v(xpix.zn)={{vdd - 0.42}}
-.nodeset v(xpix.xpostamp.filt_p)={{vdd - 0.42}} v(xpix.xpostamp.filt_n)={{vdd - 0.42}}
-.nodeset v(xpix.xpostamp.mid_p)={{vdd - 0.38}} v(xpix.xpostamp.mid_n)={{vdd - 0.38}}
+.include {ROOT}/benches/pixel_guess.inc
 vcal vcal 0 0
 vstrobe strobe 0 0
 vdly1 dly1 0 0

@@ -1,5 +1,5 @@
 * Discriminator alone behind a stand-in for the post-amplifier: a differential pulse about a
-* common mode through the second stage's 15k source resistance, with arm and the hit load.
+* common mode through 15k, about the second stage's 14.3k load, with arm and the hit load.
 * Shared by the static bench (zcd_block) and the timing bench (zcd_timing).
 
 .param cm = {vdd-0.35}
