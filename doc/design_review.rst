@@ -151,7 +151,7 @@ The landing with the drawn core, the model, the trim logic's flow and the datash
      - 167 CPU minutes before the column, which adds about 60.
      - Landing fails on time
      - The walk and leakage-walk charges, the model's transistor runs and the yield bench's preamplifier pulse at 40 ps steps, each checked against its earlier step; the discriminator block bench's timing cases in a bench of their own that no pixel row runs; the power-up bench at 50 ns with an ideal supply ramp and 1 pF on each bias line, where it had stopped on time steps (``doc/notes/bench-time-steps.md``). A faster operating point (source stepping alone) was tried and not kept. The column's own budget is left to the column.
-     - ``.ci/run`` on a clean clone of d7d00fc under ``/usr/bin/time -v``: 185.1 CPU minutes and 27 min 58 s of wall time on 8 cores (209 CPU minutes for the pixel's configuration alone before). The figure moves with the machine: 174.8 and 204.0 CPU minutes in two runs of the same benches before the trim search's operating point went. Written in the README.
+     - ``.ci/run`` on a clean clone of 36557d3 under ``/usr/bin/time -v``: 160.0 CPU minutes and 23 min 17 s of wall time on 8 cores (209 CPU minutes for the pixel's configuration alone before). The figure moves with the machine: 174.8 and 204.0 CPU minutes in two runs of the same benches before the trim search's operating point went, 185.1 in one after. Written in the README.
    * - A load capacitor at ``pa`` with gm held does not lower the noise at a given rise
      - With tau = Ctot Cout / (gm Cf) the series term times tau is gamma kT F Ctot^2 / gm, so a MIM load slows the rise by the factor by which it cuts the noise power.
      - The plan's lever could not close enc

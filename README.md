@@ -20,7 +20,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d7d00fc with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-21); the clean-clone run of fa5023b gave every value of `spec/values.csv` the same. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads, whose cells give the sigma). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
+The figures below come from `.ci/run` on a clean clone of commit 36557d3 with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-21); the clean-clone runs of fa5023b and d7d00fc gave every value of `spec/values.csv` the same. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads, whose cells give the sigma). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
 
 | row | view | tt | ss_cold | ss_hot | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit d7d00fc, with no HOME set, under `/usr/bin/time -v`) took 27 minutes 58 seconds of wall time on 8 cores and 185.1 CPU minutes (10974 s of user and 130 s of system time), within the 30 minutes and 200 CPU minutes it aims at; on 2 cores it would need about 93 minutes, inside the 120 minutes at which CI stops. The same figure moves with the machine: fa5023b took 174.8 CPU minutes and 25 min 40 s, and 7cd7486, with the same benches, 204.0 CPU minutes and 31 min 55 s, over both aims; d7d00fc spends 32 operating points fewer than those two. In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). The commits after d7d00fc change documents only.
+The whole CI (`.ci/run` on a clean clone of commit 36557d3, with no HOME set, under `/usr/bin/time -v`) took 23 minutes 17 seconds of wall time on 8 cores and 160.0 CPU minutes (9489 s of user and 112 s of system time), within the 30 minutes and 200 CPU minutes it aims at; on 2 cores it would need about 80 minutes, inside the 120 minutes at which CI stops. The same figure moves with the machine by some 15%: with the benches of fa5023b it was 174.8 CPU minutes (25 min 40 s) in one run and 204.0 (31 min 55 s, over both aims) in another; d7d00fc, which spends 32 operating points fewer, took 185.1 (27 min 58 s). In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). The commits after 36557d3 change documents only.
 
 ## Layout of the repository
 

@@ -46,7 +46,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-Every figure comes from the CI run of commit d7d00fc (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), whose values are all the same as those of the CI run of fa5023b, except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
+Every figure comes from the CI run of commit 36557d3 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), whose values are all the same as those of the CI runs of fa5023b and d7d00fc, except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
