@@ -7,7 +7,7 @@ VLNGGEN := $(shell dirname $$(which ngspice))/../share/ngspice/scripts/vlnggen
 TRIM_SOURCES := rtl/auccfd_trim.sv rtl/auccfd_trim_cosim.sv
 TRIM_LIBRARY := build/trim/auccfd_trim.so
 
-.PHONY: all deps rtl model lint layout plot test signoff function sim crossed clean walkcurve yield300 results datasheet-plots noise-table
+.PHONY: all deps rtl model lint layout plot test signoff function sim crossed mismatch clean walkcurve yield300 results datasheet-plots noise-table
 
 all: rtl model
 
@@ -131,6 +131,15 @@ crossed: deps rtl layout
 	signoff run corners/crossed.toml $(if $(JOBS),-j $(JOBS)) > build/crossed.log 2>&1; echo "exit $$?" >> build/crossed.log
 	$(PYTHON) -m auccfd_measure.record build/signoff/crossed/spec/table.md build/crossed.log \
 		"make crossed" > doc/crossed-corners.md
+
+# WALK OVER MISMATCH
+# Outside CI: the whole pixel's walk over 24 samples at each corner. The table is written to
+# doc/ whatever the verdict, so failures are recorded too. JOBS=N limits the cores.
+mismatch: deps rtl layout
+	mkdir -p build
+	signoff run corners/mismatch.toml $(if $(JOBS),-j $(JOBS)) > build/mismatch.log 2>&1; echo "exit $$?" >> build/mismatch.log
+	$(PYTHON) -m auccfd_measure.record build/signoff/mismatch/spec/table.md build/mismatch.log \
+		"make mismatch" > doc/mismatch-walk.md
 
 # TRIM LOGIC FLOW
 # The stock OpenROAD flow in build/flow, which prints the slack, violations and derate

@@ -9,4 +9,4 @@ Attempts, each in `zcd_block` at tt over the five samples:
 - A second-stage pair of four times the area: 6.9 mV rms, but the smallest firing underdrive rose from 68 to 77 mV at tt and to 88 mV at ss_hot, because the larger gates slow the first stage. A threshold pair of another length also moved the threshold itself, since the two pairs must be copies for the threshold to be a plain voltage.
 - First-stage loads raised from 25k to 37.5k (0.3 V drop, gain of about 4.5): 6.6 mV rms at the return point and 8.1 mV at the threshold, with the delay and the smallest firing underdrive unchanged at every corner (70 mV at tt, 83 mV at ss_hot). The later stages' offsets are divided by the larger gain. This is the one kept.
 
-The walk bench at ss_hot over the five samples then gave 39 to 370 ps with every charge hitting (1099 ps and a lost 2 fC hit before), still with the first cut's arming block. The offset's main terms are now the signal pair itself and the stages after it, and the next step would be to bring the first stage inside the post-amplifier's offset loop. The `zcd_offset` row prints the rms return point over the samples at every corner.
+The walk bench at ss_hot over the five samples then gave 39 to 370 ps with every charge hitting (1099 ps and a lost 2 fC hit before), still with the first cut's arming block. The offset's main terms are now the signal pair itself and the stages after it. The `zcd_offset` row prints the rms return point over the samples at every corner; over 24 samples it showed twice the spread of five, which `doc/notes/zcd-mismatch-firing.md` takes up.
