@@ -10,8 +10,3 @@
 .nodeset v(xpix.dp)={0.56 * vdd} v(xpix.dn)={0.56 * vdd} v(xpix.zp)={vdd - 0.42} v(xpix.zn)={vdd - 0.42}
 .nodeset v(xpix.xpostamp.filt_p)={vdd - 0.42} v(xpix.xpostamp.filt_n)={vdd - 0.42}
 .nodeset v(xpix.xpostamp.mid_p)={vdd - 0.38} v(xpix.xpostamp.mid_n)={vdd - 0.38}
-* The discriminator and both latches start idle, with arm and hit low. With the wider signal and
-* second-stage pairs, gmin and source stepping in the trim search's trials ended with arm or the
-* latches high, or failed, in four of 24 samples at tt without these guesses.
-.nodeset v(xpix.xzcd.op)={vdd - 0.34} v(xpix.xzcd.on)={vdd - 0.25} v(xpix.xzcd.ap)={vdd - 0.17} v(xpix.xzcd.an)={vdd - 0.03}
-.nodeset v(xpix.xzcd.cmp)=0 v(xpix.xzcd.trig)=0 v(xpix.xzcd.trigb)={vdd} v(xpix.xzcd.seen)=0 v(hit)=0 v(arm)=0

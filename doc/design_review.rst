@@ -158,7 +158,7 @@ The landing with the drawn core, the model, the trim logic's flow and the datash
      - The levers used are gamma (NMOS reset), F (steal degeneration, bias lines) and gm; the 85 fF load is a deliberate trade of rise for noise, sized so that jitter at ss_hot stays under 150 ps.
      - ``enc`` and ``jitter`` rows; noise tables by device.
    * - A mismatch sample mistimes its 2 fC hit
-     - 24 samples: a 2 fC hit 1.0 ns early; firing level 14.2 mV rms, not 6.4.
+     - tt, 24 samples: one 2 fC hit 1.0 ns early; offset 14.2 mV rms.
      - Blocks walk
-     - Longer threshold pair, wider signal and second-stage pairs.
-     - ``zcd_fire_spread``, ``zcd_offset`` over 24 samples; ``make mismatch``.
+     - Not mended: offset sizing took ``settle_shift`` over 100 ps.
+     - ``zcd_fire_spread``, ``zcd_offset`` (pending); ``make mismatch``.

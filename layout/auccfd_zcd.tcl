@@ -25,9 +25,10 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # INPUT PAIRS AND LOADS
 # One row holds the signal path: the first loads, the signal pair nested in the threshold
-# pair between shorted dummies, the second stage, its loads and the converter. Each pair
-# is symmetric about the row's middle, one device a side, so zp and zn each reach one gate
-# on a short track; the dummies take the threshold pair's length. The stages pass on, op, an, ap, dd, o1 and cmp through the channel below,
+# pair between shorted dummies, the second stage, its loads and the converter. The nesting
+# keeps both pairs common-centroid on whole devices, with on and op each at two drains.
+# Split into quads of half-width fingers, the pairs put twice the drains and a longer track
+# on on and op. The stages pass on, op, an, ap, dd, o1 and cmp through the channel below,
 # so none of them leaves it. Each load is series pieces, interdigitated p, n, with the
 # joints alternating up and down and both ends down. Every extra pair of heads adds 140 ohm,
 # so the pieces are a little short of their share of the schematic's 36 and 24 um (the
@@ -62,14 +63,14 @@ set top $restop
 set x [expr {$x + 1.0}]
 set start $x
 set top [expr {max($top, [lay::row nmos $y $x {
-    xdummy_l 1.5 2 vss vss vss
-    xthr1 3 2 on gb tthr
-    xsig1 6 0.25 on zp tsig
-    xsig2 6 0.25 op zn tsig
-    xthr2 3 2 op xref tthr
-    xdummy_r 1.5 2 vss vss vss
-    xamp1 4 0.36 an op tamp
-    xamp2 4 0.36 ap on tamp
+    xdummy_l 1.5 0.25 vss vss vss
+    xthr1 3 0.25 on gb tthr
+    xsig1 3 0.25 on zp tsig
+    xsig2 3 0.25 op zn tsig
+    xthr2 3 0.25 op xref tthr
+    xdummy_r 1.5 0.25 vss vss vss
+    xamp1 1 0.18 an op tamp
+    xamp2 1 0.18 ap on tamp
 } above_tails above_pairs {xamp1.G above_tails xamp2.G above_tails}])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
@@ -172,7 +173,7 @@ for {set index 1} {$index <= 10} {incr index} {
     if {$index % 2} { lappend divider xrtop_$index 22.84 $to $from } else { lappend divider xrtop_$index 22.84 $from $to }
     set from $to
 }
-lappend divider xrret 11 xref xret xrthr 42.5 xret yref
+lappend divider xrret 4.88 xref xret xrthr 19.52 xret yref
 # the bias filter resistor in eight pieces, both ends down
 set from nb_disc
 for {set index 1} {$index <= 8} {incr index} {

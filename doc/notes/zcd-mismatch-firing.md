@@ -1,10 +1,10 @@
 # zcd: firing level over 24 mismatch samples
 
-## What failed
+## What fails
 
-Five samples a corner had hidden how far the discriminator's own offset spreads. The whole pixel's walk at tt over 24 samples (`signoff sim signoff/auccfd.toml walk --corner tt --samples 24` on the cells of commit 7054094) gave one sample with 1011 ps of walk: its 2 fC hit came 1.0 ns early, 1.21 ns after the filter's crossing where the other samples took 2.23 to 2.94 ns. The comparator fired late on the falling side of the 2 fC lobe, barely crossed, and returned long before the zero crossing. With another trim code the same kind of sample gives no 2 fC hit at all.
+Five samples a corner had hidden how far the discriminator's own offset spreads. The whole pixel's walk at tt over 24 samples (`signoff sim signoff/auccfd.toml walk --corner tt --samples 24` on the cells of commit 7054094, which this release keeps) gave one sample with 1011 ps of walk. Its 2 fC hit came 1.0 ns early, 1.21 ns after the filter's crossing where the other samples took 2.23 to 2.94 ns: the comparator fired late on the falling side of the 2 fC lobe, barely crossed, and returned long before the zero crossing. With another trim code the same kind of sample gives no 2 fC hit at all. The trim search of one more sample lost a trial to an operating point that ngspice did not find. `make mismatch` records the same walk run at tt in `doc/mismatch-walk.md`.
 
-The block bench over the same 24 samples (`zcd_block`, extracted, tt) put the firing level at 8 to 71 mV (14.2 mV rms) and the return point at 13.8 mV rms, where five samples had given 6.4 mV. On the 2 fC stand-in lobe the comparator needs some 40 mV beyond its static level to fire inside the lobe (78 to 89 mV of underdrive over the corners at nominal, against about 87 mV of 2 fC underdrive in the pixel), so a sample whose level sits two sigma high loses or mistimes its 2 fC hit.
+The block bench over the same 24 samples (`signoff sim signoff/auccfd.toml zcd_block --corner C --samples 24`, extracted) puts the return point at 13.7 to 14.3 mV rms over the corners, where five samples had given 6.3 to 7.2 mV, and the firing level of three to five samples a corner above 55 mV (up to 68.6, 70.8, 73.8 and 76.7 mV at ss_cold, tt, ss_hot and ff_hot). On the 2 fC stand-in lobe the comparator needs some 40 mV beyond its static level to fire inside the lobe (78 to 89 mV of underdrive over the corners at nominal, against about 87 mV of 2 fC underdrive in the pixel at ss_hot), so a sample whose level sits two sigma high loses or mistimes its 2 fC hit. The rows `zcd_offset` (24 samples) and `zcd_fire_spread` show this at every corner and stand in `signoff/pending`.
 
 ## Cause
 
@@ -19,39 +19,32 @@ We ran the schematic over the 24 samples with mismatch on one group of devices a
 | converter mirror and output device | 4.0 |
 | tails, loads, divider | 1.8, 1.0, 0.6 |
 
-At the firing point the first stage has a gain of only 2 and the second 1.1 (DC sweep of `op - on` and `ap - an`), so the small devices behind them count as much as the input pair.
+At the firing point the first stage has a gain of only 2 and the second 1.1 (DC sweep of `op - on` and `ap - an`), so the small devices behind them count as much as the input pair. No loop removes any of it: the post-amplifier's loop nulls `zp - zn`.
 
-## Fix
+## Attempts
 
-- Threshold pair 3/2 um in place of 3/0.25 um. Its gates sit on the divider's taps, so it can grow without loading the signal. Eight times the area and 0.45 of the signal pair's gm cut its share to under a fifth. The divider is 5.9k and 22.7k, 86 mV at the pair for a threshold of 38 mV at the input at tt.
-- Second stage pair 4/0.36 um in place of 1/0.18 um: eight times the area, and a gain of 1.4 in place of 1.1 at the firing point for the same 16 uA, which divides the converter's offset by more.
-- Signal pair 6/0.25 um in place of 3/0.25 um, one device a side.
+Each attempt was run on the schematic over the 24 samples at tt and with `zcd_timing` at the four corners without mismatch (smallest 2 fC lobe that fires: 70 to 79 mV on the schematic of this release), and the last one in the whole pixel.
 
-The block bench over the 24 samples (`signoff sim signoff/auccfd.toml zcd_block --corner C --samples 24`, extracted):
+1. Capacitors of 180 fF on the threshold taps. As the mux switches, the threshold pair's gate charge drags `xret` some 35 mV towards `yref`, and the 120k divider takes nanoseconds to recover. With the capacitors the tap held, but the smallest firing lobe (69.5 against 70.0 mV at tt) and the delays did not move.
+2. Every pair larger (signal 6/0.25, threshold 3/0.5, second stage 2/0.36, converter 2/0.26 um), threshold set back to 40 mV: 6.8 mV rms, but the smallest firing lobe rose to 84 to 101 mV, because the converter slowed.
+3. Threshold pair at 8 uA and signal pair at 24 uA, for more first-stage gain at the same load current: the threshold pair steers fully before the threshold is reached, and the threshold stayed at 31 to 36 mV with one and a half times the divider voltage.
+4. A resistor of 10k, 20k or 40k across the converter's mirror, to hold `o1` near its trip point at rest: the smallest firing lobe rose to 70 to 105 mV, because the converter lost gain.
+5. Threshold pair 3/1 um and second stage 4/0.18 um, signal pair kept at 3/0.25 um so that `zp` and `zn` see no more load: extracted, 9.7 to 10.3 mV rms over the corners and one sample firing at 65 to 70 mV.
+6. Threshold pair 3/2 um (its gates sit on quiet taps, so it loads nothing; gm 0.45 of the signal pair's), second stage 4/0.36 um (gain 1.4 at the firing point), signal pair 6/0.25 um, divider 5.9k and 22.7k for 38 mV at tt (commit 91e29f9). It did what was asked of it and broke three other things:
 
-| corner | threshold, nominal | firing level over the samples | rms | return point, rms |
-|---|---|---|---|---|
-| tt | 38.0 mV | 21.4 to 45.9 mV | 5.06 mV | 4.99 mV |
-| ss_cold | 34.3 mV | 17.9 to 42.7 mV | 5.10 mV | 5.01 mV |
-| ss_hot | 37.5 mV | 20.5 to 46.3 mV | 5.34 mV | 5.29 mV |
-| ff_hot | 42.0 mV | 25.0 to 49.4 mV | 5.05 mV | 5.06 mV |
+   | figure | tt | ss_cold | ss_hot | ff_hot |
+   |---|---|---|---|---|
+   | return point over 24 samples, rms | 4.99 mV | 5.01 mV | 5.29 mV | 5.06 mV |
+   | highest firing level of 24 | 45.9 mV | 42.7 mV | 46.3 mV | 49.4 mV |
+   | whole pixel's walk over 24 samples | 55 to 396 ps | 66 to 456 ps | 66 to 585 ps | 53 to 396 ps |
+   | filter crossing to hit at 2 fC, 24 samples | 2.19 to 3.03 ns | 1.92 to 2.96 ns | 2.29 to 3.51 ns | 2.29 to 3.16 ns |
+   | jitter, against this release | 119.1 (115.4) ps | 101.2 (100.1) ps | 145.3 (144.7) ps | 143.2 (138.6) ps |
+   | settle_shift | | | 101.8 ps (69 ps) | |
 
-Before, the same bench gave 14.2 mV rms at tt and a highest firing level of 71 mV. The tail currents are unchanged; the block's idle current at tt is 72.1 uA against 71.0 uA, from the tails' drains sitting higher under the wider pairs. The whole pixel's walk over 24 samples at each corner is recorded in `doc/mismatch-walk.md` (`make mismatch`).
+   The walk run (`make mismatch` on commit 91e29f9, then over all four corners) measured 91 of the 96 samples; in five the trim search lost a trial to an operating point that ngspice did not find, even with 500 Newton iterations and guesses that start the discriminator and latches idle. The power-up bench stopped on "timestep too small" at ss_cold (11.5 us with no leakage, 80 us with 700 nA), which a 20 ns step in place of 50 ns cleared at ss_cold and a tighter truncation tolerance cleared there but broke at tt. The window bench's worst case, a 2.4 fC charge 0.25 us after a 2.4 fC pulse's `arm` fall at ss_hot, went from 69 to 102 ps; on the schematic the threshold pair and the signal pair alone each add some 4 ps to it and all three resizings 12 ps, so no single one is to blame. The jitter rose by 0.6 to 4.6 ps, most at ff_hot and tt: the wider signal pair loads `zp` and `zn`, so the crossing comes later on the pulse, and on the schematic at ff_hot it took half of the rise and the other two resizings the rest, and the idle current by 1.1 uA (power 639.2 against 637.8 uW). The run of `.ci/run` on a clean clone of 91e29f9 took 205 CPU minutes with another run beside it.
 
-## Attempts that were dropped
+   The resizing is not kept, because the jitter and `settle_shift` had no room to give.
 
-Each on the schematic over the 24 samples at tt, and `zcd_timing` at the four corners without mismatch (smallest 2 fC lobe that fires: 70 to 79 mV on the first cut's schematic).
+## Next
 
-- Capacitors of 180 fF on the threshold taps. As the mux switches, the threshold pair's gate charge drags `xret` some 35 mV towards `yref`, and the 120k divider takes nanoseconds to recover. With the capacitors the tap held, but the smallest firing lobe (69.5 against 70.0 mV at tt) and the delays did not move.
-- Every pair larger (signal 6/0.25, threshold 3/0.5, second stage 2/0.36, converter 2/0.26 um), threshold set back to 40 mV: 6.8 mV rms, but the smallest firing lobe rose to 84 to 101 mV, because the converter slowed.
-- Threshold pair at 8 uA and signal pair at 24 uA, for more first-stage gain at the same load current: the threshold pair steers fully before the threshold is reached, and the threshold stayed at 31 to 36 mV with one and a half times the divider voltage.
-- A resistor of 10k, 20k or 40k across the converter's mirror, to hold `o1` near its trip point at rest: the smallest firing lobe rose to 70 to 105 mV, because the converter lost gain.
-- The signal pair kept at 3/0.25 um with the threshold and second-stage changes above, which leaves the jitter where it was (142.1 against 141.9 ps at ss_hot on the schematic): extracted, 9.7 to 10.3 mV rms over the corners and one sample firing at 65 to 70 mV.
-
-## Cost
-
-The wider signal pair loads `zp` and `zn`, so the zero crossing there comes a little later on the 2.4 fC pulse, where it is flatter. The jitter at ss_hot went from 144.7 to 145.3 ps on the extracted core (`signoff sim signoff/auccfd.toml jitter margin --corner ss_hot`), and the noise margin from 4.14 to 4.33 sigma, since the threshold is lower. An earlier cut drew the same pair as two devices a side in ABBA order, which put 4.5 fF of wiring on `zp` in place of 1.8 fF, and gave 147.2 ps at ss_hot; the pair is one device a side.
-
-## Operating point
-
-With the first of the resized discriminators the whole pixel's operating point at ss_hot with no leakage failed after gmin and source stepping in the jitter bench, and the state that ngspice left had `zp` at 0.36 V. With `itl1=500` (500 Newton iterations in place of 100) it converges by gmin stepping. In the first walk run over 24 samples at tt the operating points of four samples' trim trials failed; on a copy of one of them `itl1=500` alone left no valid trial, and with guesses that start the discriminator and both latches idle, with `arm` and `hit` low, four of its five trials were valid (`benches/pixel_guess.inc`).
+The terms that area could not move without load, the signal pair and the converter, are those a loop would remove. The post-amplifier's offset loop could sense the discriminator's first-stage outputs in place of `zp` and `zn`, with the threshold set as a level shift in the loop's sense path and the threshold pair left to switch the hysteresis only; the block bench of the discriminator alone would then no longer show the firing level that the pixel has. The window bench's sensitivity to the discriminator's dynamics is not traced.
