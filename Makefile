@@ -140,6 +140,9 @@ mismatch: deps rtl layout
 	signoff run corners/mismatch.toml $(if $(JOBS),-j $(JOBS)) > build/mismatch.log 2>&1; echo "exit $$?" >> build/mismatch.log
 	$(PYTHON) -m auccfd_measure.record build/signoff/mismatch/spec/table.md build/mismatch.log \
 		"make mismatch" > doc/mismatch-walk.md
+	printf '\nEach sample of the run:\n\n' >> doc/mismatch-walk.md
+	$(PYTHON) -m auccfd_measure.samplerecord build/signoff/mismatch/spec/walk walk_ps hit_2fc_ns \
+		chain_delay_2fc_ns arm_lead_2fc_ns trim_code >> doc/mismatch-walk.md
 
 # TRIM LOGIC FLOW
 # The stock OpenROAD flow in build/flow, which prints the slack, violations and derate
