@@ -20,7 +20,7 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 36557d3 with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-21); the clean-clone runs of fa5023b and d7d00fc gave every value of `spec/values.csv` the same. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads, whose cells give the sigma). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
+The figures below come from `.ci/run` on a clean clone of commit e1a0de8 with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-22); every figure that the clean-clone run of 36557d3 also made came out the same, as in the runs of fa5023b and d7d00fc before it. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads and 24 for the discriminator's spread, whose cells give the sigma or the highest). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
 
 | row | view | tt | ss_cold | ss_hot | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -35,12 +35,13 @@ The figures below come from `.ci/run` on a clean clone of commit 36557d3 with no
 | arm_sigma, fC | model, transistor offsets | 0.035 | 0.042 | 0.051 | 0.071 | at most 0.15 | met |
 | model_match, ps | model against extracted | 30.2 | 7.8 | 30.1 | 25.8 | at most 100 | met |
 | power, uW | extracted | 637.8 | | | | at most 650 | met |
-| settle_shift (own row), ps | extracted | 38 | 7 | 69 | 65 | at most 100 | met |
+| settle_shift (own row), ps, 2.4 fC 0.25 us or more after `arm` falls | extracted | 38 | 7 | 69 | 65 | at most 100 | met |
 | zcd_noise_margin (own row), sigma | extracted | 4.33 | 4.21 | 4.14 | 4.36 | at least 4 | met |
 | arm_lead (own row), ns | extracted | 1.48 to 1.73 | 0.98 to 1.18 | 1.26 to 1.70 | 1.85 to 2.04 | at least 0.5 | met |
 | powerup (own row), settling with 700 nA | extracted | 1, 154 us | 1, 185 us | 1, 319 us | 1, 131 us | one hit after settling | met |
 | zcd_threshold (own row), mV | extracted | 39.9 | 36.8 | 42.2 | 44.5 | 30 to 55 | met |
-| zcd_offset (own row), mV | extracted | 6.41 | 6.53 | 7.16 | 6.30 | at most 10 | met |
+| zcd_offset (own row), mV, sigma of 24 | extracted | 13.77 | 13.71 | 14.27 | 13.82 | at most 10 | missed, pending |
+| zcd_fire_spread (own row), mV, highest of 24 | extracted | 70.8 | 68.6 | 73.8 | 76.7 | at most 55 | missed, pending |
 | arm_lsb (own row), fC | schematic, as the model takes it | 0.155 | 0.113 | 0.179 | 0.214 | 0.1 to 0.25 | met |
 | walk_stretch, ps | extracted | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 | 300, printed | missed |
 | jitter_stretch, ps | extracted | 115.4 | 100.1 | 144.7 | 138.6 | 80, printed | missed |
@@ -54,7 +55,7 @@ The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after r
 
 The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, and the two crossed-corner misses. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, the two crossed-corner misses, and the discriminator's spread over 24 mismatch samples (`zcd_offset` and `zcd_fire_spread`), which five samples had hidden and which the resizing tried so far did not mend without taking the settling-window row and the jitter past what they allow (doc/notes/zcd-mismatch-firing.md). Over the same 24 samples at tt the whole pixel's walk gives one sample a 2 fC hit 1.0 ns early and 1011 ps of walk (`make mismatch`, doc/mismatch-walk.md). Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
 
 The block benches, and the whole pixel's function bench and nominal walk, also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. The whole pixel's walk is at most 511 ps at every crossing. Two block rows missed there and are listed as pending: the 2 fC zero crossing behind the filter, taken at the post-amplifier output, at 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns; 5.22 ns at tt), and the post-amplifier's gain of 18.3 at ss and 70 C with low-resistance passives. At that second crossing the function bench gave no value: with 700 nA its two 2 fC charges raise `arm` and give no hit.
 
@@ -71,7 +72,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit 36557d3, with no HOME set, under `/usr/bin/time -v`) took 23 minutes 17 seconds of wall time on 8 cores and 160.0 CPU minutes (9489 s of user and 112 s of system time), within the 30 minutes and 200 CPU minutes it aims at; on 2 cores it would need about 80 minutes, inside the 120 minutes at which CI stops. The same figure moves with the machine by some 15%: with the benches of fa5023b it was 174.8 CPU minutes (25 min 40 s) in one run and 204.0 (31 min 55 s, over both aims) in another; d7d00fc, which spends 32 operating points fewer, took 185.1 (27 min 58 s). In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). The commits after 36557d3 change documents only.
+The whole CI (`.ci/run` on a clean clone of commit e1a0de8, with no HOME set, under `/usr/bin/time -v`) took 36 minutes of wall time on 8 cores and 212.0 CPU minutes (12584 s of user and 139 s of system time), with `make mismatch` running beside it on the same cores for its first 23 minutes. That is over the 200 CPU minutes that it aims at; on 2 cores it would need about 106 minutes, inside the 120 minutes at which CI stops. Its benches are those of 36557d3 (160.0 CPU minutes, 23 min 17 s, on an idle machine) and the discriminator block bench's 24 samples a corner in place of 5, 76 runs of some seconds each; how much of the rest comes from the run beside it was not measured. The same figure moves with the machine by some 15%: with the benches of fa5023b it was 174.8 CPU minutes in one run and 204.0 in another. In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). The commits after e1a0de8 add the per-sample list of `make mismatch` and change documents.
 
 ## Layout of the repository
 

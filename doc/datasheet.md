@@ -48,7 +48,7 @@ Every figure below holds for the bias sources in the table. The 0.1 uA pins sit 
 
 ## Results
 
-Every figure comes from the CI run of commit 36557d3 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), whose values are all the same as those of the CI runs of fa5023b and d7d00fc, except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
+Every figure comes from the CI run of commit e1a0de8 (`.ci/run` on a clean clone, `signoff run signoff/auccfd.toml`), whose values are the same as those of the CI runs of 36557d3, fa5023b and d7d00fc wherever those made them, except where a row names another run. "Extracted" means the drawn core's extracted netlists with the other blocks as schematics. Where a row has mismatch samples, the cell gives the range over them.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -62,14 +62,15 @@ Every figure comes from the CI run of commit 36557d3 (`.ci/run` on a clean clone
 | 2 fC after 20 fC against a lone 2 fC (ps) | extracted, function bench | within 800 | -4 | 27 | 31 | -9 |
 | time over threshold at 2.4 and 20 fC (ns) | extracted, function bench | | 82, 119 | 87, 111 | 100, 164 | 61, 104 |
 | trim code at 1 fC, function bench | extracted | | 15 | 18 | 16 | 14 |
-| hit shift of 2.4 fC arriving 0.25 to 0.58 us after `arm` falls (ps) | extracted | at most 100 (own row) | 38 | 7 | 69 | 65 |
+| hit shift of 2.4 fC arriving 0.25 us or more after `arm` falls (ps) | extracted | at most 100 (own row) | 38 | 7 | 69 | 65 |
 | arming spread after trim, sigma of twelve (fC) | model with transistor offsets | at most 0.15 | 0.035 | 0.042 | 0.051 | 0.071 |
 | arming spread at code 16, sigma of twelve (fC) | schematic | printed | 0.56 | 0.50 | 0.62 | 0.64 |
 | arming DAC step (fC) | schematic | 0.1 to 0.25 (own row) | 0.155 | 0.113 | 0.179 | 0.214 |
 | arming lead at 2 fC (ns), five samples | extracted | at least 0.5 (own row) | 1.48 to 1.73 | 0.98 to 1.18 | 1.26 to 1.70 | 1.85 to 2.04 |
 | noise margin at the discriminator (sigma) | extracted | at least 4 (own row) | 4.33 | 4.21 | 4.14 | 4.36 |
 | discriminator threshold (mV) | extracted | 30 to 55 (own row) | 39.9 | 36.8 | 42.2 | 44.5 |
-| discriminator return offset, sigma of five (mV) | extracted | at most 10 (own row) | 6.41 | 6.53 | 7.16 | 6.30 |
+| discriminator return offset, sigma of 24 (mV) | extracted | at most 10 (own row, not met) | 13.77 | 13.71 | 14.27 | 13.82 |
+| discriminator firing level, highest of 24 (mV) | extracted | at most 55 (own row, not met) | 70.8 | 68.6 | 73.8 | 76.7 |
 | power-up settling with 700 nA (us) | extracted | one hit after settling (own row) | 154 | 185 | 319 | 131 |
 | preamplifier phase margin (deg) | schematic | at least 55 | 97.1 | 99.4 | 96.1 | 97.9 |
 | offset loop phase margin (deg) | schematic | at least 60 | 86.1 | 86.0 | 89.9 | 86.1 |
@@ -146,6 +147,7 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 ## Not met or not built
 
 - **Aims of the plan** that are not reached, with every limit met: jitter 144.7 ps at ss_hot and 138.6 ps at ff_hot against 130 ps, ENC 237.5 and 244.6 e- at the hot corners against 225 e-, walk 575 ps at ss_hot sample 1 against 500 ps, and the chain delay of 2.2 to 3.3 ns from the filter's crossing to `hit` against 1.5 ns (same run).
+- **Discriminator spread over mismatch.** Over 24 samples the discriminator's return point spreads 13.7 to 14.3 mV rms and its firing level reaches 69 to 77 mV, where the rows allow 10 and 55 mV; at tt one of 24 whole-pixel samples times its 2 fC hit 1.0 ns early (doc/mismatch-walk.md). Pairs sized for the offset brought it to 5 mV but took the settling-window row to 102 ps at ss_hot and cost up to 4.6 ps of jitter, so they were not kept (doc/notes/zcd-mismatch-firing.md).
 - **Stretch rows** (printed, not judged): walk against 300 ps, jitter against 80 ps, and the arming spread before trim (0.50 to 0.64 fC rms at code 16) against 0.15 fC.
 - **Crossed corners** (outside CI, `make crossed`, doc/crossed-corners.md, extracted core): the 2 fC zero crossing behind the filter at code 2, taken at the post-amplifier output, is 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns; 5.22 ns at tt, doc/notes/crossed-corner-misses.md), and the post-amplifier's gain is 18.3 at ss and 70 C with low-resistance passives (plan 20). The whole pixel's nominal walk is at most 511 ps at every crossing, with the arming lead at least 0.93 ns. Its function bench passes at four crossings; at ss, 70 C with low-resistance passives its two 2 fC charges with 700 nA raise `arm` and give no hit, while the 2.4 and 20 fC charges hit.
 - **Operating point:** the benches guess the filter and post-amplifier nodes (`benches/harness.inc`), without which the whole pixel's operating point at ss_hot fell into a state with `zp` and `zn` at the rails (doc/notes/pixel-operating-point.md). The noise benches fail when their transient starts more than 2 mV from the noise analysis's point.
