@@ -133,7 +133,7 @@ crossed: deps rtl layout
 		"make crossed" > doc/crossed-corners.md
 
 # WALK OVER MISMATCH
-# Outside CI: the whole pixel's walk over 24 samples at tt. The table is written to
+# Outside CI: the whole pixel's walk over 24 samples at each corner. The table is written to
 # doc/ whatever the verdict, so failures are recorded too. JOBS=N limits the cores.
 mismatch: deps rtl layout
 	mkdir -p build
