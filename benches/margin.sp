@@ -4,7 +4,6 @@ margin: 2 fC underdrive against the discriminator threshold and the noise at 700
 .include benches/cells.inc
 .include benches/harness.inc
 .include benches/pins.inc
-.include benches/zcd_probe.inc
 
 .control
 set num_threads=1
@@ -12,15 +11,10 @@ set wr_singlescale
 set wr_vecnames
 
 * THRESHOLD
-* The threshold pair is longer than the signal pair, so its gate difference is not the threshold
-* at zp - zn; the probe's sweep gives it.
-dc vprobe 0 0.08 0.0005
-let half = v(vdd)/2
-set vhalf = $&half
-meas dc threshold when v(xprobe.cmp)=$vhalf rise=1
-echo "threshold $&threshold" > margin_meta.txt
-destroy all
+* the threshold pair copies the signal pair, so its gate difference is the threshold at zp - zn
 op
+let threshold = v(xpix.xzcd.xref) - v(xpix.xzcd.gb)
+echo "threshold $&threshold" > margin_meta.txt
 echo "tq 10e-9" >> margin_meta.txt
 echo "leakage 700e-9" >> margin_meta.txt
 set op_record = margin_op.txt

@@ -10,12 +10,12 @@ xcbias nb_zcd vss cap_cmim w=20u l=20u ; 620 fF beside the mirror gates
 
 * THRESHOLD REFERENCE
 * The taps sit near the input common mode, so the threshold pair has the headroom of the signal pair.
-* The mux returns the threshold pair to a tap below xref, 8 mV referred to the input, not to xref itself. The
-* comparator then returns 8 mV before the zero crossing, which cancels most of its slope-dependent lag between 2 and 20 fC.
+* The mux returns the threshold pair to a tap 8 mV below xref, not to xref itself. The comparator then
+* returns 8 mV before the zero crossing, which cancels most of its slope-dependent lag between 2 and 20 fC.
 xtref yref nb_zcd vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3 uA through the divider
 xrtop vdd xref vdd rppd w=0.5u l=230u ; 120k drops 0.3 V to the input common mode
-xrret xref xret vdd rppd w=0.5u l=11u ; 5.9k, return tap
-xrthr xret yref vdd rppd w=0.5u l=38.5u ; 20.5k, 80 mV at the threshold pair for 37 mV at the input
+xrret xref xret vdd rppd w=0.5u l=4.88u ; 2.6k, return tap
+xrthr xret yref vdd rppd w=0.5u l=19.52u ; 10.4k, with xrret sets the 40 mV threshold
 
 * THRESHOLD MUX
 * The gate is switched between taps rather than the resistor shorted, so no current flows in the on switch.
@@ -23,26 +23,19 @@ xmuxy gb trig yref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xmuxx gb trigb xret vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fired, return tap
 
 * INPUT PAIRS
-* No loop removes the offset of these pairs, so they are sized for it. The signal pair drains through
-* cascodes with their gates on vdd, which keep the Miller capacitance off zp and zn, so it can take
-* its area without loading the post-amplifier. The threshold pair's gates sit on quiet taps, so it
-* is long at the same width: its offset reaches the input reduced by area and by its lower gm, and
-* the divider is scaled for that gm.
-xsig1 casn zp tsig vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion at 0.63 V common mode, ss_cold
-xsig2 casp zn tsig vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matched to xsig1
-xcas1 on vdd casn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow, leaves the signal pair 0.15 V at ss_cold
-xcas2 op vdd casp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xcas1
-xthr1 on gb tthr vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; under a third of the signal pair's gm at rest
-xthr2 op xref tthr vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xthr1
-xtsig tsig nb_zcd vss vss sg13_lv_nmos w=9.32u l=1u ng=2 as=1.7708p ad=3.1688p ps=10.08u pd=20.0u ; 16 uA tail, 12 uA nominal plus the drain 0.2 V above the diode, narrowed for the wide pair's higher source
+xsig1 on zp tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; weak inversion at 0.63 V common mode, ss_cold
+xsig2 op zn tsig vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xsig1
+xthr1 on gb tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; copy of the signal pair, so the threshold is a plain voltage
+xthr2 op xref tthr vss sg13_lv_nmos w=3u l=0.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xthr1
+xtsig tsig nb_zcd vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, 12 uA nominal plus the drain 0.2 V above the diode
 xtthr tthr nb_zcd vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail
 xrlp vdd on vdd rppd w=0.5u l=36u ; 18.75k, 0.3 V drop, a gain near 4 and half the time constant of 37.5k
 xrln vdd op vdd rppd w=0.5u l=36u ; matched to xrlp
 
 * SECOND GAIN STAGE
-xamp1 an op tamp vss sg13_lv_nmos w=4u l=0.36u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for gm at 8 uA, gain 1.4 ahead of the converter
-xamp2 ap on tamp vss sg13_lv_nmos w=4u l=0.36u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xamp1
-xtamp tamp nb_zcd vss vss sg13_lv_nmos w=8.92u l=1u ng=2 as=1.6948p ad=3.0328p ps=9.68u pd=19.2u ; 15.4 uA, for speed with wiring on its loads, narrowed for the wide pair's higher source
+xamp1 an op tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divides the converter offset by its gain
+xamp2 ap on tamp vss sg13_lv_nmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xamp1
+xtamp tamp nb_zcd vss vss sg13_lv_nmos w=9.6u l=1u ng=2 as=1.824p ad=3.264p ps=13.92u pd=20.56u ; 16 uA tail, for speed with wiring on its loads
 xrap vdd ap vdd rppd w=0.5u l=24u ; 12.5k, 0.1 V drop
 xran vdd an vdd rppd w=0.5u l=24u ; matched to xrap
 

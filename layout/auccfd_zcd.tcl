@@ -5,19 +5,19 @@ lay::start auccfd_zcd
 set lay::critical {dd o1 cmp on op an ap trigb hitb hit trig}
 set lay::gap 1
 # drains and sources without the generator's Metal2 strips
-set lay::bare {xthr1 xsig1 xsig2 xthr2 xcas1 xcas2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk_1 xsk_2 xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
+set lay::bare {xthr1 xsig1 xsig2 xthr2 xamp1 xamp2 xcmp1 xcmp2 xld xlo xcs xsk_1 xsk_2 xbfp xtgp xhp1 xhp2 xhop xhon xhn1 xsp1 xsp2 xsip xsn1}
 
 # TAILS
 set y [lay::channel below_tails 0 6]
 set y [expr {$y + 0.6}]
 set top [lay::row nmos $y 2 {
     xtref 2 1 yref nb_zcd vss
-    xtsig_1 4.66 1 tsig nb_zcd vss
-    xtsig_2 4.66 1 tsig nb_zcd vss
+    xtsig_1 4.8 1 tsig nb_zcd vss
+    xtsig_2 4.8 1 tsig nb_zcd vss
     xtthr_1 4.8 1 tthr nb_zcd vss
     xtthr_2 4.8 1 tthr nb_zcd vss
-    xtamp_1 4.46 1 tamp nb_zcd vss
-    xtamp_2 4.46 1 tamp nb_zcd vss
+    xtamp_1 4.8 1 tamp nb_zcd vss
+    xtamp_2 4.8 1 tamp nb_zcd vss
     xtcmp 9.6 1 tcmp nb_zcd vss
 } below_tails above_tails]
 set ry [lay::rail $last 1.0 $rowend]
@@ -25,10 +25,11 @@ lay::point 1.3 $ry metal1 vss below_tails
 
 # INPUT PAIRS AND LOADS
 # One row holds the signal path: the first loads, the signal pair nested in the threshold
-# pair between shorted dummies, the cascodes, the second stage, its loads and the converter.
-# Each pair is symmetric about the row's middle, one device a side, so zp and zn each reach
-# one gate on a short track; the dummies take the threshold pair's length. The stages pass
-# on, op, an, ap, dd, o1 and cmp through the channel below, so none of them leaves it. Each load is series pieces, interdigitated p, n, with the
+# pair between shorted dummies, the second stage, its loads and the converter. The nesting
+# keeps both pairs common-centroid on whole devices, with on and op each at two drains.
+# Split into quads of half-width fingers, the pairs put twice the drains and a longer track
+# on on and op. The stages pass on, op, an, ap, dd, o1 and cmp through the channel below,
+# so none of them leaves it. Each load is series pieces, interdigitated p, n, with the
 # joints alternating up and down and both ends down. Every extra pair of heads adds 140 ohm,
 # so the pieces are a little short of their share of the schematic's 36 and 24 um (the
 # extraction must stay within 1% of it).
@@ -54,7 +55,7 @@ proc loads {p n l count x y} {
     return $x
 }
 
-set y [lay::channel above_tails [expr {$top + 0.5}] 14]
+set y [lay::channel above_tails [expr {$top + 0.5}] 13]
 set y [expr {$y + 0.6}]
 set x [loads lp ln 17.9 2 2 $y]
 set top $restop
@@ -62,17 +63,15 @@ set top $restop
 set x [expr {$x + 1.0}]
 set start $x
 set top [expr {max($top, [lay::row nmos $y $x {
-    xdummy_l 1.5 2 vss vss vss
-    xthr1 3 2 on gb tthr
-    xsig1 8 0.3 casn zp tsig
-    xsig2 8 0.3 casp zn tsig
-    xthr2 3 2 op xref tthr
-    xdummy_r 1.5 2 vss vss vss
-    xcas1 2 0.13 on vdd casn
-    xcas2 2 0.13 op vdd casp
-    xamp1 4 0.36 an op tamp
-    xamp2 4 0.36 ap on tamp
-} above_tails above_pairs {xcas1.G above_tails xcas2.G above_tails xamp1.G above_tails xamp2.G above_tails}])}]
+    xdummy_l 1.5 0.25 vss vss vss
+    xthr1 3 0.25 on gb tthr
+    xsig1 3 0.25 on zp tsig
+    xsig2 3 0.25 op zn tsig
+    xthr2 3 0.25 op xref tthr
+    xdummy_r 1.5 0.25 vss vss vss
+    xamp1 1 0.18 an op tamp
+    xamp2 1 0.18 ap on tamp
+} above_tails above_pairs {xamp1.G above_tails xamp2.G above_tails}])}]
 set ry [lay::rail $last $start $rowend]
 lay::point [expr {$rowend - 0.4}] $ry metal1 vss above_tails
 
@@ -174,7 +173,7 @@ for {set index 1} {$index <= 10} {incr index} {
     if {$index % 2} { lappend divider xrtop_$index 22.84 $to $from } else { lappend divider xrtop_$index 22.84 $from $to }
     set from $to
 }
-lappend divider xrret 11 xref xret xrthr 38.5 xret yref
+lappend divider xrret 4.88 xref xret xrthr 19.52 xret yref
 # the bias filter resistor in eight pieces, both ends down
 set from nb_disc
 for {set index 1} {$index <= 8} {incr index} {

@@ -15,7 +15,7 @@ The schematic figures are core_zcd with --schematic at the same corners. The mar
 
 - The signal row holds the first-stage loads, the input pairs, the second stage with its loads, the converter pair, the diode xld, the mirror xlo, the output device xcs, and then the sink, both buffers and the hit gate. Every pin of these goes to the channel under the row, so on, op, an, ap, o1, dd, cmp, trigb, hitb and hit never leave that channel.
 - The seen gate stands over the buffers, inside the height of the load resistors, with its pins in the channel above the signal row. trig reaches it on one spine.
-- The threshold pair stands outside the signal pair (thr1, sig1, sig2, thr2) between shorted dummies of its own length, one device a side. The signal pair was also drawn as two devices a side in ABBA order: that put 4.5 fF of wiring on zp against 1.8 fF, which costs jitter (`doc/notes/zcd-mismatch-firing.md`).
+- The threshold pair stands outside the signal pair (thr1, sig1, sig2, thr2) between shorted dummies. Both pairs are common-centroid about the middle of the four, with whole devices. Quads of half-width fingers were tried in the earlier passes and doubled the drains on on and op.
 - The sink xsk and the converter tail xtcmp are each one 9.6 um finger, so the sink copies the tail current at the same geometry. With the tail in two 4.8 um fingers and the sink in one, the extracted cell lost its hit at ss_cold (attempt 5).
 - The drains and sources of the signal path, the sink and the logic drivers get one Via1 at their pin instead of the generator's Metal2 strip (`lay::bare`).
 - The divider stands on top, over the channel above the signal row.
