@@ -160,5 +160,5 @@ The landing with the drawn core, the model, the trim logic's flow and the datash
    * - A mismatch sample mistimes its 2 fC hit
      - tt, 24 samples: one 2 fC hit 1.0 ns early; offset 14.2 mV rms.
      - Blocks walk
-     - Not mended: offset sizing took ``settle_shift`` over 100 ps.
+     - Not mended: 5 mV rms with cascoded pairs still lost 2 fC hits.
      - ``zcd_fire_spread``, ``zcd_offset`` (pending); ``make mismatch``.

@@ -68,7 +68,7 @@ make function     # the whole pixel with its trim logic at tt; prints trim_code,
 make test         # pytest, the core layout, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. `make layout` draws the core with Magic in batch from `layout/` into `build/layout/`, `make plot` makes the layout picture, `make crossed` runs the block benches at the crossed corners and rewrites `doc/crossed-corners.md`, and `make mismatch` runs the whole pixel's walk over 24 mismatch samples at tt and rewrites `doc/mismatch-walk.md`. `make noise-table CORNER=ff_hot` prints the noise at `pa` by device from the enc bench, and `python3 -m auccfd_measure.zcd_noise_table FOLDER` the noise at the discriminator input by device from the folder of a jitter run at one corner (for example `build/signoff/auccfd/spec/jitter/ss_hot`). `make model` compiles the Verilog-A model, `make logic` runs the trim logic's testbench and reset test, and `make flow` takes the trim logic through the OpenROAD flow. The longer model runs are make targets whose results are committed under `doc/results/`: `make walkcurve` (the fitted model from 1 to 100 fC at tt) and `make yield300` (the threshold before and after trim over 300 mismatch samples at tt). `make results RUN=...` records the transistor figures that the datasheet plots take from a sign-off run, and `make datasheet-plots` draws them. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
+`make sim BENCH=walk CORNER=tt` runs one bench at one corner (`SAMPLES=0` leaves out the mismatch samples), and `make signoff` the whole sign-off of `signoff/auccfd.toml`. `make layout` draws the core with Magic in batch from `layout/` into `build/layout/`, `make plot` makes the layout picture, `make crossed` runs the block benches at the crossed corners and rewrites `doc/crossed-corners.md`, and `make mismatch` runs the whole pixel's walk over 24 mismatch samples at each corner and rewrites `doc/mismatch-walk.md`. `make noise-table CORNER=ff_hot` prints the noise at `pa` by device from the enc bench, and `python3 -m auccfd_measure.zcd_noise_table FOLDER` the noise at the discriminator input by device from the folder of a jitter run at one corner (for example `build/signoff/auccfd/spec/jitter/ss_hot`). `make model` compiles the Verilog-A model, `make logic` runs the trim logic's testbench and reset test, and `make flow` takes the trim logic through the OpenROAD flow. The longer model runs are make targets whose results are committed under `doc/results/`: `make walkcurve` (the fitted model from 1 to 100 fC at tt) and `make yield300` (the threshold before and after trim over 300 mismatch samples at tt). `make results RUN=...` records the transistor figures that the datasheet plots take from a sign-off run, and `make datasheet-plots` draws them. CI runs `.ci/run`, which installs the packages of `requirements.txt` and calls `make test`.
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 

@@ -45,6 +45,20 @@ Each attempt was run on the schematic over the 24 samples at tt and with `zcd_ti
 
    The resizing is not kept, because the jitter and `settle_shift` had no room to give.
 
+7. The signal pair at 8/0.3 um behind 2/0.13 um cascodes with their gates on vdd, so its Miller capacitance stays off `zp` and `zn`; the threshold pair, second stage and divider as in attempt 6 but 20.5k for 37 mV at tt, and the signal and second-stage tails narrowed to hold the idle current (commit 1e3f959, layout redrawn, DRC and LVS clean). On the extracted cell the offset is mended and the jitter at ss_hot falls:
+
+   | figure | tt | ss_cold | ss_hot | ff_hot |
+   |---|---|---|---|---|
+   | return point over 24 samples, rms | 5.11 mV | 5.06 mV | 5.35 mV | 5.08 mV |
+   | highest firing level of 24 | 48.5 mV | 44.3 mV | 49.2 mV | 53.5 mV |
+   | nominal threshold | 38.5 mV | 34.7 mV | 39.0 mV | 43.0 mV |
+   | jitter, against this release | 115.6 (115.4) ps | 98.5 (100.1) ps | 141.1 (144.7) ps | 139.1 (138.6) ps |
+   | settle_shift, against this release | 42.6 (38) ps | 31.2 (7) ps | 97.2 (69) ps | 76.2 (65) ps |
+
+   The power at tt is 637.0 uW. The jitter at tt, ss_cold and ss_hot and the settling window at tt and ss_cold were run before the tails were narrowed. The whole pixel still misses (`make mismatch` on that commit, stopped after tt and ss_cold). At tt sample 17 walks 813 ps, its 2 fC hit 0.63 ns early (1.78 ns after the filter's crossing against 2.46 to 2.83 ns for the others), and three samples lost a trim trial to an operating point that ngspice did not find. At ss_cold sample 17 raises `arm` and gives no 2 fC hit, on a lobe of 82.3 mV above a rest of -5.8 mV. The post-amplifier's rest value of `zp - zn` spread from -8.8 to +14.4 mV over the tt samples, and the stand-in lobe that still fires is 78.1 mV at tt and 86.6 mV at ss_hot (`zcd_timing`), against 2 fC lobes of 86.5 to 95.3 mV at tt. A discriminator spread of 5 mV rms therefore leaves the 2 fC hit about 10 mV of room, which the post-amplifier's rest spread and the discriminator's own spread use up in a few samples of a hundred. The bigger devices also moved the benches' numerics: the power-up bench stopped on "timestep too small" at ss_cold with its 50 ns step and at ff_hot with 20 ns, and the jitter bench's operating point failed at ss_hot. The cells of this release came back in the next commit.
+
+   Comparing candidates over the 24 fixed seeds misled us once. The kit draws each device's mismatch in netlist order, so two devices added ahead of the others deal every later device another draw: the same cell gave 8.5 mV rms with the cascodes in the middle of its netlist and 5.5 mV with them at the end. The candidates of this attempt were compared over 72 seeds, with the added devices last.
+
 ## Next
 
-The terms that area could not move without load, the signal pair and the converter, are those a loop would remove. The post-amplifier's offset loop could sense the discriminator's first-stage outputs in place of `zp` and `zn`, with the threshold set as a level shift in the loop's sense path and the threshold pair left to switch the hysteresis only; the block bench of the discriminator alone would then no longer show the firing level that the pixel has. The window bench's sensitivity to the discriminator's dynamics is not traced.
+The 2 fC hit needs more room between its lobe and the level at which the discriminator fires on a lobe a few nanoseconds wide, and the discriminator needs some 40 mV beyond its static threshold for that. A faster first stage, or a firing level that the post-amplifier's loop holds against the rest value of the discriminator's own first stage, would each give it room. The window bench's sensitivity to the discriminator's dynamics is not traced.
