@@ -55,7 +55,7 @@ The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after r
 
 The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, the two crossed-corner misses, and the discriminator's spread over 24 mismatch samples (`zcd_offset` and `zcd_fire_spread`), which five samples had hidden and which the resizing tried so far did not mend without taking the settling-window row and the jitter past what they allow (doc/notes/zcd-mismatch-firing.md). Over the same 24 samples at tt the whole pixel's walk gives one sample a 2 fC hit 1.0 ns early and 1011 ps of walk (`make mismatch`, doc/mismatch-walk.md). Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, the two crossed-corner misses, and the discriminator's spread over 24 mismatch samples (`zcd_offset` and `zcd_fire_spread`), which five samples had hidden and which seven recorded attempts did not mend: the best took the settling-window row past its limit, and the signal pair behind cascodes brought the spread to 5 mV rms but still lost or mistimed 2 fC hits in whole-pixel samples (doc/notes/zcd-mismatch-firing.md). Over 24 samples at each corner the whole pixel's walk (`make mismatch` on the cells of 420a84f, doc/mismatch-walk.md) gives one 2 fC hit 1.0 ns early at tt (1011 ps of walk) and no 2 fC hit from one sample at ss_cold and at ss_hot; three samples lost a trim trial to an operating point or to `arm` high before the strobe. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
 
 The block benches, and the whole pixel's function bench and nominal walk, also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. The whole pixel's walk is at most 511 ps at every crossing. Two block rows missed there and are listed as pending: the 2 fC zero crossing behind the filter, taken at the post-amplifier output, at 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns; 5.22 ns at tt), and the post-amplifier's gain of 18.3 at ss and 70 C with low-resistance passives. At that second crossing the function bench gave no value: with 700 nA its two 2 fC charges raise `arm` and give no hit.
 
