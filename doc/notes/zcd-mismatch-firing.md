@@ -21,6 +21,18 @@ We ran the schematic over the 24 samples with mismatch on one group of devices a
 
 At the firing point the first stage has a gain of only 2 and the second 1.1 (DC sweep of `op - on` and `ap - an`), so the small devices behind them count as much as the input pair. No loop removes any of it: the post-amplifier's loop nulls `zp - zn`.
 
+Why the firing level needs some 30 to 40 mV beyond the static threshold: the comparator takes longer to fire than a 2 fC lobe stays above its threshold. On the stand-in lobe of `zcd_timing` with a 74 mV peak at tt (schematic, 1.2 ns above the threshold), the times from the input crossing the threshold to `trig` rising were:
+
+| stretch | these cells | attempt 7 |
+|---|---|---|
+| post-amplifier stand-in to `zp - zn` (15k into the signal pair) | 0.13 ns | 0.31 ns |
+| `zp - zn` at the threshold to `op - on` at zero | 0.19 ns | 0.44 ns |
+| `op - on` to `ap - an` at zero | 0.08 ns | 0.12 ns |
+| `ap - an` at zero to `trig` | 1.06 ns | 1.05 ns |
+| in all | 1.47 ns | 1.91 ns |
+
+Most of it is the converter: at rest `o1` sits at 1.09 V, some 0.45 V above its trip point, and the small difference current of a weak lobe has to pull it down through the gate and Miller capacitance of `xcs` before `cmp` rises against its 32 uA sink. Three probes on these cells' schematic (`zcd_timing`, no layout) moved the smallest firing lobe by a few millivolts each, and two of them cost the return edge: `xcs` and its sink at half size, 2.8 to 4.6 mV lower and the hit 89 to 115 ps later over the four corners; a buffer that trips lower on `cmp` (nmos 3 um, pmos 2 um), 2.4 and 3.5 mV lower and 72 and 83 ps later at tt and ss_hot; a diode-connected device from `o1` to the converter's tail, within 1.2 mV, since it holds `o1` only at 1.0 V. On attempt 7, the second stage's pair at 1/0.18 um in place of 4/0.36 um lowered the level by 1.0 to 1.2 mV at tt and ss_hot and raised the spread from 6.7 to 9.8 mV rms over 72 seeds at tt.
+
 ## Attempts
 
 Each attempt was run on the schematic over the 24 samples at tt and with `zcd_timing` at the four corners without mismatch (smallest 2 fC lobe that fires: 70 to 79 mV on the schematic of this release), and the last one in the whole pixel.
@@ -61,4 +73,4 @@ Each attempt was run on the schematic over the 24 samples at tt and with `zcd_ti
 
 ## Next
 
-The 2 fC hit needs more room between its lobe and the level at which the discriminator fires on a lobe a few nanoseconds wide, and the discriminator needs some 40 mV beyond its static threshold for that. A faster first stage, or a firing level that the post-amplifier's loop holds against the rest value of the discriminator's own first stage, would each give it room. The window bench's sensitivity to the discriminator's dynamics is not traced.
+The 2 fC hit needs more room between its lobe and the level at which the discriminator fires on a lobe a few nanoseconds wide. Within the discriminator's present current, each way to fire sooner (a smaller output stage, a lower buffer trip, smaller devices ahead of the converter) takes a few millivolts of room and gives back return delay or offset, and the attempts above show that the offset needs the larger devices. The way left is structural: a firing level that the post-amplifier's loop holds, with the loop sensing the discriminator's first stage and the threshold applied after it, so that neither the post-amplifier's rest spread nor the signal pair's offset reaches the firing level and the pair can stay small and fast. That changes two drawn cells, their ports and the loop's benches. The window bench's sensitivity to the discriminator's dynamics is not traced.
