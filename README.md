@@ -72,7 +72,7 @@ make test         # pytest, the core layout, then signoff run on every configura
 
 The project needs the `signoff` command, the sign-off tool installed on this machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the pixel stands. The other tools it uses come with the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, OpenVAF for the model, Magic with the kit's rc file and KLayout's Python module (`$PYTHON_EXE`) for the layout, Verilator (through ngspice's `vlnggen` script and for the logic testbench), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with NumPy, SciPy, pytest and matplotlib.
 
-The whole CI (`.ci/run` on a clean clone of commit e3bc6b6, with no HOME set, under `/usr/bin/time -v`, on an otherwise idle machine) took 26 minutes 4 seconds of wall time on 8 cores and 184.0 CPU minutes (10923 s of user and 115 s of system time), within the 200 CPU minutes it aims at but not the 30 minutes; on 2 cores it would need about 92 minutes, inside the 120 minutes at which CI stops. The run of e1a0de8, whose benches are the same, took 212.0 CPU minutes and 36 minutes with `make mismatch` running beside it for its first 23 minutes. Against 36557d3 (160.0 CPU minutes) the discriminator block bench runs 24 samples a corner in place of 5. The same figure moves with the machine by some 15%: with the benches of fa5023b it was 174.8 CPU minutes in one run and 204.0 in another. In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). A run of commit 468fa4a (a clean clone, no HOME, `/usr/bin/time -v`, idle machine), whose cells and CI benches are those of e3bc6b6 (the commits between them changed the cells and brought them back, and changed `make mismatch`, which CI does not run), ended the same way with pytest 202 passed and the same figures, in 27 minutes 53 seconds and 196.2 CPU minutes (11653 s of user and 121 s of system time).
+The whole CI (`.ci/run` on a clean clone of commit e3bc6b6, with no HOME set, under `/usr/bin/time -v`, on an otherwise idle machine) took 26 minutes 4 seconds of wall time on 8 cores and 184.0 CPU minutes (10923 s of user and 115 s of system time), within the 200 CPU minutes it aims at but not the 30 minutes; on 2 cores it would need about 92 minutes, inside the 120 minutes at which CI stops. The run of e1a0de8, whose benches are the same, took 212.0 CPU minutes and 36 minutes with `make mismatch` running beside it for its first 23 minutes. Against 36557d3 (160.0 CPU minutes) the discriminator block bench runs 24 samples a corner in place of 5. The same figure moves with the machine by some 15%: with the benches of fa5023b it was 174.8 CPU minutes in one run and 204.0 in another. In the run of c58da85 (196 CPU minutes, timed by its run folders) the walk bench's twenty mismatch runs took about a third, and each operating point of the whole pixel, which ngspice finds only by gmin or source stepping, takes 4 to 34 s of a run (doc/notes/bench-time-steps.md). A run of commit 468fa4a (a clean clone, no HOME, `/usr/bin/time -v`, idle machine), whose cells and CI benches are those of e3bc6b6 (the commits between them changed the cells and brought them back, and changed `make mismatch`, which CI does not run), ended the same way with pytest 202 passed and the same figures, in 27 minutes 53 seconds and 196.2 CPU minutes (11653 s of user and 121 s of system time). A later run, of 4f252d8 (the same cells and CI benches, one more note), on a machine with 8 cores of an AMD EPYC, gave the same verdicts and figures in 11 minutes 17 seconds and 74.7 CPU minutes (4413 s of user and 71 s of system time); the processors of the earlier runs were not recorded.
 
 ## Layout of the repository
 
