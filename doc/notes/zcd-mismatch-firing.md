@@ -73,4 +73,4 @@ Each attempt was run on the schematic over the 24 samples at tt and with `zcd_ti
 
 ## Next
 
-The 2 fC hit needs more room between its lobe and the level at which the discriminator fires on a lobe a few nanoseconds wide. Within the discriminator's present current, each way to fire sooner (a smaller output stage, a lower buffer trip, smaller devices ahead of the converter) takes a few millivolts of room and gives back return delay or offset, and the attempts above show that the offset needs the larger devices. The way left is structural: a firing level that the post-amplifier's loop holds, with the loop sensing the discriminator's first stage and the threshold applied after it, so that neither the post-amplifier's rest spread nor the signal pair's offset reaches the firing level and the pair can stay small and fast. That changes two drawn cells, their ports and the loop's benches. The window bench's sensitivity to the discriminator's dynamics is not traced.
+The 2 fC hit needs more room between its lobe and the level at which the discriminator fires on a lobe a few nanoseconds wide. Within the discriminator's present current, each way to fire sooner (a smaller output stage, a lower buffer trip, smaller devices ahead of the converter) gains a few millivolts of room and gives back return delay or offset, and the attempts above show that the offset needs the larger devices. The way left is structural: a firing level that the post-amplifier's loop holds, with the loop sensing the discriminator's first stage and the threshold applied after it, so that neither the post-amplifier's rest spread nor the signal pair's offset reaches the firing level and the pair can stay small and fast. That changes two drawn cells, their ports and the loop's benches, and the sensed nodes must rest at the common mode of `zp` and `zn`, about 0.4 V below vdd (the first stage's outputs rest 0.25 and 0.33 V below it on the block bench at tt now), since the loop's pseudo-resistors take their gate bias from a replica of that common mode. The window bench's sensitivity to the discriminator's dynamics is not traced.
