@@ -21,7 +21,7 @@ We ran the schematic over the 24 samples with mismatch on one group of devices a
 
 At the firing point the first stage has a gain of only 2 and the second 1.1 (DC sweep of `op - on` and `ap - an`), so the small devices behind them count as much as the input pair. No loop removes any of it: the post-amplifier's loop nulls `zp - zn`.
 
-Why the firing level needs some 30 to 40 mV beyond the static threshold: the comparator takes longer to fire than a 2 fC lobe stays above its threshold. On the stand-in lobe of `zcd_timing` with a 74 mV peak at tt (schematic, 1.2 ns above the threshold), the times from the input crossing the threshold to `trig` rising were:
+Why the firing level needs some 30 to 40 mV beyond the static threshold: the comparator takes longer to fire than a lobe of that size stays above its threshold. On the stand-in lobe of `zcd_timing` with a 74 mV peak at tt (schematic, 1.2 ns above the threshold), the times from the input crossing the threshold to `trig` rising were:
 
 | stretch | these cells | attempt 7 |
 |---|---|---|
