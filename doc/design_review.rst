@@ -162,3 +162,8 @@ The landing with the drawn core, the model, the trim logic's flow and the datash
      - Blocks walk
      - Not mended: 5 mV rms with cascoded pairs still lost 2 fC hits.
      - ``zcd_fire_spread``, ``zcd_offset`` (pending); ``make mismatch``.
+   * - The walk row was printed as met, over five samples
+     - 24 samples: tt walks 1011 ps; ss_cold and ss_hot lose a 2 fC hit; ff_hot fires early.
+     - Row misread
+     - Own table row, missed.
+     - ``mismatch_walk`` (pending); ``make mismatch``.

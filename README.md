@@ -20,13 +20,14 @@ auccfd is the constant-fraction timing front end of one pixel of a hybrid silico
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e1a0de8 with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-22); every figure that the clean-clone run of 36557d3 also made came out the same, as in the runs of fa5023b and d7d00fc before it. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads and 24 for the discriminator's spread, whose cells give the sigma or the highest). The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
+The figures below come from `.ci/run` on a clean clone of commit e1a0de8 with no HOME set (`signoff run` on `signoff/auccfd.toml` and `signoff/auccfd_core.toml`, 2026-12-22); every figure that the clean-clone run of 36557d3 also made came out the same, as in the runs of fa5023b and d7d00fc before it. Both ended with exit 0, SIGNOFF OPEN for `auccfd` with every failing item on the pending list, SIGNOFF PASS for `auccfd_core`, pytest 197 passed. The filter, the post-amplifier and the zero-crossing discriminator are drawn in Magic and simulated as extracted (capacitance only) in every bench of `signoff/auccfd.toml`; the preamplifier, the arming discriminator, injection and bias are schematics with estimated wire loads. "Extracted" below means that mix; "schematic" means every block as a schematic. Where a row has mismatch samples, the cell gives the range over them (five samples for walk and the arming lead, twelve for the arming spreads and 24 for the discriminator's spread, whose cells give the sigma or the highest). The walk over 24 samples a corner comes from another run, `make mismatch` on the cells of 420a84f, which are this release's (`doc/mismatch-walk.md`); its cells give the range over the samples that gave a figure. The datasheet (`doc/datasheet.md`) has the delay-code table, the power split and the curves.
 
 | row | view | tt | ss_cold | ss_hot | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | enc, e- | schematic | 217.5 | 196.3 | 237.5 | 244.6 | at most 250 | met |
 | jitter, ps | extracted | 115.4 | 100.1 | 144.7 | 138.6 | at most 150 | met |
-| walk, ps | extracted | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 | at most 800 | met |
+| walk, ps, five samples | extracted | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 | at most 800 | met over these five samples |
+| walk, ps, 24 samples (`make mismatch`, outside CI) | extracted | 24 to 1011: sample 16's 2 fC hit 1.0 ns early | 118 to 417; sample 16 gives no 2 fC hit | 141 to 679; sample 16 gives no 2 fC hit | 40 to 627: sample 16's 2 fC hit early, and one trim code higher it fails | at most 800 | missed, pending |
 | function, function_tt, trim | extracted | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1 | met |
 | leak_walk, ps | extracted | 4.7 | 2.6 | 5.7 | 5.9 | at most 200 | met |
 | preamp_pm, deg | schematic | 97.1 | 99.4 | 96.1 | 97.9 | at least 55 | met |
@@ -47,7 +48,7 @@ The figures below come from `.ci/run` on a clean clone of commit e1a0de8 with no
 | jitter_stretch, ps | extracted | 115.4 | 100.1 | 144.7 | 138.6 | 80, printed | missed |
 | arm_sigma_untrimmed, fC | schematic | 0.56 | 0.50 | 0.62 | 0.64 | 0.15, printed | missed |
 
-The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after reset in Icarus) and the OpenROAD flow's (0.41 ns of slack at the slow library corner, 0.17 ns at the fast one, no violation, 5% derate) are met in the same run. The function bench also holds the preamplifier's gain change at 20 fC and 1.08 V to 0.37, 1.01, 0.14 and 2.53% (3% allowed) and trims to codes 15, 18, 16 and 14. The walk bench prints the chain delay from the filter's crossing to `hit`: 2.2 to 3.3 ns at 2 fC and 2.2 to 2.7 ns at 20 fC over the samples, against the plan's 1.5 ns. The plan's aims that are not reached: 225 e- of ENC (met at tt and ss_cold), 130 ps of jitter (missed at ss_hot and ff_hot) and 500 ps of walk (575 ps at ss_hot sample 1).
+The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after reset in Icarus) and the OpenROAD flow's (0.41 ns of slack at the slow library corner, 0.17 ns at the fast one, no violation, 5% derate) are met in the same run. The function bench also holds the preamplifier's gain change at 20 fC and 1.08 V to 0.37, 1.01, 0.14 and 2.53% (3% allowed) and trims to codes 15, 18, 16 and 14. The walk bench prints the chain delay from the filter's crossing to `hit`: 2.2 to 3.3 ns at 2 fC and 2.2 to 2.7 ns at 20 fC over the samples, against the plan's 1.5 ns. The plan's aims that are not reached: 225 e- of ENC (met at tt and ss_cold), 130 ps of jitter (missed at ss_hot and ff_hot) and 500 ps of walk (575 ps at ss_hot sample 1 of five).
 
 `signoff/auccfd_core.toml` holds the drawn core alone: zero DRC errors and an LVS match for all three cells, one row on each block on its own extracted netlist (the filter's 2 fC crossing, the post-amplifier's gain, the discriminator's delay), and a planted layout fault. It ends SIGNOFF PASS in the same run.
 
@@ -55,7 +56,7 @@ The trim logic's rows (0 failures in the Verilator bench, 0 unknown bits after r
 
 The core's layout (`make plot`), from left to right the CFD filter, the post-amplifier and the zero-crossing discriminator.
 
-Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, the two crossed-corner misses, and the discriminator's spread over 24 mismatch samples (`zcd_offset` and `zcd_fire_spread`), which five samples had hidden and which seven recorded attempts did not mend: the best took the settling-window row past its limit, and the signal pair behind cascodes brought the spread to 5 mV rms but still lost or mistimed 2 fC hits in whole-pixel samples (doc/notes/zcd-mismatch-firing.md). Over 24 samples at each corner the whole pixel's walk (`make mismatch` on the cells of 420a84f, doc/mismatch-walk.md) gives one 2 fC hit 1.0 ns early at tt (1011 ps of walk) and no 2 fC hit from one sample at ss_cold and at ss_hot; three samples lost a trim trial to an operating point or to `arm` high before the strobe. Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
+Every row that is not met, and every part not built yet, is listed in `signoff/pending` with its reason and best figure; `signoff run` prints that list. In this release it holds the 16-pixel column's rows, which wait for the column, the two crossed-corner misses, the walk row over 24 mismatch samples (`mismatch_walk`, outside CI), and the discriminator's spread over 24 mismatch samples (`zcd_offset` and `zcd_fire_spread`), which five samples had hidden and which seven recorded attempts did not mend: the best took the settling-window row past its limit, and the signal pair behind cascodes brought the spread to 5 mV rms but still lost or mistimed 2 fC hits in whole-pixel samples (doc/notes/zcd-mismatch-firing.md). The walk row is not met over 24 samples a corner (`make mismatch` on the cells of 420a84f, doc/mismatch-walk.md): at tt sample 16's 2 fC hit comes 1.0 ns early (1011 ps of walk), and at ss_cold and at ss_hot the same sample gives no 2 fC hit. At ff_hot its 2 fC hit comes early as well, 1.66 ns after the filter's crossing where the other samples take 2.18 to 3.04 ns; at its trim code of 11 it walks 627 ps, and with the trim code one step higher (12, in one run of the same sample with the search's result forced) it fails the walk row. Three samples lost a trim trial to an operating point or to `arm` high before the strobe. The best attempt (commit 91e29f9) held every sample it measured within 585 ps (91 of 96). Four planted faults (`tests/faults/`, each a patch applied to a copy) are caught in the same run: the discriminator's threshold resistor drawn at the wrong length (row `zcd_threshold`), a post-amplifier tail drawn with the wrong finger width (the core's gain row), the trim logic dropping a bit on a tie of K/2 strobes (`logic_bench`), and the arming DAC's reference resistor drawn four times too long, which moves the model's DAC step (`arm_lsb`).
 
 The block benches, and the whole pixel's function bench and nominal walk, also ran at crossed corners outside CI (`make crossed`, recorded in `doc/crossed-corners.md` with its commit): slow and cold at 1.32 V, the slow corners with the other passives, and fast and hot at 1.08 V. The whole pixel's walk is at most 511 ps at every crossing. Two block rows missed there and are listed as pending: the 2 fC zero crossing behind the filter, taken at the post-amplifier output, at 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns; 5.22 ns at tt), and the post-amplifier's gain of 18.3 at ss and 70 C with low-resistance passives. At that second crossing the function bench gave no value: with 700 nA its two 2 fC charges raise `arm` and give no hit.
 

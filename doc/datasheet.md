@@ -53,6 +53,7 @@ Every figure comes from the CI run of commit e1a0de8 (`.ci/run` on a clean clone
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | walk, 2 to 20 fC (ps), five samples | extracted | at most 800 | 31 to 348 | 133 to 417 | 141 to 575 | 52 to 361 |
+| walk, 2 to 20 fC (ps), 24 samples, `make mismatch` on the cells of 420a84f | extracted | at most 800 (not met) | 24 to 1011: sample 16's 2 fC hit 1.0 ns early | 118 to 417; sample 16 gives no 2 fC hit | 141 to 679; sample 16 gives no 2 fC hit | 40 to 627: sample 16's 2 fC hit early, and one trim code higher it fails |
 | jitter at 2.4 fC (ps) | extracted | at most 150 | 115.4 | 100.1 | 144.7 | 138.6 |
 | chain delay, filter crossing to hit, 2 fC (ns), five samples | extracted | plan 1.5 | 2.23 to 2.79 | 2.36 to 2.80 | 2.73 to 3.31 | 2.23 to 2.92 |
 | leakage walk at 2.4 fC, 0 to 700 nA (ps) | extracted | at most 200 | 4.7 | 2.6 | 5.7 | 5.9 |
@@ -146,8 +147,8 @@ The original monolithic CFD pixel was built in a 0.13 um CMOS with a 2.5 V rail 
 
 ## Not met or not built
 
-- **Aims of the plan** that are not reached, with every limit met: jitter 144.7 ps at ss_hot and 138.6 ps at ff_hot against 130 ps, ENC 237.5 and 244.6 e- at the hot corners against 225 e-, walk 575 ps at ss_hot sample 1 against 500 ps, and the chain delay of 2.2 to 3.3 ns from the filter's crossing to `hit` against 1.5 ns (same run).
-- **Discriminator spread over mismatch.** Over 24 samples the discriminator's return point spreads 13.7 to 14.3 mV rms and its firing level reaches 69 to 77 mV, where the rows allow 10 and 55 mV; over 24 whole-pixel samples a corner one times its 2 fC hit 1.0 ns early at tt and one gives no 2 fC hit at ss_cold and at ss_hot (doc/mismatch-walk.md). Larger pairs, the signal pair behind cascodes, brought it to 5 mV with less jitter at ss_hot, but whole-pixel samples still lost or mistimed a 2 fC hit, so they were not kept (doc/notes/zcd-mismatch-firing.md).
+- **Aims of the plan** that are not reached where the CI run meets the limit: jitter 144.7 ps at ss_hot and 138.6 ps at ff_hot against 130 ps, ENC 237.5 and 244.6 e- at the hot corners against 225 e-, walk 575 ps at ss_hot sample 1 of five against 500 ps, and the chain delay of 2.2 to 3.3 ns from the filter's crossing to `hit` against 1.5 ns (same run).
+- **Walk over mismatch, and the discriminator's spread.** The walk row is not met over 24 mismatch samples a corner (`make mismatch` on the cells of 420a84f, doc/mismatch-walk.md): at tt sample 16's 2 fC hit comes 1.0 ns early (1011 ps of walk against 800), and at ss_cold and at ss_hot the same sample gives no 2 fC hit. At ff_hot its 2 fC hit comes early as well, 1.66 ns after the filter's crossing where the other samples take 2.18 to 3.04 ns; at its trim code of 11 it walks 627 ps, and with the trim code one step higher (12, in one run of the same sample with the search's result forced) it fails the walk row. Three samples lost a trim trial to an operating point or to `arm` high before the strobe. As traced in doc/notes/zcd-mismatch-firing.md, the discriminator's spread over mismatch leaves the 2 fC lobe too little room: over 24 samples its return point spreads 13.7 to 14.3 mV rms and its firing level reaches 69 to 77 mV, where the rows allow 10 and 55 mV. Larger pairs, the signal pair behind cascodes, brought it to 5 mV with less jitter at ss_hot, but whole-pixel samples still lost or mistimed a 2 fC hit, so they were not kept (doc/notes/zcd-mismatch-firing.md).
 - **Stretch rows** (printed, not judged): walk against 300 ps, jitter against 80 ps, and the arming spread before trim (0.50 to 0.64 fC rms at code 16) against 0.15 fC.
 - **Crossed corners** (outside CI, `make crossed`, doc/crossed-corners.md, extracted core): the 2 fC zero crossing behind the filter at code 2, taken at the post-amplifier output, is 5.78 ns at ff, 70 C and 1.08 V (plan window 3.0 to 4.5 ns; 5.22 ns at tt, doc/notes/crossed-corner-misses.md), and the post-amplifier's gain is 18.3 at ss and 70 C with low-resistance passives (plan 20). The whole pixel's nominal walk is at most 511 ps at every crossing, with the arming lead at least 0.93 ns. Its function bench passes at four crossings; at ss, 70 C with low-resistance passives its two 2 fC charges with 700 nA raise `arm` and give no hit, while the 2.4 and 20 fC charges hit.
 - **Operating point:** the benches guess the filter and post-amplifier nodes (`benches/harness.inc`), without which the whole pixel's operating point at ss_hot fell into a state with `zp` and `zn` at the rails (doc/notes/pixel-operating-point.md). The noise benches fail when their transient starts more than 2 mV from the noise analysis's point.
