@@ -2,7 +2,7 @@
 
 ## What fails
 
-Five samples a corner had hidden how far the discriminator's own offset spreads. The whole pixel's walk at tt over 24 samples (`signoff sim signoff/auccfd.toml walk --corner tt --samples 24` on the cells of commit 7054094, which this release keeps) gave one sample with 1011 ps of walk. Its 2 fC hit came 1.0 ns early, 1.21 ns after the filter's crossing where the other samples took 2.23 to 2.94 ns: the comparator fired late on the falling side of the 2 fC lobe, barely crossed, and returned long before the zero crossing. With another trim code the same kind of sample gives no 2 fC hit at all. The trim search of one more sample lost a trial to an operating point that ngspice did not find. `make mismatch` now runs it at all four corners and records it in `doc/mismatch-walk.md`: on these cells (commit 420a84f) the same tt sample, and at ss_cold and ss_hot sample 16 raises `arm` and gives no 2 fC hit, while the worst measured walk elsewhere is 417 ps at ss_cold, 679 ps at ss_hot and 627 ps at ff_hot.
+Five samples a corner had hidden how far the discriminator's own offset spreads. The whole pixel's walk at tt over 24 samples (`signoff sim signoff/auccfd.toml walk --corner tt --samples 24` on the cells of commit 7054094, which this release keeps) gave one sample with 1011 ps of walk. Its 2 fC hit came 1.0 ns early, 1.21 ns after the filter's crossing where the other samples took 2.23 to 2.94 ns: the comparator fired late on the falling side of the 2 fC lobe, barely crossed, and returned long before the zero crossing. With another trim code the same kind of sample gives no 2 fC hit at all. The trim search of one more sample lost a trial to an operating point that ngspice did not find. `make mismatch` now runs it at all four corners and records it in `doc/mismatch-walk.md`: on these cells (commit 420a84f) the same tt sample, and at ss_cold and ss_hot sample 16 raises `arm` and gives no 2 fC hit, and at ff_hot its 2 fC hit comes early as well (627 ps of walk at its trim code, and one code higher it fails the walk row), while the worst walk of the other samples is 417 ps at ss_cold, 679 ps at ss_hot and 422 ps at ff_hot.
 
 The block bench over the same 24 samples (`signoff sim signoff/auccfd.toml zcd_block --corner C --samples 24`, extracted) puts the return point at 13.7 to 14.3 mV rms over the corners, where five samples had given 6.3 to 7.2 mV, and the firing level of three to five samples a corner above 55 mV (up to 68.6, 70.8, 73.8 and 76.7 mV at ss_cold, tt, ss_hot and ff_hot). On the 2 fC stand-in lobe the comparator needs some 40 mV beyond its static level to fire inside the lobe (78 to 89 mV of underdrive over the corners at nominal, against about 87 mV of 2 fC underdrive in the pixel at ss_hot), so a sample whose level sits two sigma high loses or mistimes its 2 fC hit. The rows `zcd_offset` (24 samples) and `zcd_fire_spread` show this at every corner and stand in `signoff/pending`.
 
